@@ -1,0 +1,49 @@
+# sram32x8: views from source, unit tests and sign-off
+
+PYTHON ?= python3
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+REBUILT := build/rebuilt
+export TMPDIR := /tmp
+
+.PHONY: all views tables drivers ctrl top stimulus read test unit signoff clean
+
+all: views read
+
+# VIEWS
+# Each generated file is rebuilt under build/rebuilt, and signoff compares it with the committed one.
+views: tables drivers ctrl top stimulus
+
+tables:
+	$(PYTHON) tables/gmid.py $(REBUILT)/tables
+	$(PYTHON) tables/delay.py $(REBUILT)/tables
+
+drivers:
+	$(PYTHON) generator/drivers.py $(REBUILT)/generator
+
+ctrl:
+	mkdir -p build/synth $(REBUILT)/circuits
+	LIBERTY=$(KIT_LIB) NETLIST=build/synth/sram_ctrl.v yosys -q -l build/synth/yosys.log -c synth/sram_ctrl.tcl
+	$(PYTHON) synth/to_spice.py build/synth/sram_ctrl.v $(KIT_SPICE) $(REBUILT)/circuits/sram_ctrl.sp
+
+top:
+	$(PYTHON) circuits/top.py $(REBUILT)/circuits/sram32x8.sp
+
+stimulus:
+	$(PYTHON) benches/sequences.py $(REBUILT)/benches/stimulus
+
+# MAIN JOB
+read:
+	signoff sim signoff/sram.toml read --corner tt
+
+# CHECKS
+test: views unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/sram.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+sram32x8 checkerboard and its inverse, written ascending and read so that dout moves on every read
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include fixture.sp
+.include stimulus/checkerboard_stimulus.sp
+.include stimulus/array_zero.sp
+
+.option reltol=1e-3 klu
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.tran 0.5n {t_stop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata checkerboard.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.endc
+.end

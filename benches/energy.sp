@@ -1,0 +1,22 @@
+sram32x8 read energy over steady 100 MHz reads that toggle every output
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include fixture.sp
+.include stimulus/energy_stimulus.sp
+.include stimulus/array_zero.sp
+
+.option method=gear reltol=1e-3 klu
+.save i(vsup_array) i(vsup_periphery) i(vsup_ctrl)
+.tran 0.5n {t_stop}
+
+* Reads of cycles 3 to 6, after two warm-up reads
+.meas tran charge_array integ i(vsup_array) from=40n to=80n
+.meas tran charge_periphery integ i(vsup_periphery) from=40n to=80n
+.meas tran charge_ctrl integ i(vsup_ctrl) from=40n to=80n
+.meas tran read_pj param='-vdd*(charge_array+charge_periphery+charge_ctrl)/4*1e12'
+.meas tran array_pj param='-vdd*charge_array/4*1e12'
+.meas tran periphery_pj param='-vdd*charge_periphery/4*1e12'
+.meas tran ctrl_pj param='-vdd*charge_ctrl/4*1e12'
+.end

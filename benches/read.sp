@@ -1,0 +1,35 @@
+sram32x8 read of both polarities at address 30, with stage and order-of-events intervals
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include fixture.sp
+.include stimulus/read_stimulus.sp
+.include stimulus/array_zero.sp
+
+.option reltol=1e-3 klu
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(xdut.wl_en) v(xdut.pre_n) v(xdut.sae) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
+.save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.dl0) v(xdut.dl_n0)
+.tran 0.5n {t_stop}
+
+.control
+run
+let wl_en = v(xdut.wl_en)
+let pre_n = v(xdut.pre_n)
+let sae = v(xdut.sae)
+let wl15 = v(xdut.wl15)
+let cs0 = v(xdut.cs0)
+let cs1 = v(xdut.cs1)
+let a1 = v(xdut.a1)
+let a2 = v(xdut.a2)
+let a3 = v(xdut.a3)
+let a4 = v(xdut.a4)
+let dl0 = v(xdut.dl0)
+let dl_n0 = v(xdut.dl_n0)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata read.txt clk v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) wl_en pre_n sae wl15 cs0 cs1 a1 a2 a3 a4 dl0 dl_n0
+.endc
+.end

@@ -1,0 +1,251 @@
+sram32x8 sense margin, address 30 read path with the offset of the core's own sense amplifier
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param ramp=50p
+.csparam vsupply={vdd}
+.option method=gear reltol=1e-4 noinit
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vsupa vdda 0 {vdd}
+vgnd vss 0 0
+vref dl_ref 0 {vdd-0.1}
+
+* STIMULUS
+* Read address 30 holding 1, write 0 into it, read it again.
+vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 2.2n {vdd} {2.2n+ramp} 0 3.0n 0 {3.0n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
++ 5.6n 0 {5.6n+ramp} {vdd})
+vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 2.0n {vdd} {2.0n+ramp} 0 3.2n 0 {3.2n+ramp} {vdd} 4.4n {vdd} {4.4n+ramp} 0
++ 5.8n 0 {5.8n+ramp} {vdd})
+vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 2.0n {vdd} {2.0n+ramp} 0 5.8n 0 {5.8n+ramp} {vdd})
+vween we_en_src 0 pwl(0 0 3.4n 0 {3.4n+ramp} {vdd} 4.3n {vdd} {4.3n+ramp} 0)
+vdata d_src 0 0
+vrst rst_src 0 pwl(0 0 0.05n 0 {0.05n+ramp} {vdd})
+
+xbpre pre_ctl pre_src vdd vss sg13g2_buf_2
+xbwl wl_en wl_en_src vdd vss sg13g2_buf_2
+xbst sense_start start_src vdd vss sg13g2_buf_2
+xbwe we_en we_en_src vdd vss sg13g2_buf_2
+xbd d d_src vdd vss sg13g2_buf_2
+xbrst rst_n rst_src vdd vss sg13g2_buf_2
+
+* OFFSET SEARCH DRIVE
+* Open during the reads; the search sets 1 kohm and the levels by alter.
+vsp search_p 0 {vdd}
+vsn search_n 0 {vdd}
+rsp search_p dl 1e12
+rsn search_n dl_n 1e12
+
+* ROW 15 DECODE, COLUMN SELECT AND PRECHARGE
+xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
+xcsel wl_en vss cs0 cs0_n cs1 cs1_n vdd vss col_select
+xpdrv pre_ctl pre_n vdd vss precharge_driver
+xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
+xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
+xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
+xdph1 vdd ph_n3 wl_in12 vdd vss dec_final
+xdph2 vdd ph_n3 wl_in13 vdd vss dec_final
+xdph3 vdd ph_n3 wl_in14 vdd vss dec_final
+
+* SLICE 0 AND OUTPUT
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_n bl1 blb1
++ cs0 cs0_n cs1 cs1_n we_en d sae sa_out sa_out_n dl dl_n vdd vdda vss sram_core
+xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
+xchain sense_track_n sae vdd vss delay_chain
+xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
+xcdout dout vss cparasitic c=5f
+xffd ffd_q ffd_qn vss dout rst_n vdd vss sg13g2_dfrbp_1
+
+* ROW 15 IN COLUMNS 2 TO 15
+xrow2 vdd vdd wl15 vdda vss bitcell
+xrow3 vdd vdd wl15 vdda vss bitcell
+xrow4 vdd vdd wl15 vdda vss bitcell
+xrow5 vdd vdd wl15 vdda vss bitcell
+xrow6 vdd vdd wl15 vdda vss bitcell
+xrow7 vdd vdd wl15 vdda vss bitcell
+xrow8 vdd vdd wl15 vdda vss bitcell
+xrow9 vdd vdd wl15 vdda vss bitcell
+xrow10 vdd vdd wl15 vdda vss bitcell
+xrow11 vdd vdd wl15 vdda vss bitcell
+xrow12 vdd vdd wl15 vdda vss bitcell
+xrow13 vdd vdd wl15 vdda vss bitcell
+xrow14 vdd vdd wl15 vdda vss bitcell
+xrow15 vdd vdd wl15 vdda vss bitcell
+xcwl15 wl15 vss cparasitic c=6.72f
+
+* SLICES 1 TO 7 AS LOAD
+* Bitlines and data lines sit at the precharge level, and each sense amplifier
+* gets 100 mV so that it resolves cleanly.
+xmux1 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl1 dl1_n vdd vss colmux
+xmux2 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl2 dl2_n vdd vss colmux
+xmux3 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl3 dl3_n vdd vss colmux
+xmux4 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl4 dl4_n vdd vss colmux
+xmux5 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl5 dl5_n vdd vss colmux
+xmux6 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl6 dl6_n vdd vss colmux
+xmux7 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl7 dl7_n vdd vss colmux
+xsa1 vdd dl_ref sae so1 so1_n vdd vss sense_amp
+xsa2 vdd dl_ref sae so2 so2_n vdd vss sense_amp
+xsa3 vdd dl_ref sae so3 so3_n vdd vss sense_amp
+xsa4 vdd dl_ref sae so4 so4_n vdd vss sense_amp
+xsa5 vdd dl_ref sae so5 so5_n vdd vss sense_amp
+xsa6 vdd dl_ref sae so6 so6_n vdd vss sense_amp
+xsa7 vdd dl_ref sae so7 so7_n vdd vss sense_amp
+xlat1 sae so1 so1_n rst_n dout1 vdd vss dout_latch
+xlat2 sae so2 so2_n rst_n dout2 vdd vss dout_latch
+xlat3 sae so3 so3_n rst_n dout3 vdd vss dout_latch
+xlat4 sae so4 so4_n rst_n dout4 vdd vss dout_latch
+xlat5 sae so5 so5_n rst_n dout5 vdd vss dout_latch
+xlat6 sae so6 so6_n rst_n dout6 vdd vss dout_latch
+xlat7 sae so7 so7_n rst_n dout7 vdd vss dout_latch
+xffs ffs_q ffs_qn sae vss rst_n vdd vss sg13g2_dfrbp_1
+* Precharge and equalise gates of columns 2 to 15, as one device with the
+* bitlines at vdd: 14 x (0.4 + 0.4 + 0.3) um.
+xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=14
+
+* GLOBAL WIRES
+xw_wl_en wl_en vss cparasitic c=6f
+xw_sense_start sense_start vss cparasitic c=2f
+xw_sae sae vss cparasitic c=20f
+xw_pre_n pre_n vss cparasitic c=16f
+xw_cs0 cs0 vss cparasitic c=8f
+xw_cs0_n cs0_n vss cparasitic c=8f
+xw_cs1 cs1 vss cparasitic c=8f
+xw_cs1_n cs1_n vss cparasitic c=8f
+
+* INITIAL STATE
+* Checkerboard, cell (row, column) holds (row + column) mod 2, so address 30 starts at 1.
+.ic v(xcore.xcol0.xcell0.q)=0 v(xcore.xcol0.xcell0.qb)={vdd} v(xcore.xcol0.xcell1.q)={vdd} v(xcore.xcol0.xcell1.qb)=0
+.ic v(xcore.xcol0.xcell2.q)=0 v(xcore.xcol0.xcell2.qb)={vdd} v(xcore.xcol0.xcell3.q)={vdd} v(xcore.xcol0.xcell3.qb)=0
+.ic v(xcore.xcol0.xcell4.q)=0 v(xcore.xcol0.xcell4.qb)={vdd} v(xcore.xcol0.xcell5.q)={vdd} v(xcore.xcol0.xcell5.qb)=0
+.ic v(xcore.xcol0.xcell6.q)=0 v(xcore.xcol0.xcell6.qb)={vdd} v(xcore.xcol0.xcell7.q)={vdd} v(xcore.xcol0.xcell7.qb)=0
+.ic v(xcore.xcol0.xcell8.q)=0 v(xcore.xcol0.xcell8.qb)={vdd} v(xcore.xcol0.xcell9.q)={vdd} v(xcore.xcol0.xcell9.qb)=0
+.ic v(xcore.xcol0.xcell10.q)=0 v(xcore.xcol0.xcell10.qb)={vdd} v(xcore.xcol0.xcell11.q)={vdd} v(xcore.xcol0.xcell11.qb)=0
+.ic v(xcore.xcol0.xcell12.q)=0 v(xcore.xcol0.xcell12.qb)={vdd} v(xcore.xcol0.xcell13.q)={vdd} v(xcore.xcol0.xcell13.qb)=0
+.ic v(xcore.xcol0.xcell14.q)=0 v(xcore.xcol0.xcell14.qb)={vdd} v(xcore.xcol0.xcell15.q)={vdd} v(xcore.xcol0.xcell15.qb)=0
+.ic v(xcol1.xcell0.q)={vdd} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd}
+.ic v(xcol1.xcell2.q)={vdd} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd}
+.ic v(xcol1.xcell4.q)={vdd} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd}
+.ic v(xcol1.xcell6.q)={vdd} v(xcol1.xcell6.qb)=0 v(xcol1.xcell7.q)=0 v(xcol1.xcell7.qb)={vdd}
+.ic v(xcol1.xcell8.q)={vdd} v(xcol1.xcell8.qb)=0 v(xcol1.xcell9.q)=0 v(xcol1.xcell9.qb)={vdd}
+.ic v(xcol1.xcell10.q)={vdd} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd}
+.ic v(xcol1.xcell12.q)={vdd} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd}
+.ic v(xcol1.xcell14.q)={vdd} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd}
+.ic v(xrow2.q)={vdd} v(xrow2.qb)=0 v(xrow3.q)=0 v(xrow3.qb)={vdd} v(xrow4.q)={vdd} v(xrow4.qb)=0
+.ic v(xrow5.q)=0 v(xrow5.qb)={vdd} v(xrow6.q)={vdd} v(xrow6.qb)=0 v(xrow7.q)=0 v(xrow7.qb)={vdd}
+.ic v(xrow8.q)={vdd} v(xrow8.qb)=0 v(xrow9.q)=0 v(xrow9.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
+.ic v(xrow11.q)=0 v(xrow11.qb)={vdd} v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
+.ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
+
+.control
+save v(dl) v(dl_n) v(sae) v(sa_out) v(sa_out_n) v(dout) v(wl_en) v(wl15) v(sense_start) v(sense_track_n)
+tran 10p 7.6n 0 50p
+
+* READS
+let vdd = vsupply
+let half = vdd/2
+let split = v(dl) - v(dl_n)
+let common = (v(dl) + v(dl_n))/2
+meas tran split_one find split when v(sae)=$&half rise=1
+meas tran split_zero_neg find split when v(sae)=$&half rise=2
+meas tran common_one find common when v(sae)=$&half rise=1
+meas tran common_zero find common when v(sae)=$&half rise=2
+meas tran t_sae when v(sae)=$&half rise=1
+meas tran t_wordline trig v(wl_en) val=$&half rise=1 targ v(wl15) val=$&half rise=1
+meas tran t_dummy trig v(sense_start) val=$&half rise=1 targ v(sense_track_n) val=$&half fall=1
+meas tran t_chain trig v(sense_track_n) val=$&half fall=1 targ v(sae) val=$&half rise=1
+meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=1 targ v(sae) val=$&half rise=1
+meas tran t_ready trig v(wl_en) val=$&half rise=1 targ split val=0.11 rise=1
+meas tran t_sa trig v(sae) val=$&half rise=1 targ v(sa_out) val=$&half rise=1
+meas tran t_dout_one trig v(sae) val=$&half rise=1 targ v(dout) val=$&half rise=1
+meas tran t_dout_zero trig v(sae) val=$&half rise=2 targ v(dout) val=$&half fall=1
+meas tran dout_held find v(dout) at=5.7n
+let wordline_ns = 1e9*t_wordline
+let dummy_ns = 1e9*t_dummy
+let chain_ns = 1e9*t_chain
+let wl_en_to_sae_ns = 1e9*t_wl_en_sae
+let split_ready_ns = 1e9*(t_wl_en_sae - t_ready)
+let sa_ns = 1e9*t_sa
+let latch_one_ns = 1e9*t_dout_one
+let latch_zero_ns = 1e9*t_dout_zero
+let dout_held_v = dout_held
+print wordline_ns dummy_ns chain_ns wl_en_to_sae_ns split_ready_ns sa_ns latch_one_ns latch_zero_ns dout_held_v
+let common_mode = (common_one + common_zero)/2
+let split_one_mv = 1000*split_one
+let split_zero_mv = -1000*split_zero_neg
+let search_stop = t_sae + 1n
+set vcm = "$&common_mode"
+set splitone = "$&split_one_mv"
+set splitzero = "$&split_zero_mv"
+set halfv = "$&half"
+set stopv = "$&search_stop"
+
+* OFFSET SEARCH
+* Mux closed, precharge off, 1 kohm sources hold the data lines about the reads'
+* common mode, and sense_start fires as in the first read. Ten halvings of
+* +-100 mV leave a 0.2 mV bracket. alter keeps this sample's mismatch, since
+* nothing is reloaded.
+alter @vwlen[pwl] = [ 0 0 10n 0 ]
+alter @vween[pwl] = [ 0 0 10n 0 ]
+alter rsp 1k
+alter rsn 1k
+* reltol 3e-4 gave the same offset as 1e-4 at ss_cold in 30% less time.
+option reltol=3e-4
+* The bracket is shifted by 0.3 mV so that no step lands on zero, where a
+* mismatch-free amplifier never resolves.
+set lo = -0.1003
+set hi = 0.0997
+set unresolved = 0
+repeat 10
+  let mid = ($lo + $hi)/2
+  let top = $vcm + mid/2
+  let bottom = $vcm - mid/2
+  alter vsp dc = $&top
+  alter vsn dc = $&bottom
+  set midv = "$&mid"
+  * uic skips an operating point with gmin stepping. The circuit settles from
+  * zero long before sense_start, and the cells keep their .ic values.
+  tran 10p $stopv 0 50p uic
+  let last = length(v(sa_out)) - 1
+  let decision = v(sa_out)[last] - v(sa_out_n)[last]
+  let bracket = $hi - $lo
+  if abs(decision) < $halfv
+    if bracket > 0.5m
+      set unresolved = 1
+    end
+    set lo = "$midv"
+    set hi = "$midv"
+  else
+    if decision > 0
+      set hi = "$midv"
+    else
+      set lo = "$midv"
+    end
+  end
+end
+
+* FIGURES
+* offset_mv is the dl - dl_n at which the amplifier flips. A stored 1 reads
+* right while its split exceeds the offset, a stored 0 while its split exceeds
+* minus the offset, so both margins are positive when the read is safe.
+let offset = ($lo + $hi)/2
+if $unresolved > 0
+  echo "error: the sense amplifier did not resolve in the offset search"
+else
+  if abs(offset) > 99m
+    echo "error: the offset lies outside the search range"
+  else
+    let offset_mv = 1000*offset
+    let margin_mv = $splitone - offset_mv
+    let margin_zero_mv = $splitzero + offset_mv
+    let split_one_mv = $splitone
+    let split_zero_mv = $splitzero
+    print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
+  end
+end
+.endc
+
+.end

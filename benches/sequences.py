@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Access sequences of the whole-macro benches, and the stimulus and initial-state files typed out from them."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+PERIOD = 10e-9          # 100 MHz
+FIRST_EDGE = 10e-9      # rising clock edge of cycle 0
+RESET_END = 3e-9
+RAMP = 50e-12
+ROWS, BITS = 16, 8
+CHECKERBOARD_WORD = {0: 0x00, 1: 0xFF}
+
+
+@dataclasses.dataclass(frozen=True)
+class Access:
+    kind: str           # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0       # written data, or the data a read must return
+
+    def __post_init__(self):
+        if self.kind not in ("write", "read", "idle"):
+            raise ValueError(f"unknown access kind {self.kind!r}")
+        if not (0 <= self.address < 2 * ROWS and 0 <= self.data < 2 ** BITS):
+            raise ValueError(f"address {self.address} or data {self.data} out of range")
+
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def checkerboard_word(address, inverse=False):
+    """(row + column) mod 2 in every cell: word (row, addr0) is 0x00 or 0xFF."""
+    row, column = address >> 1, address & 1
+    return CHECKERBOARD_WORD[(row + column + inverse) % 2]
+
+
+def pairs_swapped(first_pair_swapped):
+    """Read order in which consecutive checkerboard words differ, so dout moves on every read."""
+    order = []
+    for base in range(0, 2 * ROWS, 4):
+        low, high = [base, base + 1], [base + 2, base + 3]
+        if first_pair_swapped:
+            low.reverse()
+        else:
+            high.reverse()
+        order += low + high
+    return order
+
+
+def checkerboard():
+    accesses = []
+    for inverse, order in ((False, pairs_swapped(True)), (True, pairs_swapped(False))):
+        accesses += [Access("write", address, checkerboard_word(address, inverse)) for address in range(2 * ROWS)]
+        accesses += [Access("read", address, checkerboard_word(address, inverse)) for address in order]
+    return accesses
+
+
+def read_bench():
+    return [Access("write", 30, 0xA5), Access("write", 31, 0x5A), Access("read", 30, 0xA5), Access("read", 31, 0x5A),
+            Access("write", 30, 0x5A), Access("write", 31, 0xA5), Access("read", 31, 0xA5), Access("read", 30, 0x5A)]
+
+
+def write_bench():
+    # Address 31 shares row 15 with address 30, so its write half-selects the cells just written.
+    return [Access("write", 30, 0xA5), Access("write", 30, 0x5A), Access("write", 31, 0xA5),
+            Access("read", 30, 0x5A), Access("read", 31, 0xA5)]
+
+
+def energy_bench():
+    return [Access("write", 30, 0xA5), Access("write", 31, 0x5A)] + [Access("read", 30 + cycle % 2, (0xA5, 0x5A)[cycle % 2])
+                                                                    for cycle in range(6)]
+
+
+def standby_bench():
+    return [Access("write", 30, 0xA5)]
+
+
+SEQUENCES = {"checkerboard": checkerboard, "read": read_bench, "write": write_bench, "energy": energy_bench,
+             "standby": standby_bench}
+
+
+def check_reads(accesses):
+    """Every read after the first must move every output bit, or a read that never updates dout would pass."""
+    last = None
+    for number, access in enumerate(accesses):
+        if access.kind == "read":
+            if last is not None and access.data ^ last != 0xFF:
+                raise ValueError(f"read {number} of address {access.address} leaves some bits of dout unmoved")
+            last = access.data
+
+
+# STIMULUS
+
+def levels(accesses, run_clock=True):
+    """{pin: [(time, level 0/1)]}: inputs change at the falling edge before their cycle."""
+    pins = {"rst_n": [(0, 0), (RESET_END, 1)], "clk": [(0, 0)], "en": [(0, 0)], "we": [(0, 0)]}
+    pins |= {f"addr{bit}": [(0, 0)] for bit in range(5)} | {f"din{bit}": [(0, 0)] for bit in range(BITS)}
+    for cycle, access in enumerate(accesses):
+        start = edge(cycle) - PERIOD / 2
+        wanted = {"en": access.kind != "idle", "we": access.kind == "write"}
+        wanted |= {f"addr{bit}": access.address >> bit & 1 for bit in range(5)}
+        if access.kind == "write":
+            wanted |= {f"din{bit}": access.data >> bit & 1 for bit in range(BITS)}
+        for pin, level in wanted.items():
+            if pins[pin][-1][1] != level:
+                pins[pin].append((start, int(level)))
+        if run_clock:
+            pins["clk"] += [(edge(cycle), 1), (edge(cycle) + PERIOD / 2, 0)]
+    last = edge(len(accesses)) - PERIOD / 2
+    for pin in ("en", "we"):
+        if pins[pin][-1][1]:
+            pins[pin].append((last, 0))
+    return pins
+
+
+def pwl(points):
+    """points start at time 0; each later change ramps over RAMP."""
+    volts = ("0", "{vdd}")
+    words = [f"0 {volts[points[0][1]]}"]
+    for (_, before), (time, after) in zip(points, points[1:]):
+        words += [f"{time * 1e9:.4f}n {volts[before]}", f"{(time + RAMP) * 1e9:.4f}n {volts[after]}"]
+    return " ".join(words)
+
+
+def stimulus(name, accesses, stop):
+    """Sources through kit buffers into the macro pins, from a bench supply apart from the macro's."""
+    lines = [f"* generated by benches/sequences.py ({name}); do not edit"]
+    for pin, points in levels(accesses).items():
+        lines.append(f"vs_{pin} s_{pin} 0 pwl({pwl(points)})")
+        lines.append(f"xb_{pin} {pin} s_{pin} vbench 0 sg13g2_buf_2")
+    lines.append(f".param t_stop={stop * 1e9:.4f}n")
+    return "\n".join(lines) + "\n"
+
+
+def cell_nodes():
+    """(bit, address, storage node path) of every cell, as the top netlist places them."""
+    nodes = []
+    for bit in range(BITS):
+        for column in range(2):
+            for row in range(ROWS):
+                if bit == 0 and column == 0:
+                    path = f"xdut.xcore.xcol0.xcell{row}"
+                elif bit == 0:
+                    path = f"xdut.xcol1_0.xcell{row}"
+                else:
+                    path = f"xdut.xslice{bit}.xcol{column}.xcell{row}"
+                nodes.append((bit, 2 * row + column, path))
+    return nodes
+
+
+def initial_state(pattern=0x00):
+    """.ic on both storage nodes of every cell; each word holds pattern."""
+    lines = [f"* generated by benches/sequences.py (every word 0x{pattern:02X}); do not edit"]
+    for bit, address, path in cell_nodes():
+        high = pattern >> bit & 1
+        lines.append(f".ic v({path}.q)={'{vdd}' if high else '0'} v({path}.qb)={'0' if high else '{vdd}'}")
+    return "\n".join(lines) + "\n"
+
+
+def storage_save():
+    lines = ["* generated by benches/sequences.py (storage nodes of every cell); do not edit"]
+    lines += [f".save v({path}.q) v({path}.qb)" for _, _, path in cell_nodes()]
+    return "\n".join(lines) + "\n"
+
+
+def stop_time(accesses, tail=PERIOD):
+    return edge(len(accesses)) + tail
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, make in SEQUENCES.items():
+        accesses = make()
+        check_reads(accesses)
+        tail = 60e-9 if name == "standby" else 0
+        (folder / f"{name}_stimulus.sp").write_text(stimulus(name, accesses, stop_time(accesses, tail) if tail else edge(len(accesses))))
+    (folder / "array_zero.sp").write_text(initial_state(0x00))
+    (folder / "storage_save.sp").write_text(storage_save())
+
+
+if __name__ == "__main__":
+    write_all(sys.argv[1] if len(sys.argv) > 1 else "benches/stimulus")

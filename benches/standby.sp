@@ -1,0 +1,24 @@
+sram32x8 standby current after a write, clock stopped low
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include fixture.sp
+.include stimulus/standby_stimulus.sp
+.include stimulus/array_zero.sp
+.include stimulus/storage_save.sp
+
+.option method=gear reltol=1e-3 klu
+.save i(vsup_array) i(vsup_periphery) i(vsup_ctrl)
+.tran 0.2n {t_stop} 0 0.5n
+
+.control
+run
+let array_current = -i(vsup_array)
+let periphery_current = -i(vsup_periphery)
+let ctrl_current = -i(vsup_ctrl)
+set wr_singlescale
+set wr_vecnames
+wrdata standby.txt all
+.endc
+.end

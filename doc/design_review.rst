@@ -1,0 +1,115 @@
+Design review of sram32x8
+=========================
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+specification, the architecture and the locked limits. They ran no simulation. Each finding below
+was worked into the design, and the last column names the bench, row or later step that covers it.
+A second reading of the plan gave the cases S1 and S2, which are kept in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Back-to-back writes where addr0 changes: the column selected in the previous cycle stays
+       open while the write driver pulls, its bitline falls with precharge off, and its
+       half-selected cell flips when the wordline rises.
+     - Serious
+     - col_select gates both mux polarities with wl_en through its own drivers, so the mux is
+       closed during precharge. we_en rises after the column select and after din has settled.
+     - Write bench (write 30, write 31 on the same row, read 30 back; row half_select_readback)
+       and the checkerboard, written in ascending order. The ss_cold and sf_cold runs come with
+       the corner rows of those benches.
+   * - R2
+     - The sense margin was taken on a bench that held only the column periphery, so the skew
+       between wordline and sense_start came from the bench's own sources.
+     - Serious
+     - sense_start goes through the dummy NAND3 in the predecoder, so the delay chain starts with
+       the wordline path. The sense bench runs the read path from a kit buffer on wl_en through
+       the predecoder, row 15, col_select and sram_core.
+     - Sense bench (rows sense_margin and sense_margin_zero). The comparison of its split with
+       the read bench's at ss_cold within 5 mV is still open (signoff/pending).
+   * - R3
+     - The generator took the peak current at the slow corner, about half of what the driver
+       carries at ff_hot, and so gave too few contacts and vias.
+     - Serious
+     - Width from the ss_cold edge. Fingers, contacts, Via1 and Metal1 width from the largest
+       drain current of the sized driver in a transient at ff_hot with the bcs wire corner.
+     - tests/test_drivers.py: a fixed device on a fixed capacitor with a known answer, and each
+       generated driver's stated peak against a fresh ff_hot transient.
+   * - R4
+     - The CPU budget left out the planted faults and assumed an unmeasured 10 minutes for the
+       checkerboard.
+     - Serious
+     - Faults aim at short benches. The CPU time of every bench is measured and recorded.
+     - README, table of bench CPU times. The measured checkerboard time is well above the
+       estimate (doc/design_notes.md).
+   * - R5
+     - sg13g2_dfrbp_1 alone takes 0.19 ns at typical, more than the share of control and
+       registers in the first access budget.
+     - Moderate
+     - Budget split again from the kit's Liberty (clk to wl_en 0.45 ns typical, 0.70 ns ss_cold).
+     - Read bench, stage intervals clk_to_wl_en, wl_en_to_wordline, wordline_to_sae, sae_to_dout.
+   * - R6
+     - Unwritten cells and the output latches started at their trip point in every whole-macro
+       deck, which gives false standby current and a first read from mid-rail.
+     - Moderate
+     - Every whole-macro deck sets both storage nodes of every cell by .ic and resets the output
+       latches with rst_n.
+     - Standby bench, figure storage_min_mv (smallest storage-node difference over the array).
+   * - R7
+     - With sae low during a write the isolation devices pass the low data line into the sense
+       latch and on to dout.
+     - Moderate
+     - dout_latch takes the sense outputs only while sae is high.
+     - Checkerboard, figure dout_moves, row dout_hold at every corner.
+   * - R8
+     - Read in ascending order the checkerboard words repeat in pairs, so 240 of 512 bits count
+       as correct even if the read never updates dout.
+     - Moderate
+     - Read orders in which every read moves every output bit (see S1).
+     - Checkerboard; benches/sequences.py refuses a sequence in which a read leaves a bit unmoved.
+   * - R9
+     - No bench checked the order of events, so a sequencer whose pre_n falls without waiting for
+       the wordline would pass every function check.
+     - Moderate
+     - The read and write benches print the five order-of-events intervals.
+     - Rows order_precharge_off, order_address_settled, order_split_ready,
+       order_write_data_settled and order_precharge_on. The model's check and the planted logic
+       fault come with the sequencer (signoff/pending).
+   * - R10
+     - Mismatch never reached a write.
+     - Moderate
+     - The function row runs two fixed-seed mismatch draws of the whole macro at every corner.
+     - Row function.
+   * - R11
+     - The split of the standby budget had no basis, because the kit's fast Liberty is at -40 C.
+     - Minor
+     - Array, periphery and control logic have their own supply pins (vdda, vdd, vddc), each fed
+       by its own source in the benches.
+     - Standby bench, figures array_ua, periphery_ua and ctrl_ua.
+   * - R12
+     - The read bench timed the drawn column in one polarity only.
+     - Minor
+     - Address 30 is read holding 0xA5 and holding 0x5A.
+     - Read bench, figures access_a30_one_ns and access_a30_zero_ns.
+   * - S1
+     - In the read bench the second read of address 30 found dout already equal to its data, so
+       its 0 read was never timed. The checkerboard read address 0 first in both patterns, where
+       dout already held the expected word.
+     - Moderate
+     - The read bench reads 31 before 30 in its second half. The first checkerboard is read in the
+       order 1, 0, 2, 3, 5, 4, 6, 7 and so on, the inverse in the order 0, 1, 3, 2 and so on.
+     - Read and checkerboard benches, and the sequence check in benches/sequences.py.
+   * - S2
+     - The sense margin took one stored value per sample, so a systematic offset that favours it
+       could pass while the opposite value misses.
+     - Moderate
+     - The sense bench reads the cell holding 1 and holding 0 in every sample and subtracts the
+       offset with its sign.
+     - Rows sense_margin (stored 1) and sense_margin_zero (stored 0), each at 3 sigma.

@@ -1,0 +1,244 @@
+"""Whole-macro figures on synthetic waveforms with known edges."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro  # noqa: E402
+import sequences  # noqa: E402
+from sequences import BITS, PERIOD, edge  # noqa: E402
+from waves import WaveError, crossing, read_wrdata  # noqa: E402
+
+VDD = 1.2
+STEP = 10e-12
+EDGE = 40e-12
+
+
+class Wave:
+    """A 0/vdd signal built from (time of 50% crossing, new level) steps with linear edges."""
+
+    def __init__(self, level=0):
+        self.steps = [(-1.0, level)]
+
+    def set(self, time, level):
+        self.steps.append((time, level))
+        return self
+
+    def at(self, time):
+        value = self.steps[0][1] * VDD
+        for when, level in sorted(self.steps[1:]):
+            before = value
+            target = level * VDD
+            if time >= when + EDGE / 2:
+                value = target
+            elif time > when - EDGE / 2:
+                value = before + (target - before) * (time - (when - EDGE / 2)) / EDGE
+        return value
+
+
+def write_file(path, waves, stop, step=STEP):
+    names = list(waves)
+    times = [index * step for index in range(int(stop / step) + 1)]
+    lines = [" ".join(["time"] + names)]
+    for time in times:
+        lines.append(" ".join([f"{time:.6e}"] + [f"{waves[name](time) if callable(waves[name]) else waves[name].at(time):.6e}" for name in names]))
+    path.write_text("\n".join(lines) + "\n")
+    return read_wrdata(path)
+
+
+def clock(count):
+    wave = Wave()
+    for cycle in range(count):
+        wave.set(edge(cycle), 1).set(edge(cycle) + PERIOD / 2, 0)
+    return wave
+
+
+def douts(accesses, access_times):
+    """dout bits moving access_times[cycle] after the clock in each read."""
+    waves = {f"dout{bit}": Wave() for bit in range(BITS)}
+    last = 0
+    for cycle, access in enumerate(accesses):
+        if access.kind == "read":
+            for bit in range(BITS):
+                if (access.data ^ last) >> bit & 1:
+                    waves[f"dout{bit}"].set(edge(cycle) + access_times.get(cycle, 1e-9), access.data >> bit & 1)
+            last = access.data
+    return waves
+
+
+# READ BENCH
+
+def read_waves(tmp_path, access_times, split_delay=0.2e-9):
+    accesses = sequences.read_bench()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, access_times)
+    signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
+    for cycle, access in enumerate(accesses):
+        start = edge(cycle)
+        signals["pre_n"].set(start + 0.10e-9, 1).set(start + PERIOD / 2 + 0.9e-9, 0)
+        signals["wl_en"].set(start + 0.40e-9, 1).set(start + 1.0e-9, 0)
+        signals["wl15"].set(start + 0.65e-9, 1).set(start + 1.3e-9, 0)
+        select = f"cs{access.address & 1}"
+        signals[select].set(start + 0.60e-9, 1).set(start + 1.25e-9, 0)
+        if access.kind == "read":
+            signals["sae"].set(start + 0.85e-9, 1).set(start + PERIOD / 2 + 0.4e-9, 0)
+    for bit in range(1, 5):
+        signals[f"a{bit}"].set(edge(0) + 0.25e-9, 1)
+    reads = [edge(cycle) + 0.65e-9 + split_delay for cycle, access in enumerate(accesses) if access.kind == "read"]
+
+    def split_line(time):
+        # dl0 falls at 0.5 V/ns from the moment 110 mV is reached minus 220 ps, so 110 mV at split_delay after wl15
+        for start in reads:
+            if start - 0.22e-9 <= time <= start + 2e-9:
+                return VDD - min(0.5e9 * (time - start + 0.22e-9), 0.4)
+        return VDD
+
+    waves |= signals | {"dl0": split_line, "dl_n0": lambda time: VDD}
+    return write_file(tmp_path / "read.txt", waves, edge(len(accesses)))
+
+
+def test_read_known_answer(tmp_path):
+    figures = macro.read(read_waves(tmp_path, {2: 1.3e-9, 3: 1.1e-9, 6: 1.2e-9, 7: 1.25e-9}), VDD)
+    assert figures["access_ns"] == pytest.approx(1.3, abs=0.02)
+    assert figures["access_a30_one_ns"] == pytest.approx(1.3, abs=0.02)
+    assert figures["access_a30_zero_ns"] == pytest.approx(1.25, abs=0.02)
+    assert figures["clk_to_wl_en_ns"] == pytest.approx(0.40, abs=0.02)
+    assert figures["wl_en_to_wordline_ns"] == pytest.approx(0.25, abs=0.02)
+    assert figures["wordline_to_sae_ns"] == pytest.approx(0.20, abs=0.02)
+    assert figures["precharge_off_ns"] == pytest.approx(0.50, abs=0.02)
+    assert figures["precharge_on_ns"] == pytest.approx(PERIOD / 2 * 1e9 + 0.9 - 1.3, abs=0.02)
+    assert figures["address_settled_ns"] == pytest.approx(0.15, abs=0.02)
+    assert figures["split_ready_ns"] == pytest.approx(0.0, abs=0.03)
+    assert figures["bits_correct"] == 32
+
+
+def test_read_picks_the_slowest_in_either_order(tmp_path):
+    first = macro.read(read_waves(tmp_path, {2: 2.5e-9, 7: 1.0e-9}), VDD)["access_ns"]
+    second = macro.read(read_waves(tmp_path, {2: 1.0e-9, 7: 2.5e-9}), VDD)["access_ns"]
+    assert first == pytest.approx(2.5, abs=0.02) and second == pytest.approx(2.5, abs=0.02)
+
+
+def test_split_after_sae_is_negative(tmp_path):
+    figures = macro.read(read_waves(tmp_path, {}, split_delay=0.4e-9), VDD)
+    assert figures["split_ready_ns"] == pytest.approx(-0.2, abs=0.03)
+
+
+# CHECKERBOARD
+
+def test_checkerboard_counts_wrong_bits_and_moves(tmp_path):
+    accesses = sequences.checkerboard()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    good = write_file(tmp_path / "good.txt", waves, edge(len(accesses)), 25e-12)
+    assert macro.checkerboard(good, VDD) == {"bits_correct": 512, "dout_moves": 0, "unmoved_bits": 0,
+                                              "slowest_access_ns": pytest.approx(1.0, abs=0.02)}
+    # dout0 stuck after the first read: it misses every later read that should move it
+    waves["dout0"] = Wave().set(edge(32) + 1e-9, 1)
+    stuck = macro.checkerboard(write_file(tmp_path / "stuck.txt", waves, edge(len(accesses)), 25e-12), VDD)
+    # Reads alternate 0xFF and 0x00, so a stuck-high dout0 is wrong in half of each pattern's 32 reads
+    assert stuck["bits_correct"] == 512 - 16 - 16
+    # dout1 follows the first write of the inverse and falls back in the next: one move in each write cycle
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    waves["dout1"].set(edge(64) + 1e-9, 1).set(edge(65) + 1e-9, 0)
+    moved = macro.checkerboard(write_file(tmp_path / "moved.txt", waves, edge(len(accesses)), 25e-12), VDD)
+    assert moved["dout_moves"] == 2
+
+
+def test_checkerboard_read_orders_move_every_bit():
+    sequences.check_reads(sequences.checkerboard())
+    reads = [access for access in sequences.checkerboard() if access.kind == "read"]
+    assert [access.address for access in reads[:8]] == [1, 0, 2, 3, 5, 4, 6, 7]
+    assert [access.address for access in reads[32:40]] == [0, 1, 3, 2, 4, 5, 7, 6]
+    with pytest.raises(ValueError):
+        sequences.check_reads([sequences.Access("read", 0, 0x00), sequences.Access("read", 1, 0x0F)])
+
+
+# WRITE BENCH
+
+def test_write_time_known_answer(tmp_path):
+    accesses = sequences.write_bench()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    signals = {name: Wave() for name in ("wl_en", "pre_n", "we_en", "wl15", "cs0", "cs1")} | {f"d{bit}": Wave() for bit in range(BITS)}
+    node, inverse = Wave(0), Wave(1)
+    flips = {0: 0.30e-9, 1: 0.45e-9}
+    for cycle, access in enumerate(accesses):
+        start = edge(cycle)
+        signals["pre_n"].set(start + 0.10e-9, 1).set(start + PERIOD / 2 + 1.0e-9, 0)
+        signals["wl_en"].set(start + 0.40e-9, 1).set(start + PERIOD / 2 + 0.2e-9, 0)
+        signals["wl15"].set(start + 0.65e-9, 1).set(start + PERIOD / 2 + 0.5e-9, 0)
+        signals[f"cs{access.address & 1}"].set(start + 0.60e-9, 1).set(start + PERIOD / 2 + 0.45e-9, 0)
+        if access.kind == "write":
+            signals["we_en"].set(start + 0.80e-9, 1).set(start + PERIOD / 2 + 0.3e-9, 0)
+            for bit in range(BITS):
+                signals[f"d{bit}"].set(start + 0.2e-9, access.data >> bit & 1)
+        if cycle in flips:
+            level = accesses[cycle].data & 1
+            node.set(start + 0.65e-9 + flips[cycle], level)
+            inverse.set(start + 0.65e-9 + flips[cycle], 1 - level)
+    waves |= signals | {"q15": node, "qb15": inverse}
+    figures = macro.write(write_file(tmp_path / "write.txt", waves, edge(len(accesses))), VDD)
+    assert figures["write_ns"] == pytest.approx(0.45, abs=0.02)
+    assert figures["write_data_settled_ns"] == pytest.approx(0.20, abs=0.02)
+    assert figures["precharge_on_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["readback_bits"] == 16
+
+
+# INPUTS THAT MUST FAIL
+
+def test_missing_signal_fails(tmp_path):
+    accesses = sequences.read_bench()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    with pytest.raises(WaveError):
+        macro.read(write_file(tmp_path / "short.txt", waves, edge(len(accesses))), VDD)
+
+
+@pytest.mark.parametrize("text", ["", "time clk\n0 0\n", "time clk\n0 0\n1e-9 x\n", "clk dout0\n0 0\n1 1\n",
+                                  "time clk\n0 0\n1e-9 1 2\n", "time clk\n1e-9 0\n0 1\n", "time clk\n0 0\n1e-9 nan\n"])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        read_wrdata(path)
+
+
+def test_script_exits_non_zero_without_its_file(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/macro.py"), "read", "--file", str(tmp_path / "none.txt"),
+                           "--vdd", "1.2"], capture_output=True, text=True)
+    assert done.returncode != 0 and "was not written" in done.stderr
+
+
+def test_crossing_direction_and_interpolation():
+    wave = ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0])
+    assert crossing(wave, 0.25, True) == pytest.approx(0.25)
+    assert crossing(wave, 0.25, False) == pytest.approx(2.75)
+    assert crossing(wave, 0.25, True, after=0.5) is None
+
+
+# STANDBY BENCH
+
+def standby_waves(tmp_path, weak_cell, weak_mv, currents):
+    stop = edge(1) + 60e-9
+    waves = {f"{part}_current": (lambda value: lambda time: value)(value) for part, value in currents.items()}
+    for _, _, path in sequences.cell_nodes():
+        low = weak_mv * 1e-3 if path == weak_cell else 0.0
+        waves[f"{path}.q"] = (lambda value: lambda time: value)(low)
+        waves[f"{path}.qb"] = lambda time: VDD
+    return write_file(tmp_path / "standby.txt", waves, stop, 2e-9)
+
+
+def test_standby_known_answer(tmp_path):
+    weak = sequences.cell_nodes()[77][2]
+    figures = macro.standby(standby_waves(tmp_path, weak, 900, {"array": 0.4e-6, "periphery": 0.25e-6, "ctrl": 0.1e-6}), VDD)
+    assert figures["array_ua"] == pytest.approx(0.4) and figures["ctrl_ua"] == pytest.approx(0.1)
+    assert figures["leakage_ua"] == pytest.approx(0.75)
+    assert figures["storage_min_mv"] == pytest.approx(VDD * 1e3 - 900, abs=0.5)
+
+
+def test_standby_needs_every_cell(tmp_path):
+    waves = standby_waves(tmp_path, "", 0, {"array": 1e-6, "periphery": 1e-6, "ctrl": 1e-6})
+    del waves[sequences.cell_nodes()[3][2] + ".q"]
+    with pytest.raises(WaveError):
+        macro.standby(waves, VDD)

@@ -1,0 +1,73 @@
+# Design notes
+
+Each design failure met while building the macro, with its cause and fix, and each recorded attempt at a missed limit.
+Figures name their run. All of them come from the schematic (no layout is drawn yet).
+
+## Controller and timing
+
+- **Write strobe ahead of the column select.** The first controller delayed we_en by one sg13g2_dlygate4sd2_1 after
+  clk_word. The write bench at tt measured write_data_settled_ns = -0.071 ns, because the complementary mux gate
+  (cs0_n) falls one stage later than cs0. Fix: the write delay is a sg13g2_dlygate4sd3_1. The same bench then gave
+  +0.102 ns and a write time of 0.36 ns (wordline 50% to storage-node crossing).
+- **sense_start arrived early.** wl_en and sense_start come from identical sg13g2_buf_4 cells, but wl_en carried ten
+  gate inputs and sense_start one, so sense_start led by 23 ps at tt and 33 ps at ss_cold. Fix: the predecoder
+  puts idle copies of the eight NAND3 and two col_select NAND2 inputs on sense_start. The skew is about 2 ps.
+- **Dummy NAND3 and sae.** The architecture takes sense_start from the dummy NAND3 and lets sae end the wordline
+  while sae stays high until clk falls. Both cannot hold if the dummy NAND3 is driven by wl_en, because wl_en falls
+  at sae. We give the controller two strobes of equal timing: wl_en, which a flip-flop clocked by sae ends, and
+  sense_start, which lasts until clk falls. The dummy NAND3 is driven by sense_start and starts the delay chain, so
+  the sense timing still starts where the wordline path starts.
+
+## Bitcell and column
+
+- **Sizes not taken.** Writing device sizes through parameters (`w={wpre}u`) gave the same precharge time for 0.15,
+  0.3 and 1 um, so the sizes were not applied. Fix: the committed netlists use literal sizes.
+- **Planted slip too close to the limit.** The first cell (pull-down 0.3 um, access 0.15/0.25 um) met the read noise
+  margin easily, but with the pull-down and access widths swapped it still gave 88 mV (10 seeds, fs_hot). The
+  pull-down went to 0.4 um and the access length to 0.18 um. The margin is now 166.8 mV at fs_hot (30 seeds) and the
+  swapped cell gives 44 mV.
+- **Read current.** About 20 uA at ss_cold is not reachable at minimum width without more leakage. Narrow devices
+  carry more current per um than the 1 um table shows, and longer devices have a lower threshold and leak about five
+  times more at L 0.25 um. L 0.18 um gives 29 uA and 1.54 nA of cell leakage at ff_hot.
+
+## Decoder and drivers
+
+- **Delay sweep cut short.** A 0.5 um NAND3 into 100 fF at ss_cold had not finished its edge within a 3 ns
+  half-period, so its measure failed. The sweep stimulus now has 6 ns half-periods.
+- **No legal finger count.** The wl_driver first stage at 0.60 um carried 0.31 mA at ff_hot, more than one contact
+  takes (0.3 mA), and fingers below 0.5 um are not allowed. The generator now widens a device in 0.1 um steps until
+  its contacts carry the peak.
+- **Decoder too slow.** With 1.0 um NAND3s the path from wl_en to the wordline took 291 ps at tt and 478 ps at
+  ss_cold. With 1.5 um NAND3s and the wl_driver sized for 21.9 fF it takes 248 and 402 ps.
+
+## Benches
+
+- **First read after reset.** The sequence check first demanded that every read move every output bit. The first
+  read of the read bench (0xA5 after reset) cannot, so the check now applies from the second read on. Address 30's
+  bit 0 is still timed in both directions.
+- **Standby current rang.** With the trapezoidal method the supply currents rang by about 4.7 uA from step to step,
+  against a settled current of a few nA. The standby and energy decks use Gear integration.
+- **A measure repeated the run.** A deck with `.meas` lines and a `.control` block that calls `run` was simulated
+  twice by ngspice in batch mode, and the second pass reported the `param` measures as failed. The standby figures
+  are now computed in benches/macro.py from the waveforms, and no deck mixes the two.
+
+## Simulation time
+
+The whole macro holds about 3,000 PSP devices and 11,000 equations. An operating point with the .ic of every cell
+costs about 230 Newton iterations. The read bench (9 cycles, 90 ns) took 135 s at tt with one thread, while other
+runs shared the machine. Its accounting showed that device evaluation takes almost all of the time: about 25 ms per
+Newton iteration and about 6 iterations per accepted time point, with 70 to 80 points per clock cycle. Saved nodes
+are already limited to those measured. We tried, on 40 ns of the read bench:
+
+| setting | points | iterations | seconds |
+|---|---|---|---|
+| Gear, reltol 1e-4, sparse solver, 0.1 ns step limit | 1165 per 90 ns | | 122 per 90 ns |
+| trapezoidal, reltol 1e-3, KLU, 0.5 ns step | 293 | 1721 | 58 |
+| same, trtol 20 | 208 | 1624 | 58 |
+| reltol 2e-3, trtol 10 | 119 | 4214 | 61 |
+| reltol 1e-3, abstol 1e-10, vntol 1e-5 | 293 | 1711 | 54 |
+
+The KLU solver halved the time against the default sparse solver, and reltol 1e-3 halved the points against 1e-4.
+Looser settings cut points but not iterations. The benches use the trapezoidal method, reltol 1e-3 and KLU (Gear
+for the standby and energy decks). Extrapolated from the read bench, the checkerboard (129 cycles) takes about
+30 minutes at one corner, twice the 15-minute mark and three times the architecture's estimate.
