@@ -121,6 +121,12 @@ def split_time(waves, start, until, split, cycle):
     raise WaveError(f"the split at the sense amplifier never reached {split * 1e3:.0f} mV in cycle {cycle}")
 
 
+def split_at_sae(waves, cycle, vdd):
+    """|dl0 - dl_n0| when sae crosses 50% in the read of this cycle, in mV."""
+    sense = need(first_cross(waves, "sae", vdd, True, edge(cycle), edge(cycle + 1)), f"sae rising in cycle {cycle}")
+    return abs(value_at(signal(waves, "dl0"), sense) - value_at(signal(waves, "dl_n0"), sense)) * 1e3
+
+
 def stages(waves, cycle, vdd):
     """Read stages of one cycle at address 30: clk, wl_en, wordline 15, sae, dout0, in ns."""
     clock = clock_edge(waves, cycle, vdd)
@@ -147,6 +153,7 @@ def read(waves, vdd):
             bit_zero = [time for number, bit, time in times if number == cycle and bit == 0]
             if bit_zero:
                 figures[f"access_a30_{polarity}_ns"] = bit_zero[0] * 1e9
+            figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, cycle, vdd)
             if polarity == "one":
                 figures |= stages(waves, cycle, vdd)
     figures |= {"bits_correct": correct, "dout_moves": moves}

@@ -1,14 +1,14 @@
 .subckt delay_chain in out vdd vss
 
 * DELAY
-* Five inverting stages. The delay is set by the two small stages, sized so that
-* sae follows the 110 mV split point at sf_cold and ss_cold by 17 to 38 ps.
+* Five inverting stages. The delay is set by the two small stages, long enough that sae
+* follows the 110 mV split point in the whole macro at every corner.
 xp1 n1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ first load on sense_track_n kept small, so the dummy NAND3 sees a line-like load
 xn1 n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as xp1
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum-width delay stage; chain 0.28 ns at tt, 0.47 ns at ss_cold
-xn2 n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xp2
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as xp2
-xn3 n3 n2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xp2
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 $ minimum-width delay stage, L 0.25 um for the read bench split at ss_cold
+xn2 n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 $ as xp2
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 $ as xp2
+xn3 n3 n2 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 $ as xp2
 
 * DRIVER
 xp4 n4 n3 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ fan-out about 5 into the last stage

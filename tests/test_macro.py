@@ -113,6 +113,7 @@ def test_read_known_answer(tmp_path):
     assert figures["precharge_on_ns"] == pytest.approx(PERIOD / 2 * 1e9 + 0.9 - 1.3, abs=0.02)
     assert figures["address_settled_ns"] == pytest.approx(0.15, abs=0.02)
     assert figures["split_ready_ns"] == pytest.approx(0.0, abs=0.03)
+    assert figures["split_a30_one_mv"] == pytest.approx(110, abs=8)
     assert figures["bits_correct"] == 32
 
 
