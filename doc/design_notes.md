@@ -40,6 +40,31 @@ Figures name their run. All of them come from the schematic (no layout is drawn 
 - **Decoder too slow.** With 1.0 um NAND3s the path from wl_en to the wordline took 291 ps at tt and 478 ps at
   ss_cold. With 1.5 um NAND3s and the wl_driver sized for 21.9 fF it takes 248 and 402 ps.
 
+## Sense path
+
+- **Splits far too large.** The first delay chain (delay stages at L 0.5 um) let the split grow to 660 mV. The delay
+  stages went to L 0.13 um and the last stage was made stronger.
+- **Slow sae edge.** At ss_cold the sae edge took about 250 ps and the latch slowed. The chain's last two stages are
+  2/1 um and 10/4 um.
+- **sae ahead of the split in the macro.** With the delay stages at L 0.13 um the sense bench put sae 18 to 51 ps
+  after the 110 mV point, but the read bench on the whole macro measured split_ready_ns = -0.026 ns at tt. The
+  delay stages went to L 0.2 um (ss_cold +6 ps, the thinnest corner) and then to L 0.25 um, which gave +84 ps at tt
+  and +50 ps at ss_cold. The split at sae is now about 370 mV at tt (sense bench, 4 samples), and the read energy
+  at tt 2.36 pJ.
+- **Offset search undecided.** With no mismatch at ss_cold the search first gave +90 mV, because the amplifier had
+  not resolved when each search run stopped. Each run now lasts until sae plus 1 ns and decides on
+  sa_out - sa_out_n. A step that landed exactly on zero never resolved, so the bracket is shifted by 0.3 mV.
+- **Sense run time.** A run took over 70 s. The cost was per time point, so the search uses a 50 ps step limit,
+  `alter` in place of a reload (which keeps the sample's mismatch), `uic` and reltol 3e-4. On one seed that gave the
+  same offset as reltol 1e-4, while 1e-3 moved it by 0.4 mV.
+- **Column select under-sized.** col_select was sized for 16 mux gates of 0.5 um, but the mux uses 1.0 um devices,
+  so each line carried about 44 fF against 25 fF. Its last stages went from 1.5/3.0 um to 2.5/5.0 um. The column
+  select lines also had their 40 um of wire counted twice (in col_select and in the top netlist); the top no longer
+  adds it.
+- **Write strobe margin at ss_cold.** With one sg13g2_dlygate4sd3_1 behind clk_word the write bench gave
+  write_data_settled_ns = +0.011 ns at ss_cold. A sg13g2_dlygate4sd1_1 was added, which gave +0.235 ns at ss_cold
+  and +0.219 ns at tt. The write time grew to 0.64 ns at ss_cold, against 2.0 ns.
+
 ## Benches
 
 - **First read after reset.** The sequence check first demanded that every read move every output bit. The first
