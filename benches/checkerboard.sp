@@ -7,7 +7,7 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 .include stimulus/checkerboard_stimulus.sp
 .include stimulus/array_zero.sp
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .tran 0.5n {t_stop}
 

@@ -7,7 +7,7 @@ sram32x8 read energy over steady 100 MHz reads that toggle every output
 .include stimulus/energy_stimulus.sp
 .include stimulus/array_zero.sp
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .save i(vsup_array) i(vsup_periphery) i(vsup_ctrl)
 .tran 0.5n {t_stop}
 

@@ -7,7 +7,7 @@ sram32x8 read of both polarities at address 30, with stage and order-of-events i
 .include stimulus/read_stimulus.sp
 .include stimulus/array_zero.sp
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(xdut.wl_en) v(xdut.pre_n) v(xdut.sae) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
 .save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.dl0) v(xdut.dl_n0)

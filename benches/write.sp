@@ -7,7 +7,7 @@ sram32x8 write of both values into the cell of address 30, half-selected by a wr
 .include stimulus/write_stimulus.sp
 .include stimulus/array_zero.sp
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-3 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(xdut.wl_en) v(xdut.pre_n) v(xdut.we_en) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
 .save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7)

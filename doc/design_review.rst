@@ -48,7 +48,7 @@ A second reading of the plan gave the cases S1 and S2, which are kept in the sam
      - Serious
      - Faults aim at short benches. The CPU time of every bench is measured and recorded.
      - README, table of bench CPU times. The measured checkerboard time is well above the
-       estimate (doc/design_notes.md).
+       estimate (design notes, section Simulation time).
    * - R5
      - sg13g2_dfrbp_1 alone takes 0.19 ns at typical, more than the share of control and
        registers in the first access budget.

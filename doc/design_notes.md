@@ -76,6 +76,16 @@ Figures name their run. All of them come from the schematic (no layout is drawn 
   twice by ngspice in batch mode, and the second pass reported the `param` measures as failed. The standby figures
   are now computed in benches/macro.py from the waveforms, and no deck mixes the two.
 
+- **Timestep too small in a mismatch draw.** The first full sign-off run used the trapezoidal method for the read,
+  write and checkerboard decks. The checkerboard at tt, mismatch sample 1, stopped at 735 ns with "timestep too
+  small" at an inner node of the o21ai cell that makes pre_n in sram_ctrl. With Gear integration two more draws
+  stopped in the same way at the same node (tt sample 2 at 411 ns, ff_hot sample 1 at 581 ns), mostly just as
+  clk_late rises. That node lies between the two series PMOS of the cell (clk and clk_late), so it floats while clk is
+  high and its voltage is set by leakage alone. We reran tt sample 2 with four settings: gmin 1e-11 stopped at 441 ns,
+  while the sparse solver, reltol 1e-4 and a 1 Tohm shunt on every node (rshunt 1e12) all passed that point. The
+  whole-macro decks now use Gear, reltol 1e-3, KLU and rshunt 1e12, which costs no time. The shunt adds about 1.2 pA
+  a node at vdd. The standby deck, a single write, is left without it so that its currents are not raised.
+
 ## Simulation time
 
 The whole macro holds about 3,000 PSP devices and 11,000 equations. An operating point with the .ic of every cell
