@@ -212,18 +212,19 @@ repeat 10
   let last = length(v(sa_out)) - 1
   let decision = v(sa_out)[last] - v(sa_out_n)[last]
   let bracket = $hi - $lo
+  * An input within about a millivolt of the offset leaves the latch short of a full swing by the end
+  * of the run. Its lean still gives the side, so the halving goes on; more than two such steps while
+  * the bracket is wider than 2 mV mean an amplifier that does not resolve.
   if abs(decision) < $halfv
-    if bracket > 0.5m
-      set unresolved = 1
+    if bracket > 2m
+      let count = $unresolved + 1
+      set unresolved = "$&count"
     end
-    set lo = "$midv"
+  end
+  if decision > 0
     set hi = "$midv"
   else
-    if decision > 0
-      set hi = "$midv"
-    else
-      set lo = "$midv"
-    end
+    set lo = "$midv"
   end
 end
 
@@ -232,7 +233,7 @@ end
 * right while its split exceeds the offset, a stored 0 while its split exceeds
 * minus the offset, so both margins are positive when the read is safe.
 let offset = ($lo + $hi)/2
-if $unresolved > 0
+if $unresolved > 2
   echo "error: the sense amplifier did not resolve in the offset search"
 else
   if abs(offset) > 99m

@@ -76,15 +76,23 @@ Figures name their run. All of them come from the schematic (no layout is drawn 
   twice by ngspice in batch mode, and the second pass reported the `param` measures as failed. The standby figures
   are now computed in benches/macro.py from the waveforms, and no deck mixes the two.
 
-- **Timestep too small in a mismatch draw.** The first full sign-off run used the trapezoidal method for the read,
-  write and checkerboard decks. The checkerboard at tt, mismatch sample 1, stopped at 735 ns with "timestep too
-  small" at an inner node of the o21ai cell that makes pre_n in sram_ctrl. With Gear integration two more draws
-  stopped in the same way at the same node (tt sample 2 at 411 ns, ff_hot sample 1 at 581 ns), mostly just as
-  clk_late rises. That node lies between the two series PMOS of the cell (clk and clk_late), so it floats while clk is
-  high and its voltage is set by leakage alone. We reran tt sample 2 with four settings: gmin 1e-11 stopped at 441 ns,
-  while the sparse solver, reltol 1e-4 and a 1 Tohm shunt on every node (rshunt 1e12) all passed that point. The
-  whole-macro decks now use Gear, reltol 1e-3, KLU and rshunt 1e12, which costs no time. The shunt adds about 1.2 pA
-  a node at vdd. The standby deck, a single write, is left without it so that its currents are not raised.
+- **Timestep too small in mismatch draws.** Some mismatch draws of the checkerboard stop with "timestep too small"
+  at one node, the inner node of the two series PMOS (clk and clk_late) of the o21ai cell that makes pre_n in
+  sram_ctrl. That node floats while clk is high. The draws ff_hot sample 1 (at 580.8 ns), ff_hot sample 2 (1100.9 ns)
+  and ss_cold sample 1 (1101.8 ns) stop in this way, most of them just as clk_late rises. The nominal runs and the
+  other draws finish. We reran ff_hot sample 1 (and tt sample 2, which stopped at 411 ns with an earlier setting):
+  - trapezoidal integration, reltol 1e-3, KLU: stops (tt sample 1 at 735 ns in the first full run);
+  - Gear integration, reltol 1e-3, KLU: stops at 580.843 ns;
+  - Gear with gmin 1e-11: stops (tt sample 2 at 441 ns);
+  - Gear with the default sparse solver in place of KLU: stops at 580.843 ns;
+  - Gear with a 1 Tohm shunt on every node (rshunt 1e12): stops at 580.843 ns, although it carried tt sample 2
+    through the whole run;
+  - the o21ai inputs exchanged (clk_late on the supply-side PMOS): stops at 450.8 ns.
+  Every setting stops at the same instant in the same draw, so the cause lies in the device evaluation at that bias,
+  not in the time step. The function and dout_hold rows stay open until the pre_n gate is rebuilt without a series
+  stack of two overlapping clocks, or the failing draws are otherwise carried through. The whole-macro decks keep
+  Gear, reltol 1e-3, KLU and rshunt 1e12. The shunt adds about 1.2 pA a node at vdd, so the standby deck, a single
+  write, is left without it.
 
 ## Simulation time
 
