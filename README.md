@@ -41,7 +41,36 @@ estimated wire loads.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn), and every one but the sense rows comes from one run of
+`.ci/run` (`signoff run signoff/sram.toml` whole, in a clean clone) on 2026-12-25 at the commit that added the node
+shunt to the whole-macro decks. The circuits have not changed since that run except for the offset search of the
+sense bench. The sense rows come from `signoff sim signoff/sram.toml sense --corner ss_cold,ff_hot --samples 11` at
+the next commit. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
+sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
+
+| figure | limit | result | where | status |
+|---|---|---|---|---|
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | met |
+| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in 7 draws; 3 draws unmeasured (ngspice stops) | all corners | open |
+| read access, clock edge to valid data | at most 5.0 ns | 2.06 ns (tt 1.31, sf_cold 1.64, fs_hot 1.68, ff_hot 0.94) | ss_cold | met |
+| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.65 ns (tt 0.45) | ss_cold | met |
+| read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | met |
+| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 220.3 mV (11 draws) | ss_cold | met at ss_cold and ff_hot |
+| the same, stored 0 | at least 50 mV | 214.2 mV (11 draws) | ss_cold | met at ss_cold and ff_hot |
+| read energy per access, 100 MHz | at most 4 pJ | 2.39 pJ | tt | met |
+| standby leakage | at most 2 uA | 1.29 uA | ff_hot | met |
+| model access time against transistors | within 10% | not built | | open |
+| stretch: read access, extracted core | at most 2.0 ns | 1.31 ns on the schematic | tt | printed, gates nothing |
+
+The read bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.54 ns, wl_en to
+wordline 0.26 ns, wordline to sae 0.20 ns and sae to dout 0.33 ns. The five order-of-events intervals stay
+positive at every corner. Their smallest values are 0.20 ns (precharge off, ff_hot), 0.19 ns (address settled,
+ff_hot), 0.09 ns (split ready, sf_cold), 0.20 ns (write data settled, ff_hot) and 0.64 ns (precharge on, ff_hot).
+
+![Read of address 30 at tt](doc/read_tt.png)
+
+The plot shows the read of address 30 holding 0xA5 at tt, from `signoff sim signoff/sram.toml read --corner tt`
+with the delay chain as it is now, drawn by `doc/plot_read.py`.
 
 ## Ports
 
@@ -75,7 +104,21 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-CPU_TABLE
+The CPU time of each bench, one ngspice thread a run, was taken from the run folders of the same `.ci/run`
+(8 cores, all busy):
+
+| bench | runs in `signoff run` | time a run |
+|---|---|---|
+| checkerboard | 11 | 29 to 34 min (129 cycles); a stopped draw ends early |
+| read | 5 | 3.2 min |
+| write | 5 | 2.4 min |
+| energy | 1 | 2.3 min |
+| standby | 1 | 1.0 min |
+| rnm | 150 | 1 s |
+| sense | 150 | 56 s (84 s at most) |
+
+The whole `.ci/run` took 65 minutes, most of it in the checkerboard. The design notes explain the checkerboard's
+time and what was tried to cut it.
 
 ## Layout of the repository
 

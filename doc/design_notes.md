@@ -87,7 +87,8 @@ Figures name their run. All of them come from the schematic (no layout is drawn 
   - Gear with the default sparse solver in place of KLU: stops at 580.843 ns;
   - Gear with a 1 Tohm shunt on every node (rshunt 1e12): stops at 580.843 ns, although it carried tt sample 2
     through the whole run;
-  - the o21ai inputs exchanged (clk_late on the supply-side PMOS): stops at 450.8 ns.
+  - the o21ai inputs exchanged (clk_late on the supply-side PMOS): stops at 450.8 ns;
+  - Gear, reltol 1e-4, KLU, rshunt 1e12: stopped by hand after 46 minutes with no error, so not concluded.
   Every setting stops at the same instant in the same draw, so the cause lies in the device evaluation at that bias,
   not in the time step. The function and dout_hold rows stay open until the pre_n gate is rebuilt without a series
   stack of two overlapping clocks, or the failing draws are otherwise carried through. The whole-macro decks keep
@@ -112,5 +113,9 @@ are already limited to those measured. We tried, on 40 ns of the read bench:
 
 The KLU solver halved the time against the default sparse solver, and reltol 1e-3 halved the points against 1e-4.
 Looser settings cut points but not iterations. The benches use the trapezoidal method, reltol 1e-3 and KLU (Gear
-for the standby and energy decks). Extrapolated from the read bench, the checkerboard (129 cycles) takes about
-30 minutes at one corner, twice the 15-minute mark and three times the architecture's estimate.
+for the standby and energy decks). Later the read, write, checkerboard and energy decks moved to Gear with a node
+shunt. Extrapolated from the read bench, the checkerboard (129 cycles) would take about 30 minutes at one corner. In the full sign-off run it took 29
+minutes at tt and up to 34 minutes elsewhere, with 8 runs sharing the machine. That is twice the 15 minutes we allow
+a corner run and three times the architecture's estimate, and it makes the whole sign-off run last 65 minutes. We
+found no setting that cuts the Newton iterations. About 940 of the devices are kit cells: 600 in sram_ctrl, 68 in the
+17 input buffers and 272 in the 8 output-load flip-flops, against 1,536 in the array.
