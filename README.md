@@ -62,15 +62,16 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | model access time against transistors | within 10% | not built | | open |
 | stretch: read access, extracted core | at most 2.0 ns | 1.31 ns on the schematic | tt | printed, gates nothing |
 
-The read bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.54 ns, wl_en to
-wordline 0.26 ns, wordline to sae 0.20 ns and sae to dout 0.33 ns. The five order-of-events intervals stay
+The read bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.51 ns, wl_en to
+wordline 0.25 ns, wordline to sae 0.25 ns and sae to dout 0.30 ns, and the split at sae is 385 mV. The five order-of-events intervals stay
 positive at every corner. Their smallest values are 0.20 ns (precharge off, ff_hot), 0.19 ns (address settled,
 ff_hot), 0.09 ns (split ready, sf_cold), 0.20 ns (write data settled, ff_hot) and 0.64 ns (precharge on, ff_hot).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
-The plot shows the read of address 30 holding 0xA5 at tt, from `signoff sim signoff/sram.toml read --corner tt`
-with the delay chain as it is now, drawn by `doc/plot_read.py`.
+The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from an earlier run of
+`signoff sim signoff/sram.toml read --corner tt`, with the present delay chain but before the whole-macro decks
+moved to Gear integration.
 
 ## Ports
 
