@@ -41,11 +41,9 @@ estimated wire loads.
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn), and every one but the sense rows comes from one run of
-`.ci/run` (`signoff run signoff/sram.toml` whole, in a clean clone) on 2026-12-25 at the commit that added the node
-shunt to the whole-macro decks. The circuits have not changed since that run except for the offset search of the
-sense bench. The sense rows come from `signoff sim signoff/sram.toml sense --corner ss_cold,ff_hot --samples 11` at
-the next commit. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
+Every figure comes from the schematic (no layout is drawn) and from one run of `.ci/run` (`signoff run
+signoff/sram.toml` whole, in a clean clone) on 2026-12-25, at the commit that let the sense bench's offset search go
+on through slow decisions. It ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
 sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
 | figure | limit | result | where | status |
@@ -55,8 +53,8 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | read access, clock edge to valid data | at most 5.0 ns | 2.06 ns (tt 1.31, sf_cold 1.64, fs_hot 1.68, ff_hot 0.94) | ss_cold | met |
 | write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.65 ns (tt 0.45) | ss_cold | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | met |
-| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 220.3 mV (11 draws) | ss_cold | met at ss_cold and ff_hot |
-| the same, stored 0 | at least 50 mV | 214.2 mV (11 draws) | ss_cold | met at ss_cold and ff_hot |
+| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 216.1 mV (30 draws a corner) | ss_cold | met |
+| the same, stored 0 | at least 50 mV | 217.5 mV (30 draws a corner) | ss_cold | met |
 | read energy per access, 100 MHz | at most 4 pJ | 2.39 pJ | tt | met |
 | standby leakage | at most 2 uA | 1.29 uA | ff_hot | met |
 | model access time against transistors | within 10% | not built | | open |
@@ -105,7 +103,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each bench, one ngspice thread a run, was taken from the run folders of the same `.ci/run`
+The CPU time of each bench, one ngspice thread a run, was taken from the run folders of the previous `.ci/run`
 (8 cores, all busy):
 
 | bench | runs in `signoff run` | time a run |
@@ -118,7 +116,7 @@ The CPU time of each bench, one ngspice thread a run, was taken from the run fol
 | rnm | 150 | 1 s |
 | sense | 150 | 56 s (84 s at most) |
 
-The whole `.ci/run` took 65 minutes, most of it in the checkerboard. The design notes explain the checkerboard's
+The whole `.ci/run` took 59 to 65 minutes, most of it in the checkerboard. The design notes explain the checkerboard's
 time and what was tried to cut it.
 
 ## Layout of the repository
