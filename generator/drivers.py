@@ -624,6 +624,21 @@ def render(result):
     return "\n".join(lines) + "\n"
 
 
+def size_all(drivers, circuits=ROOT / "circuits", tables=ROOT / "tables"):
+    """Sized drivers and their messages, two at a time."""
+    caps = read_caps(Path(tables) / "delay_caps.csv")
+    with tempfile.TemporaryDirectory(prefix="drivers_") as scratch:
+        def one(driver):
+            folder = Path(scratch) / driver
+            folder.mkdir()
+            messages = []
+            result = size_driver(driver, circuits, caps, folder, messages.append)
+            return result, messages
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return list(pool.map(one, drivers))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="size the wordline, precharge and write drivers")
     parser.add_argument("outdir", nargs="?", default=str(ROOT / "generator"))
@@ -633,18 +648,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        caps = read_caps(Path(args.tables) / "delay_caps.csv")
-        drivers = args.only or list(PORTS)
-        with tempfile.TemporaryDirectory(prefix="drivers_") as scratch:
-            def one(driver):
-                folder = Path(scratch) / driver
-                folder.mkdir()
-                messages = []
-                result = size_driver(driver, args.circuits, caps, folder, messages.append)
-                return result, messages
-
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                outcomes = list(pool.map(one, drivers))
+        outcomes = size_all(args.only or list(PORTS), args.circuits, args.tables)
     except (SimulationError, ValueError, FileNotFoundError) as error:
         print(f"drivers.py: {error}", file=sys.stderr)
         return 1

@@ -59,9 +59,13 @@ def count_fit(length, size, space, margin):
     return max(1, int((length - 2 * margin + space + 1e-9) // (size + space)))
 
 
-def cont_column(cell, x, y0, y1):
+def cont_column(cell, x, y0, y1, count=None):
     """Contacts centred on x along y0..y1, with a Metal1 strip carrying the endcaps."""
     n = count_fit(y1 - y0, CONT_SIZE, CONT_SPACE, 0.0)
+    if count is not None:
+        if count > n:
+            raise ValueError(f"{count} contacts do not fit in {y1 - y0:.3f} um")
+        n = count
     span = n * CONT_SIZE + (n - 1) * CONT_SPACE
     start = (y0 + y1 - span) / 2
     for i in range(n):
@@ -128,11 +132,12 @@ class Mos:
         return self.diffusions[1::2]
 
 
-def mos(cell, kind, x, y, w, l, fingers=1, gate="top", gate_x=None):
+def mos(cell, kind, x, y, w, l, fingers=1, gate="top", gate_x=None, contacts=None):
     """A transistor with vertical fingers, lower-left Activ corner at (x, y).
 
     Each finger is w wide; diffusion strips alternate source, drain, source from the left.
     gate is "top", "bottom" or "none": where the poly bar and its contact go.
+    contacts sets the contacts a strip, at most as many as fit.
     """
     sd_inner = CONT_POLY + CONT_SIZE + CONT_POLY
     sd_end = CONT_POLY + CONT_SIZE + CONT_ACTIV
@@ -166,7 +171,7 @@ def mos(cell, kind, x, y, w, l, fingers=1, gate="top", gate_x=None):
             device.strip = cont_column(cell, s, yc - CONT_SIZE / 2, yc + CONT_SIZE / 2)
     else:
         for s in device.diffusions:
-            device.strip = cont_column(cell, s, y + CONT_ACTIV, y1 - CONT_ACTIV)
+            device.strip = cont_column(cell, s, y + CONT_ACTIV, y1 - CONT_ACTIV, contacts)
     activ_y0 = y - (CONT_SIZE + 2 * CONT_ACTIV - w) / 2 if narrow else y
     activ_y1 = y1 + (CONT_SIZE + 2 * CONT_ACTIV - w) / 2 if narrow else y1
 
