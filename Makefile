@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus read test unit signoff clean
+.PHONY: all views tables drivers ctrl top stimulus read test unit signoff crossings clean
 
 all: views read
 
@@ -44,6 +44,17 @@ unit:
 
 signoff:
 	signoff run signoff/sram.toml
+
+# CROSSINGS
+# Outside CI and make test. rnm runs once without mismatch, sense with 2 draws.
+CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+
+# Both runs go ahead when the first one fails, and the target fails if either did.
+crossings:
+	status=0; \
+	signoff sim signoff/crossings.toml read write rnm --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/macro || status=1; \
+	signoff sim signoff/crossings.toml sense --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/sense || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -28,14 +28,16 @@ xdut clk rst_n en we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdda vddc 0 sram32x8
 
 * OUTPUT LOADS
-xload0 load_q0 load_qn0 0 dout0 vbench vbench 0 sg13g2_dfrbp_1
-xload1 load_q1 load_qn1 0 dout1 vbench vbench 0 sg13g2_dfrbp_1
-xload2 load_q2 load_qn2 0 dout2 vbench vbench 0 sg13g2_dfrbp_1
-xload3 load_q3 load_qn3 0 dout3 vbench vbench 0 sg13g2_dfrbp_1
-xload4 load_q4 load_qn4 0 dout4 vbench vbench 0 sg13g2_dfrbp_1
-xload5 load_q5 load_qn5 0 dout5 vbench vbench 0 sg13g2_dfrbp_1
-xload6 load_q6 load_qn6 0 dout6 vbench vbench 0 sg13g2_dfrbp_1
-xload7 load_q7 load_qn7 0 dout7 vbench vbench 0 sg13g2_dfrbp_1
+* A delay gate stands for the flip-flop that takes each output. Its input takes 1.50 fF in the typical Liberty against
+* 1.55 fF on the D pin of sg13g2_dfrbp_1, with 8 transistors in place of 34.
+xload0 load_x0 dout0 vbench 0 sg13g2_dlygate4sd3_1
+xload1 load_x1 dout1 vbench 0 sg13g2_dlygate4sd3_1
+xload2 load_x2 dout2 vbench 0 sg13g2_dlygate4sd3_1
+xload3 load_x3 dout3 vbench 0 sg13g2_dlygate4sd3_1
+xload4 load_x4 dout4 vbench 0 sg13g2_dlygate4sd3_1
+xload5 load_x5 dout5 vbench 0 sg13g2_dlygate4sd3_1
+xload6 load_x6 dout6 vbench 0 sg13g2_dlygate4sd3_1
+xload7 load_x7 dout7 vbench 0 sg13g2_dlygate4sd3_1
 xwire0 dout0 0 cparasitic c=5f
 xwire1 dout1 0 cparasitic c=5f
 xwire2 dout2 0 cparasitic c=5f

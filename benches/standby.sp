@@ -8,7 +8,10 @@ sram32x8 standby current after a write, clock stopped low
 .include stimulus/array_zero.sp
 .include stimulus/storage_save.sp
 
-.option method=gear reltol=1e-3 klu
+* chgtol is cut from the default 10 fC to 1 fC, about the charge on a bitcell node, so that the truncation-error
+* check limits the step on the cells. At 10 fC a deselected cell flipped within one accepted step in a mismatch
+* draw, so a looser value can bring the false flip back.
+.option method=gear reltol=1e-3 chgtol=1e-15 klu
 .save i(vsup_array) i(vsup_periphery) i(vsup_ctrl)
 .tran 0.2n {t_stop} 0 0.5n
 

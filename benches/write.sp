@@ -7,7 +7,10 @@ sram32x8 write of both values into the cell of address 30, half-selected by a wr
 .include stimulus/write_stimulus.sp
 .include stimulus/array_zero.sp
 
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* chgtol is cut from the default 10 fC to 1 fC, about the charge on a bitcell node, so that the truncation-error
+* check limits the step on the cells. At 10 fC a deselected cell flipped within one accepted step in a mismatch
+* draw, so a looser value can bring the false flip back.
+.option method=gear reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(xdut.wl_en) v(xdut.pre_n) v(xdut.we_en) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
 .save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7)

@@ -89,11 +89,10 @@ Figures name their run. All of them come from the schematic (no layout is drawn 
     through the whole run;
   - the o21ai inputs exchanged (clk_late on the supply-side PMOS): stops at 450.8 ns;
   - Gear, reltol 1e-4, KLU, rshunt 1e12: stopped by hand after 46 minutes with no error, so not concluded.
-  Every setting stops at the same instant in the same draw, so the cause lies in the device evaluation at that bias,
-  not in the time step. The function and dout_hold rows stay open until the pre_n gate is rebuilt without a series
-  stack of two overlapping clocks, or the failing draws are otherwise carried through. The whole-macro decks keep
-  Gear, reltol 1e-3, KLU and rshunt 1e12. The shunt adds about 1.2 pA a node at vdd, so the standby deck, a single
-  write, is left without it.
+  Every setting stops at the same instant in the same draw, so we first put the cause in the device evaluation at
+  that bias, and kept Gear, reltol 1e-3, KLU and rshunt 1e12 in the whole-macro decks. The shunt adds about 1.2 pA
+  a node at vdd, so the standby deck, a single write, is left without it. The section on the false flip below
+  shows that the time step was the cause after all.
 
 ## Simulation time
 
@@ -119,3 +118,232 @@ minutes at tt and up to 34 minutes elsewhere, with 8 runs sharing the machine. T
 a corner run and three times the architecture's estimate, and it makes the whole sign-off run last 65 minutes. We
 found no setting that cuts the Newton iterations. About 940 of the devices are kit cells: 600 in sram_ctrl, 68 in the
 17 input buffers and 272 in the 8 output-load flip-flops, against 1,536 in the array.
+
+## False flip in a mismatch draw
+
+The wrong bits and the stops of the checkerboard mismatch draws came from the time step. Mismatch draw 2 at ff_hot
+read 0xF7, 0xF7, 0xFD and 0xF5 in place of 0xFF at addresses 2, 6, 18 and 22 before it stopped with "timestep too
+small". The design review after step 1 (finding D6) followed the cell of address 2, bit 3 (row 1, column 0 of its
+slice) in that run, on the schematic:
+
+- At 261.55 ns, during the write of address 25, the cell's wordline is low. One of its bitlines is held at 0 V by
+  the half-selected cell of row 12 in the same column.
+- In one accepted step of 0.27 ns, q went from 1.32 V to 0.51 V. After that q and qb sat near the trip point, at
+  0.60 V and 0.58 V.
+- An off access device leaks nanoamperes. Moving about 1 fF by 0.8 V in 0.27 ns takes about 3 uA, so the flip is
+  numerical.
+
+ngspice's truncation-error check works on charge, and chgtol is its floor, 10 fC by default. A bitcell node holds
+about 1 fC, so the error estimate on a cell node never reaches the floor and never limits the step there. The step
+grows on the periphery's account, and Newton lands in the wrong state of the cell within one step. The stops of the
+other draws come with the same coarse steps.
+
+We set chgtol=1e-15 on the .option line of every whole-macro deck (checkerboard, read, write, energy and standby),
+with the reason beside it. Gear, reltol 1e-3, KLU and rshunt 1e12 (not in standby) stay. The other cures were
+tried in the review's runs on the schematic, whose folders are not kept, and were weaker.
+
+| setting | ff_hot draw 2 | ss_cold draw 1 | remark |
+|---|---|---|---|
+| chgtol 1e-14 (default) | wrong bits, then stops | stops at 1101.8 ns | |
+| step limit 0.1 ns in .tran | | stops | costs nothing, cures too little |
+| cshunt 1e-15 | | | carried a stopped draw to the end, but it changes the circuit and slowed the ss_cold read from 2.06 to 2.39 ns |
+| chgtol 1e-15 | 512 of 512 bits, 38 min | 512 of 512 bits, 40 min | 1.6 and 1.35 times the wall time |
+
+A looser chgtol can bring the false flip back, so it is not a knob for run time.
+
+We ran the one draw that had not been run with chgtol=1e-15, ff_hot mismatch draw 1 (seed 1), in
+/tmp/helperA/cb_ff_hot_s1 with the deck that signoff writes, on one thread. It also carries the new output loads
+(see Output loads below).
+
+| run | bits_correct | dout_moves | slowest access | stop | wall time |
+|---|---|---|---|---|---|
+| checkerboard, ff_hot, mismatch draw 1 | 512 of 512 | 0 | 0.922 ns | none, ran to 1290 ns | 52.8 min |
+
+The draw stopped at 580.8 ns with the step-1 settings. Its wall time was taken while other jobs loaded the machine
+to 5 to 12 runs on 8 cores, so it reads high against the 38 and 40 minutes above.
+
+The other seven draws have not been rerun with the new settings, so the function and dout_hold rows stay open until
+all ten draws are.
+
+## Accuracy of the timing benches
+
+We compared each timing bench with a reference run of the same deck at reltol 1e-4 and chgtol 1e-16 (for the sense
+bench also in its offset search), at tt and ss_cold, without mismatch. The reference decks are the ones that signoff
+wrote, with only the .option line changed. Every figure is from the schematic. The whole-macro runs carry the new
+output loads.
+
+| bench | figure | corner | chosen settings | reference | difference | bar |
+|---|---|---|---|---|---|---|
+| read | access_ns | tt | 1.2796 | 1.2710 | +0.68% | 2% |
+| read | access_ns | ss_cold | 2.0160 | 2.0035 | +0.63% | 2% |
+| read | split_a30_one_mv | tt | 385.31 | 383.70 | +1.6 mV | 5 mV |
+| read | split_a30_zero_mv | tt | 381.88 | 380.71 | +1.2 mV | 5 mV |
+| read | split_a30_one_mv | ss_cold | 299.33 | 300.40 | -1.1 mV | 5 mV |
+| read | split_a30_zero_mv | ss_cold | 290.09 | 290.93 | -0.8 mV | 5 mV |
+| write | write_ns | tt | 0.43913 | 0.43595 | +0.73% | 2% |
+| write | write_ns | ss_cold | 0.61378 | 0.60680 | +1.15% | 2% |
+| sense | split_one_mv | tt | 371.13 | 371.93 | -0.8 mV | 5 mV |
+| sense | split_zero_mv | tt | 376.16 | 377.68 | -1.5 mV | 5 mV |
+| sense | split_one_mv | ss_cold | 279.49 | 280.12 | -0.6 mV | 5 mV |
+| sense | split_zero_mv | ss_cold | 286.30 | 287.19 | -0.9 mV | 5 mV |
+
+Every bench meets its bar at its present settings (read and write at reltol 1e-3 with chgtol 1e-15, sense at
+reltol 1e-4 with the default chgtol), so no bench was tightened.
+
+| run | folder under /tmp/helperA | wall time |
+|---|---|---|
+| read, tt and ss_cold, chosen | read_chosen | 256 s and 247 s |
+| read, tt, reference | read_ref_tt | 724 s |
+| read, ss_cold, reference | read_ref_ss_cold | 718 s |
+| write, tt and ss_cold, chosen | write_chosen | 178 s and 173 s |
+| write, tt, reference | write_ref_tt | 497 s |
+| write, ss_cold, reference | write_ref_ss_cold | 502 s |
+| sense, tt and ss_cold, chosen | sense_chosen | 52 s and 53 s |
+| sense, tt, reference | sense_ref_tt | 200 s |
+| sense, ss_cold, reference | sense_ref_ss_cold | 152 s |
+
+The two benches do not agree with each other on the split. Without mismatch the sense bench gives 279.5 mV for a
+stored 1 at ss_cold and the read bench 299.3 mV, 20 mV apart, where the architecture's Verification section asks
+for 5 mV. At tt they give 371.1 and 385.3 mV. Each bench agrees with its own reference within 1.6 mV, so the
+difference lies in what the benches simulate, not in their tolerances. It is left for the work on the sense bench
+against the extracted core.
+
+## Sense bench cost
+
+The sense bench holds 945 devices. The path takes 145 in sram_core, 118 in the predecoder, 24 in the six
+dec_final, 22 in col_select, 10 in the delay chain, 4 in the precharge driver, 24 in the input buffers and 24 in
+the output latch of slice 0. The loads take 99 in column 1, 84 in the row-15 cells of columns 2 to 15, 1 for the
+other columns' precharge gates, 77 in 7 colmux, 77 in 7 sense amplifiers, 168 in their 7 output latches and 68 in
+2 sg13g2_dfrbp_1. We profiled mismatch draw 1 at tt with ngspice's own counters
+(/tmp/helperA/sense_prof):
+
+| part | simulated time | time points | Newton iterations | seconds |
+|---|---|---|---|---|
+| loading, operating point and the rest | | | | about 6 |
+| the reads and the write | 7.6 ns | 788 | 2850 | 12.3 |
+| each of the 10 offset-search runs | about 1.9 ns | about 150 | about 560 | about 2.5 |
+| all 10 search runs | 19 ns | 1496 | 5634 | 24.8 |
+| whole run | | 2284 | 8484 | 42.9 wall |
+
+An iteration costs about 4.4 ms, which is 945 devices at about 5 us each, so device evaluation is nearly all of the
+time. Half of each search run's points fall before sense_start rises at 0.3 ns, while the circuit settles from the
+zero state that uic starts from (33 points in the first 0.1 ns).
+
+We tried, on the same draw, with the offset unchanged at 15.227 mV unless stated:
+
+| change | iterations | wall | result |
+|---|---|---|---|
+| none | 8484 | 42.9 s | |
+| KLU in place of the sparse solver | 8484 | 42.4 s | no gain |
+| search step limit 200 ps in place of 50 ps | 8283 | | 2% fewer iterations |
+| the same, and the search stopped 0.5 ns after sae in place of 1 ns | 7915 | | 7% fewer, with less time for an input near the offset to resolve |
+| search runs from an operating point in place of uic | 4755 in the search | 84.1 s | each operating point needs gmin stepping and about 4 s, and the offset moved to 15.423 mV |
+| 50 ps print step in the search, and in the reads | 8373 and 8380 | | no gain |
+
+None of these reaches 25 s a run, so the bench is unchanged and the aim is not met. Today's run takes 47 to 54 s
+(/tmp/helperA/sense_base, 5 draws at tt, with other runs sharing the machine). The search has to be rebuilt to go
+further. Two ways look open, and neither is tried yet:
+
+- One transient for the whole search. sense_start pulses once per decision, and the control script stops the run
+  after each sae, reads the decision, sets the next level by alter and resumes. This removes nine settling starts,
+  but the latch and the delay chain then need a reset between decisions, which may cost nearly as many points.
+  ngspice does stop, alter and resume in batch mode, though a stop condition has to be deleted before resuming.
+- Fewer decisions. The latch's resolution time grows with the log of the input's distance from the offset, so a
+  search that uses it beside the sign needs fewer runs than ten halvings for the same 0.2 mV.
+
+Offsets of today's bench for that check, at tt (/tmp/helperA/sense_base):
+
+| draw | offset_mv | split_one_mv | split_zero_mv |
+|---|---|---|---|
+| 1 | 15.227 | 374.24 | 395.25 |
+| 2 | 8.196 | 357.04 | 351.11 |
+| 3 | -2.937 | 392.27 | 380.49 |
+| 4 | -10.359 | 365.74 | 372.20 |
+| 5 | 5.266 | 355.67 | 346.39 |
+
+## Output loads
+
+The whole-macro fixture loaded each dout with a sg13g2_dfrbp_1 (34 transistors). Only its D pin loads the output,
+so we looked in the typical Liberty (1.20 V, 25 C) for kit cells with an input within 10% of that pin's 1.550 fF:
+
+| cell | pin | capacitance | against D of sg13g2_dfrbp_1 | transistors |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | D | 1.550 fF | | 34 |
+| sg13g2_dfrbp_2 | D | 1.553 fF | +0.2% | |
+| sg13g2_dfrbpq_1 | D | 1.420 fF | -8.4% | 32 |
+| sg13g2_dfrbpq_2 | D | 1.423 fF | -8.1% | |
+| sg13g2_dlygate4sd1_1 | A | 1.486 fF | -4.1% | 8 |
+| sg13g2_dlygate4sd2_1 | A | 1.483 fF | -4.3% | 8 |
+| sg13g2_dlygate4sd3_1 | A | 1.502 fF | -3.1% | 8 |
+
+The three delay gates tie at 8 transistors, and sg13g2_dlygate4sd3_1 lies closest, so each output now drives one of
+them, with the 5 fF of wire as before. The macro decks drop from 3,302 to 3,094 devices. The loads sit on their own
+supply (vsup_bench), so the energy and standby figures do not include them. The sense bench keeps its sg13g2_dfrbp_1
+on dout, since its cost is elsewhere.
+
+## Crossings
+
+`make crossings` runs the read, write and rnm benches once (rnm without mismatch) and the sense bench with 2
+mismatch draws at the corners that the ranges allow and CI does not cover. They are defined in
+signoff/crossings.toml, which includes the macro's configuration and so its locked limits, and judges the same rows.
+The first three keep each process with its own wire corner, as ss_cold and ff_hot do.
+
+| corner | process | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 V | 70 C | wcs |
+| ff_low_hot | ff | 1.08 V | 70 C | bcs |
+| ff_cold | ff | 1.32 V | 0 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
+
+We ran every case once, with the whole-macro settings above, in /tmp/helperA/cross_read, cross_write, cross_rnm and
+cross_sense. These are the target's commands split by bench, each on one core. All figures come from the schematic.
+
+| figure | ss_hot | ff_low_hot | ff_cold | ss_cold_bcs | ff_hot_wcs | limit |
+|---|---|---|---|---|---|---|
+| read access_ns | 2.032 | 1.308 | 0.873 | 2.000 | 0.929 | at most 5.0 |
+| read split_a30_one_mv | 300.4 | 384.6 | 463.2 | 321.6 | 424.1 | |
+| read split_a30_zero_mv | 297.9 | 383.6 | 459.2 | 312.4 | 422.1 | |
+| read bits_correct | 32 | 32 | 32 | 32 | 32 | |
+| read split_ready_ns | 0.171 | 0.151 | 0.105 | 0.158 | 0.112 | at least 0 |
+| read precharge_off_ns | 0.424 | 0.275 | 0.181 | 0.421 | 0.193 | at least 0 |
+| read address_settled_ns | 0.379 | 0.252 | 0.169 | 0.377 | 0.179 | at least 0 |
+| write write_ns | 0.663 | 0.470 | 0.319 | 0.620 | 0.361 | at most 2.0 |
+| write readback_bits | 16 | 16 | 16 | 16 | 16 | at least 16 |
+| write write_data_settled_ns | 0.275 | 0.243 | 0.168 | 0.218 | 0.199 | at least 0 |
+| write precharge_on_ns | 1.018 | 0.793 | 0.527 | 0.891 | 0.621 | at least 0 |
+| rnm rnm_mv, no mismatch | 243.5 | 207.8 | 272.7 | 251.9 | 252.4 | |
+| sense margin_mv, least of 2 draws | 267.8 | 354.9 | 427.7 | 280.9 | 394.5 | |
+| sense margin_zero_mv, least of 2 draws | 279.5 | 360.2 | 434.3 | 295.6 | 397.6 | |
+| sense offset_mv, 2 draws | 15.42, 9.37 | 15.42, 7.22 | 15.03, 6.44 | 15.23, 10.34 | 14.64, 5.07 | |
+
+Every row that these runs judge met its limit at every crossing. The stretch row on read access (2.0 ns) was
+missed at ss_hot with 2.032 ns, as at ss_cold, and gates nothing. The read noise margin row needs 30 draws, so rnm ran
+once without mismatch and its figure is only printed. Two draws give the sense rows no real 3 sigma either. These
+runs check the circuits at the crossings and say nothing of yield there. The checkerboard was not run at the
+crossings.
+
+## CPU per bench
+
+Device counts are the sg13_lv transistors of each deck as signoff writes it. The times are wall times of single-thread
+runs in the folders named, while other jobs shared the machine (a load of 5 to 12 on 8 cores), so they read high.
+
+| bench | devices | run | wall time | folder under /tmp/helperA |
+|---|---|---|---|---|
+| checkerboard | 3094 | ff_hot draw 1 | 52.8 min | cb_ff_hot_s1 |
+| read | 3094 | tt, ss_cold | 4.3, 4.1 min | read_chosen |
+| read | 3094 | five crossings | 3.5 to 4.0 min | cross_read |
+| write | 3094 | tt, ss_cold | 3.0, 2.9 min | write_chosen |
+| write | 3094 | five crossings | 2.3 to 2.7 min | cross_write |
+| energy | 3094 | tt | 4.0 min | energy_standby |
+| standby | 3094 | tt | 1.1 min | energy_standby |
+| sense | 945 | tt, ss_cold, no mismatch | 52 s, 53 s | sense_chosen |
+| sense | 945 | 5 draws at tt | 47 to 54 s | sense_base |
+| sense | 945 | 10 draws at the crossings | 43 to 62 s | cross_sense |
+| rnm | 12 | five crossings | about 1 s | cross_rnm |
+
+A checkerboard run at tt was started beside these but its result was lost when the machine stopped; the CPU
+table of the README takes every bench's time from the run folders of the final sign-off run. The folders under
+/tmp/helperA were not kept.
+
+The reference settings cost 2.8 to 2.9 times the chosen ones on the read and write benches, and 2.9 to 3.8 times on the sense bench.
