@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus read test unit signoff clean
+.PHONY: all views tables drivers ctrl top stimulus layout rules read test unit signoff clean
 
 all: views read
 
@@ -27,23 +27,34 @@ ctrl:
 	$(PYTHON) synth/to_spice.py build/synth/sram_ctrl.v $(KIT_SPICE) $(REBUILT)/circuits/sram_ctrl.sp
 
 top:
-	$(PYTHON) circuits/top.py $(REBUILT)/circuits/sram32x8.sp
+	$(PYTHON) circuits/top.py $(REBUILT)/circuits
 
 stimulus:
 	$(PYTHON) benches/sequences.py $(REBUILT)/benches/stimulus
+
+# LAYOUT
+# The drawn core, and the project's own LU.b and wide-metal measurement on it.
+layout:
+	$(PYTHON) layout/sram_core.py build/gds
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
 # MAIN JOB
 read:
 	signoff sim signoff/sram.toml read --corner tt
 
 # CHECKS
-test: views unit signoff
+test: views layout unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/sram.toml
+signoff: layout
+	status=0; \
+	signoff run signoff/sram_core.toml || status=1; \
+	signoff run signoff/sram.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

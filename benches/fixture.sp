@@ -1,11 +1,11 @@
 * Macro under test, its supplies and its output loads
 
-.include ../circuits/sram32x8.sp
 .include ../circuits/slice.sp
 .include ../circuits/sram_core.sp
 .include ../circuits/sram_ctrl.sp
 .include ../circuits/bitcell.sp
 .include ../circuits/column.sp
+.include ../circuits/column_wires.sp
 .include ../circuits/predecoder.sp
 .include ../circuits/dec_final.sp
 .include ../circuits/col_select.sp
@@ -24,8 +24,9 @@ vsup_periphery vdd 0 {vdd}
 vsup_ctrl vddc 0 {vdd}
 vsup_bench vbench 0 {vdd}
 
-xdut clk rst_n en we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdda vddc 0 sram32x8
+* MACRO
+* The top's blocks stand at deck level, so that signoff can rename the paths into an extracted core.
+.include ../circuits/sram32x8_flat.sp
 
 * OUTPUT LOADS
 xload0 load_q0 load_qn0 0 dout0 vbench vbench 0 sg13g2_dfrbp_1

@@ -9,24 +9,24 @@ sram32x8 read of both polarities at address 30, with stage and order-of-events i
 
 .option method=gear reltol=1e-3 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(xdut.wl_en) v(xdut.pre_n) v(xdut.sae) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
-.save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.dl0) v(xdut.dl_n0)
+.save v(wl_en) v(pre_n) v(sae) v(wl15) v(cs0) v(cs1)
+.save v(a1) v(a2) v(a3) v(a4) v(dl0) v(dl_n0)
 .tran 0.5n {t_stop}
 
 .control
 run
-let wl_en = v(xdut.wl_en)
-let pre_n = v(xdut.pre_n)
-let sae = v(xdut.sae)
-let wl15 = v(xdut.wl15)
-let cs0 = v(xdut.cs0)
-let cs1 = v(xdut.cs1)
-let a1 = v(xdut.a1)
-let a2 = v(xdut.a2)
-let a3 = v(xdut.a3)
-let a4 = v(xdut.a4)
-let dl0 = v(xdut.dl0)
-let dl_n0 = v(xdut.dl_n0)
+let wl_en = v(wl_en)
+let pre_n = v(pre_n)
+let sae = v(sae)
+let wl15 = v(wl15)
+let cs0 = v(cs0)
+let cs1 = v(cs1)
+let a1 = v(a1)
+let a2 = v(a2)
+let a3 = v(a3)
+let a4 = v(a4)
+let dl0 = v(dl0)
+let dl_n0 = v(dl_n0)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames

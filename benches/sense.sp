@@ -40,10 +40,9 @@ vsn search_n 0 {vdd}
 rsp search_p dl 1e12
 rsn search_n dl_n 1e12
 
-* ROW 15 DECODE, COLUMN SELECT AND PRECHARGE
+* ROW 15 DECODE AND COLUMN SELECT
 xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
 xcsel wl_en vss cs0 cs0_n cs1 cs1_n vdd vss col_select
-xpdrv pre_ctl pre_n vdd vss precharge_driver
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
 xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
@@ -52,9 +51,10 @@ xdph2 vdd ph_n3 wl_in13 vdd vss dec_final
 xdph3 vdd ph_n3 wl_in14 vdd vss dec_final
 
 * SLICE 0 AND OUTPUT
-xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_n bl1 blb1
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_ctl pre_n bl1 blb1
 + cs0 cs0_n cs1 cs1_n we_en d sae sa_out sa_out_n dl dl_n vdd vdda vss sram_core
 xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
+xwires1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vss column_wires
 xchain sense_track_n sae vdd vss delay_chain
 xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
 xcdout dout vss cparasitic c=5f

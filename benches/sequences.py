@@ -141,11 +141,11 @@ def cell_nodes():
         for column in range(2):
             for row in range(ROWS):
                 if bit == 0 and column == 0:
-                    path = f"xdut.xcore.xcol0.xcell{row}"
+                    path = f"xcore.xcol0.xcell{row}"
                 elif bit == 0:
-                    path = f"xdut.xcol1_0.xcell{row}"
+                    path = f"xcol1_0.xcell{row}"
                 else:
-                    path = f"xdut.xslice{bit}.xcol{column}.xcell{row}"
+                    path = f"xslice{bit}.xcol{column}.xcell{row}"
                 nodes.append((bit, 2 * row + column, path))
     return nodes
 

@@ -40,7 +40,7 @@ def read_wrdata(path):
 
 
 def plain(name):
-    """v(xdut.wl15) and xdut.wl15 are both called xdut.wl15."""
+    """v(wl15) and wl15 are both called wl15."""
     name = name.lower()
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 

@@ -9,29 +9,29 @@ sram32x8 write of both values into the cell of address 30, half-selected by a wr
 
 .option method=gear reltol=1e-3 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(xdut.wl_en) v(xdut.pre_n) v(xdut.we_en) v(xdut.wl15) v(xdut.cs0) v(xdut.cs1)
-.save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7)
-.save v(xdut.xcore.xcol0.xcell15.q) v(xdut.xcore.xcol0.xcell15.qb)
+.save v(wl_en) v(pre_n) v(we_en) v(wl15) v(cs0) v(cs1)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.save v(xcore.xcol0.xcell15.q) v(xcore.xcol0.xcell15.qb)
 .tran 0.5n {t_stop}
 
 .control
 run
-let wl_en = v(xdut.wl_en)
-let pre_n = v(xdut.pre_n)
-let we_en = v(xdut.we_en)
-let wl15 = v(xdut.wl15)
-let cs0 = v(xdut.cs0)
-let cs1 = v(xdut.cs1)
-let d0 = v(xdut.d0)
-let d1 = v(xdut.d1)
-let d2 = v(xdut.d2)
-let d3 = v(xdut.d3)
-let d4 = v(xdut.d4)
-let d5 = v(xdut.d5)
-let d6 = v(xdut.d6)
-let d7 = v(xdut.d7)
-let q15 = v(xdut.xcore.xcol0.xcell15.q)
-let qb15 = v(xdut.xcore.xcol0.xcell15.qb)
+let wl_en = v(wl_en)
+let pre_n = v(pre_n)
+let we_en = v(we_en)
+let wl15 = v(wl15)
+let cs0 = v(cs0)
+let cs1 = v(cs1)
+let d0 = v(d0)
+let d1 = v(d1)
+let d2 = v(d2)
+let d3 = v(d3)
+let d4 = v(d4)
+let d5 = v(d5)
+let d6 = v(d6)
+let d7 = v(d7)
+let q15 = v(xcore.xcol0.xcell15.q)
+let qb15 = v(xcore.xcol0.xcell15.qb)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames

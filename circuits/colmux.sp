@@ -17,7 +17,4 @@ xpre_dl dl pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ restores a written d
 xpre_dl_n dl_n pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as xpre_dl
 xeq dl pre_n dl_n vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ holds the pair equal as it rises, so a read starts with no split
 
-* WIRE
-xcw1 dl vss cparasitic c=3f $ 15 um from the mux to the sense amplifier and write driver
-xcw2 dl_n vss cparasitic c=3f $ as xcw1
 .ends colmux

@@ -18,56 +18,6 @@ xcell13 bl blb wl13 vdda vss bitcell
 xcell14 bl blb wl14 vdda vss bitcell
 xcell15 bl blb wl15 vdda vss bitcell
 
-* WIRE LOADS
-xcbl0 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb0 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl0 wl0 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl1 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb1 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl1 wl1 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl2 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb2 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl2 wl2 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl3 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb3 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl3 wl3 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl4 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb4 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl4 wl4 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl5 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb5 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl5 wl5 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl6 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb6 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl6 wl6 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl7 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb7 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl7 wl7 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl8 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb8 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl8 wl8 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl9 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb9 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl9 wl9 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl10 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb10 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl10 wl10 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl11 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb11 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl11 wl11 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl12 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb12 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl12 wl12 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl13 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb13 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl13 wl13 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl14 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb14 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl14 wl14 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-xcbl15 bl vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcblb15 blb vss cparasitic c=0.4f $ 2.0 um of bitline at 0.2 fF/um
-xcwl15 wl15 vss cparasitic c=0.48f $ 2.4 um of wordline at 0.2 fF/um
-
 * PRECHARGE AND EQUALISE
 * A write leaves one line at 0 V, and pre_n falls only once the wordline and column select are low, late in the
 * low phase. The devices restore a fully discharged pair to 10 mV below vdd in 0.48 ns at ss_cold, a tenth of the phase.

@@ -3,6 +3,13 @@
 xcol0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vdda vss column
 xcol1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vdda vss column
 xmux bl0 blb0 bl1 blb1 cs0 cs0_n cs1 cs1_n pre_n dl dl_n vdd vss colmux
+
+* WIRE LOADS
+xwires0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss column_wires
+xwires1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss column_wires
+xcdl dl vss cparasitic c=3f $ 15 um from the mux to the sense amplifier and write driver
+xcdl_n dl_n vss cparasitic c=3f $ as xcdl
+
 xsa dl dl_n sae sa_out sa_out_n vdd vss sense_amp
 xwd we_en d dl dl_n vdd vss write_driver
 .ends slice
