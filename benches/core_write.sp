@@ -55,7 +55,7 @@ xrow12 vdd vdd wl15 vdda vss bitcell
 xrow13 vdd vdd wl15 vdda vss bitcell
 xrow14 vdd vdd wl15 vdda vss bitcell
 xrow15 vdd vdd wl15 vdda vss bitcell
-xcwl15 wl15 vss cparasitic c=6.72f $ 14 columns of wordline at the bitcell pitch
+xcwl15 wl15 vss cparasitic c=9.49f $ 14 columns of 3.39 um
 
 * PRECHARGE GATES OF COLUMNS 2 TO 15 AND OF SLICES 1 TO 7
 xpre_bl2 vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
@@ -121,13 +121,13 @@ xeq_dl6 vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xpre_dl7 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpre_dl_n7 vdd pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xeq_dl7 vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-xw_pre_n pre_n vss cparasitic c=16f $ 80 um across the slices
+xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 
 * SELECT WIRES
-xw_cs0 cs0 vss cparasitic c=8f
-xw_cs0_n cs0_n vss cparasitic c=8f
-xw_cs1 cs1 vss cparasitic c=8f
-xw_cs1_n cs1_n vss cparasitic c=8f
+xw_cs0 cs0 vss cparasitic c=10.17f $ 15 columns of 3.39 um
+xw_cs0_n cs0_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
+xw_cs1 cs1 vss cparasitic c=10.17f $ 15 columns of 3.39 um
+xw_cs1_n cs1_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 xw_we_en we_en vss cparasitic c=20f $ 100 um to the eight write drivers
 xw_d d vss cparasitic c=4f
 

@@ -75,7 +75,7 @@ xrow12 vdd vdd wl15 vdda vss bitcell
 xrow13 vdd vdd wl15 vdda vss bitcell
 xrow14 vdd vdd wl15 vdda vss bitcell
 xrow15 vdd vdd wl15 vdda vss bitcell
-xcwl15 wl15 vss cparasitic c=6.72f
+xcwl15 wl15 vss cparasitic c=9.49f $ 14 columns of 3.39 um
 
 * SLICES 1 TO 7 AS LOAD
 * Bitlines and data lines sit at the precharge level, and each sense amplifier
@@ -110,11 +110,7 @@ xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=14
 xw_wl_en wl_en vss cparasitic c=6f
 xw_sense_start sense_start vss cparasitic c=2f
 xw_sae sae vss cparasitic c=20f
-xw_pre_n pre_n vss cparasitic c=16f
-xw_cs0 cs0 vss cparasitic c=8f
-xw_cs0_n cs0_n vss cparasitic c=8f
-xw_cs1 cs1 vss cparasitic c=8f
-xw_cs1_n cs1_n vss cparasitic c=8f
+xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 
 * INITIAL STATE
 * Checkerboard, cell (row, column) holds (row + column) mod 2, so address 30 starts at 1.

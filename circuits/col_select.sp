@@ -15,8 +15,8 @@ xnx0 sel0 sel0_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ drives xnb0 and xpb0
 xpx0 sel0 sel0_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ as xnx0
 xnb0 cs0_n sel0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ 16 mux PMOS gates of 1.0 um and 40 um, 38 fF, as xnc0
 xpb0 cs0_n sel0 vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 $ as xnb0
-xcw0 cs0 vss cparasitic c=8f $ 40 um of line
-xcw0n cs0_n vss cparasitic c=8f $ 40 um of line
+xcw0 cs0 vss cparasitic c=10.17f $ 15 undrawn columns of 3.39 um
+xcw0n cs0_n vss cparasitic c=10.17f $ 15 undrawn columns of 3.39 um
 
 * COLUMN 1
 xns1a sel1_n wl_en sel1m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xns0a
@@ -29,7 +29,7 @@ xnx1 sel1 sel1_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ as xnx0
 xpx1 sel1 sel1_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ as xpx0
 xnb1 cs1_n sel1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ as xnb0
 xpb1 cs1_n sel1 vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 $ as xpb0
-xcw1 cs1 vss cparasitic c=8f $ 40 um of line
-xcw1n cs1_n vss cparasitic c=8f $ 40 um of line
+xcw1 cs1 vss cparasitic c=10.17f $ 15 undrawn columns of 3.39 um
+xcw1n cs1_n vss cparasitic c=10.17f $ 15 undrawn columns of 3.39 um
 
 .ends col_select

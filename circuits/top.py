@@ -5,18 +5,20 @@ estimated wire loads of an undrawn column."""
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+from bitcell import HEIGHT as CELL_HEIGHT, WIDTH as CELL_WIDTH  # noqa: E402
+
 ROWS, BITS = 16, 8
 COLUMNS = 2 * BITS
 WORDLINES = " ".join(f"wl{row}" for row in range(ROWS))
 WIRE_FF_PER_UM = 0.2
 
-# Bitcell pitch (um): wordline run and bitline run of one cell
-CELL_WIDTH = 2.4
-CELL_HEIGHT = 2.0
-
-# Global wires (um), from the floorplan estimate. The column selects carry their wire inside col_select.
-# bl1_0 and blb1_0 run from column 1 across one column into the drawn mux.
-WIRES = {"wl_en": 30, "sense_start": 10, "sae": 100, "pre_n": 80,
+# GLOBAL WIRES (um)
+# Floorplan estimates, except where a net crosses the drawn core's edge: there the undrawn run is taken from the
+# drawn bitcell pitch. pre_n runs over the 15 undrawn columns, bl1_0 and blb1_0 over one column into the mux.
+# The column selects carry their wire inside col_select, and each undrawn column its own (column_wires).
+UNDRAWN_COLUMNS = COLUMNS - 1
+WIRES = {"wl_en": 30, "sense_start": 10, "sae": 100, "pre_n": round(UNDRAWN_COLUMNS * CELL_WIDTH, 2),
          **{f"a{bit}": 20 for bit in range(5)}, **{f"d{bit}": 20 for bit in range(BITS)},
          "bl1_0": CELL_WIDTH, "blb1_0": CELL_WIDTH}
 
