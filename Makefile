@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus layout rules read test unit signoff clean
+.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png read test unit signoff clean
 
 all: views read
 
@@ -39,6 +39,10 @@ layout:
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
+
+# The layout picture in doc/, drawn by KLayout's Python module (not part of the checks)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/sram_core.gds doc/sram_core_layout.png
 
 # MAIN JOB
 read:

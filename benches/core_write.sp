@@ -33,29 +33,62 @@ xbcs1_n cs1_n vdd vdd vss sg13g2_buf_2
 xbwe we_en we_src vdd vss sg13g2_buf_2
 xbd d d_src vdd vss sg13g2_buf_2
 
-* CORE AND COLUMN 1
+* CORE
 * Rows 0 to 14 and sae stay idle low.
 xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_ctl pre_n bl1 blb1
 + cs0 cs0_n cs1 cs1_n we_en d vss sa_out sa_out_n dl dl_n vdd vdda vss sram_core
-xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
-xwires1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vss column_wires
+
+* UNDRAWN LOADS
+* The core's configuration judges drawn cells only, so the loads are kit devices: a bitcell's six devices
+* with the sizes of circuits/bitcell.sp (a unit test holds the two equal), and the column wire at the drawn pitch.
+.subckt load_bitcell bl blb wl vdd vss
+xpd_q q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xpu_q q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xpg_q bl wl q vss sg13_lv_nmos w=0.15u l=0.18u ng=1
+xpd_qb qb q vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xpu_qb qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xpg_qb blb wl qb vss sg13_lv_nmos w=0.15u l=0.18u ng=1
+.ends load_bitcell
+
+* COLUMN 1
+xc1_0 bl1 blb1 vss vdda vss load_bitcell
+xc1_1 bl1 blb1 vss vdda vss load_bitcell
+xc1_2 bl1 blb1 vss vdda vss load_bitcell
+xc1_3 bl1 blb1 vss vdda vss load_bitcell
+xc1_4 bl1 blb1 vss vdda vss load_bitcell
+xc1_5 bl1 blb1 vss vdda vss load_bitcell
+xc1_6 bl1 blb1 vss vdda vss load_bitcell
+xc1_7 bl1 blb1 vss vdda vss load_bitcell
+xc1_8 bl1 blb1 vss vdda vss load_bitcell
+xc1_9 bl1 blb1 vss vdda vss load_bitcell
+xc1_10 bl1 blb1 vss vdda vss load_bitcell
+xc1_11 bl1 blb1 vss vdda vss load_bitcell
+xc1_12 bl1 blb1 vss vdda vss load_bitcell
+xc1_13 bl1 blb1 vss vdda vss load_bitcell
+xc1_14 bl1 blb1 vss vdda vss load_bitcell
+xc1_15 bl1 blb1 wl15 vdda vss load_bitcell
+xpre_bl1 bl1 pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xpre_blb1 blb1 pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xeq1 bl1 pre_n blb1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xcbl1 bl1 vss cparasitic c=3.81f $ 16 rows of 1.19 um
+xcblb1 blb1 vss cparasitic c=3.81f $ as xcbl1
 
 * ROW 15 IN COLUMNS 2 TO 15
-xrow2 vdd vdd wl15 vdda vss bitcell
-xrow3 vdd vdd wl15 vdda vss bitcell
-xrow4 vdd vdd wl15 vdda vss bitcell
-xrow5 vdd vdd wl15 vdda vss bitcell
-xrow6 vdd vdd wl15 vdda vss bitcell
-xrow7 vdd vdd wl15 vdda vss bitcell
-xrow8 vdd vdd wl15 vdda vss bitcell
-xrow9 vdd vdd wl15 vdda vss bitcell
-xrow10 vdd vdd wl15 vdda vss bitcell
-xrow11 vdd vdd wl15 vdda vss bitcell
-xrow12 vdd vdd wl15 vdda vss bitcell
-xrow13 vdd vdd wl15 vdda vss bitcell
-xrow14 vdd vdd wl15 vdda vss bitcell
-xrow15 vdd vdd wl15 vdda vss bitcell
-xcwl15 wl15 vss cparasitic c=9.49f $ 14 columns of 3.39 um
+xrow2 vdd vdd wl15 vdda vss load_bitcell
+xrow3 vdd vdd wl15 vdda vss load_bitcell
+xrow4 vdd vdd wl15 vdda vss load_bitcell
+xrow5 vdd vdd wl15 vdda vss load_bitcell
+xrow6 vdd vdd wl15 vdda vss load_bitcell
+xrow7 vdd vdd wl15 vdda vss load_bitcell
+xrow8 vdd vdd wl15 vdda vss load_bitcell
+xrow9 vdd vdd wl15 vdda vss load_bitcell
+xrow10 vdd vdd wl15 vdda vss load_bitcell
+xrow11 vdd vdd wl15 vdda vss load_bitcell
+xrow12 vdd vdd wl15 vdda vss load_bitcell
+xrow13 vdd vdd wl15 vdda vss load_bitcell
+xrow14 vdd vdd wl15 vdda vss load_bitcell
+xrow15 vdd vdd wl15 vdda vss load_bitcell
+xcwl15 wl15 vss cparasitic c=10.17f $ 15 columns of 3.39 um
 
 * PRECHARGE GATES OF COLUMNS 2 TO 15 AND OF SLICES 1 TO 7
 xpre_bl2 vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
@@ -148,22 +181,22 @@ xw_d d vss cparasitic c=4f
 .ic v(xcore.xcol0.xcell13.q)=0 v(xcore.xcol0.xcell13.qb)={vdd}
 .ic v(xcore.xcol0.xcell14.q)=0 v(xcore.xcol0.xcell14.qb)={vdd}
 .ic v(xcore.xcol0.xcell15.q)=0 v(xcore.xcol0.xcell15.qb)={vdd}
-.ic v(xcol1.xcell0.q)=0 v(xcol1.xcell0.qb)={vdd}
-.ic v(xcol1.xcell1.q)=0 v(xcol1.xcell1.qb)={vdd}
-.ic v(xcol1.xcell2.q)=0 v(xcol1.xcell2.qb)={vdd}
-.ic v(xcol1.xcell3.q)=0 v(xcol1.xcell3.qb)={vdd}
-.ic v(xcol1.xcell4.q)=0 v(xcol1.xcell4.qb)={vdd}
-.ic v(xcol1.xcell5.q)=0 v(xcol1.xcell5.qb)={vdd}
-.ic v(xcol1.xcell6.q)=0 v(xcol1.xcell6.qb)={vdd}
-.ic v(xcol1.xcell7.q)=0 v(xcol1.xcell7.qb)={vdd}
-.ic v(xcol1.xcell8.q)=0 v(xcol1.xcell8.qb)={vdd}
-.ic v(xcol1.xcell9.q)=0 v(xcol1.xcell9.qb)={vdd}
-.ic v(xcol1.xcell10.q)=0 v(xcol1.xcell10.qb)={vdd}
-.ic v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd}
-.ic v(xcol1.xcell12.q)=0 v(xcol1.xcell12.qb)={vdd}
-.ic v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd}
-.ic v(xcol1.xcell14.q)=0 v(xcol1.xcell14.qb)={vdd}
-.ic v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd}
+.ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd}
+.ic v(xc1_1.q)=0 v(xc1_1.qb)={vdd}
+.ic v(xc1_2.q)=0 v(xc1_2.qb)={vdd}
+.ic v(xc1_3.q)=0 v(xc1_3.qb)={vdd}
+.ic v(xc1_4.q)=0 v(xc1_4.qb)={vdd}
+.ic v(xc1_5.q)=0 v(xc1_5.qb)={vdd}
+.ic v(xc1_6.q)=0 v(xc1_6.qb)={vdd}
+.ic v(xc1_7.q)=0 v(xc1_7.qb)={vdd}
+.ic v(xc1_8.q)=0 v(xc1_8.qb)={vdd}
+.ic v(xc1_9.q)=0 v(xc1_9.qb)={vdd}
+.ic v(xc1_10.q)=0 v(xc1_10.qb)={vdd}
+.ic v(xc1_11.q)=0 v(xc1_11.qb)={vdd}
+.ic v(xc1_12.q)=0 v(xc1_12.qb)={vdd}
+.ic v(xc1_13.q)=0 v(xc1_13.qb)={vdd}
+.ic v(xc1_14.q)=0 v(xc1_14.qb)={vdd}
+.ic v(xc1_15.q)=0 v(xc1_15.qb)={vdd}
 .ic v(xrow2.q)=0 v(xrow2.qb)={vdd}
 .ic v(xrow3.q)=0 v(xrow3.qb)={vdd}
 .ic v(xrow4.q)=0 v(xrow4.qb)={vdd}

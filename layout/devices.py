@@ -141,7 +141,7 @@ def mos(cell, kind, x, y, w, l, fingers=1, gate="top", gate_x=None, contacts=Non
     """
     sd_inner = CONT_POLY + CONT_SIZE + CONT_POLY
     sd_end = CONT_POLY + CONT_SIZE + CONT_ACTIV
-    narrow = w < CONT_SIZE + 2 * CONT_ACTIV
+    narrow = w < CONT_SIZE + 2 * CONT_ACTIV - 1e-6
     if narrow:
         # dogbone: the contact sits clear of the gate by Gat.d plus the Activ enclosure
         sd_inner = 2 * (POLY_ACTIV + CONT_ACTIV) + CONT_SIZE
