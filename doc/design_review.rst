@@ -113,3 +113,69 @@ A second reading of the plan gave the cases S1 and S2, which are kept in the sam
      - The sense bench reads the cell holding 1 and holding 0 in every sample and subtracts the
        offset with its sign.
      - Rows sense_margin (stored 1) and sense_margin_zero (stored 0), each at 3 sigma.
+
+Step 2: the drawn core
+----------------------
+
+The step-2 plan (the core drawn by gdstk scripts, extracted and simulated inside the schematic macro, with a
+configuration of its own) was read against the specification, the architecture and the sign-off tool's
+description before any drawing. That reading ran no simulation. D6 was found by measurement on the step-1 macro.
+The last column names the runs made since, all from the commit that drew the core or the one before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - signoff renames an extracted cell's inner nets (x1/n becomes x1_n) only on paths that start
+       at an instance of that cell in the deck. The macro decks reached the core through the top
+       subcircuit, so probes and .ic lines into the core would have found nothing.
+     - Serious
+     - circuits/top.py types out sram32x8_flat.sp beside the top subcircuit, and the fixture of the
+       whole-macro decks includes it, so the core is xcore at deck level. Every probe and .ic line
+       reads xcore.<path>, and the core's storage nodes are labelled in the layout's top cell.
+     - Read bench at tt and ss_cold and sense bench at tt (30 draws) and ss_cold on the extracted
+       core (`signoff sim`, design notes, section Drawn core). Every macro bench at every corner in
+       the whole run of .ci/run.
+   * - D2
+     - Nets that leave the core would have lost their undrawn wire (row 15's wordline about 36 um,
+       pre_n about 15 fF).
+     - Serious
+     - The wire loads left the drawn subcircuits. Undrawn columns take theirs from column_wires at
+       the drawn pitch (3.39 by 1.19 um), and pre_n, the column selects, sae and bl1/blb1 keep their
+       undrawn run at the top, in the sense bench and in core_write. The sense bench lost its own
+       precharge driver, which the core now holds.
+     - The list of edge nets in the design notes; read and sense benches on the extracted core.
+   * - D3
+     - Magic's capacitors stay at nominal where cparasitic follows the wire corner.
+     - Moderate
+     - One run outside CI at ss_cold with every capacitor of the extracted core scaled by 1.1.
+     - Design notes, section Drawn core: the sense bench's split fell by 18 and 19 mV (stored 1
+       and 0), which is larger than the 5 mV the review expected, because the extracted wire is more
+       than half of the data-line load.
+   * - D4
+     - A core bench driving the wordline port directly would fight the drawn wl_driver and see a
+       fraction of its load.
+     - Moderate
+     - benches/core_write.sp drives the decoder inputs, the precharge driver's input, the column
+       selects, we_en and d through kit buffers, and loads wl15 and pre_n with the other columns'
+       cells and gates as repeated kit devices and with their wire.
+     - Row core_write at every corner (signoff/sram_core.toml).
+   * - D5
+     - The cost aims did not add up, and a two-core machine cannot run the sign-off within CI's
+       limit.
+     - Moderate
+     - A measured CPU table per bench, configuration and fault; the two-core case stated as unmet.
+     - README, section Building and testing.
+   * - D6
+     - The truncation-error check of the whole-macro decks never looked at a bitcell node (chgtol
+       10 fC against about 1 fC on the node), so a deselected cell flipped within one accepted step.
+     - Serious
+     - chgtol=1e-15 on every whole-macro deck, with the reason beside the .option line.
+     - Rows function and dout_hold in all 10 draws; the timing benches against reference runs at
+       reltol 1e-4 and chgtol 1e-16 (design notes, section Simulation settings).

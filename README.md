@@ -11,8 +11,14 @@ Via1 and Metal1 width from the peak drain current of the sized driver in a trans
 block is hand-written SPICE sized from gm/ID and delay tables that `tables/gmid.py` and `tables/delay.py` build from
 ngspice sweeps.
 
-The macro exists as transistors only. No block is drawn yet, so every figure below comes from the schematic with
-estimated wire loads.
+The core of the critical path is drawn: sram_core holds column 0 of bit 0, the mux, sense amplifier and write driver
+of slice 0, row 15's decoder stage and wordline driver, and the precharge driver. `layout/` draws it with gdstk
+(the generator draws its three drivers from its own sizing), and every macro bench simulates the core extracted from
+that layout with capacitance only. The rest of the macro is schematic, with wire loads estimated at the drawn
+bitcell pitch of 3.39 by 1.19 um. The core measures 28.0 by 59.9 um (1678 um2, signoff figure
+sram_core.area_um2).
+
+![sram_core layout](doc/sram_core_layout.png)
 
 ## Block diagram
 
@@ -92,14 +98,18 @@ together outside the macro.
 
 ## Building and testing
 
-The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Python 3 with pytest, the IHP
-SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line
+The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Python 3 with pytest, NumPy and
+gdstk, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | builds every generated view from source (tables, drivers, controller netlist, top netlist, bench stimulus) under `build/rebuilt`, then runs the read bench at typical and prints its figures |
-| `make test` | builds the views, runs the unit tests and `signoff run signoff/sram.toml` whole |
+| `make layout` | draws sram_core into `build/gds/sram_core.gds` (about 2 minutes, most of it the generator's sizing) |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core with `layout/rules.py` |
+| `make test` | builds the views, draws the core, runs the unit tests and the own rule check, then `signoff run` on `signoff/sram_core.toml` (the drawn core alone) and `signoff/sram.toml` (the macro) |
+| `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |
+| `make layout-png` | redraws `doc/sram_core_layout.png` with KLayout's Python module (`PYTHON_EXE`) |
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
@@ -123,8 +133,9 @@ time and what was tried to cut it.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written block a file; `sram32x8.sp` is typed out by `top.py` and `sram_ctrl.sp` by `synth/to_spice.py` |
-| `generator/` | the driver generator and the three driver subcircuits it writes |
+| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py` and `sram_ctrl.sp` by `synth/to_spice.py` |
+| `generator/` | the driver generator, the three driver subcircuits it writes, and `draw.py`, which draws them |
+| `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |
 | `rtl/`, `synth/` | sram_ctrl in SystemVerilog, its Yosys script and the SPICE writer |
 | `benches/` | ngspice decks, their stimulus (typed out by `sequences.py`) and the scripts that compute figures from waveforms |
