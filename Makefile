@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus read test unit signoff crossings clean
+.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png read test unit signoff crossings clean
 
 all: views read
 
@@ -27,30 +27,45 @@ ctrl:
 	$(PYTHON) synth/to_spice.py build/synth/sram_ctrl.v $(KIT_SPICE) $(REBUILT)/circuits/sram_ctrl.sp
 
 top:
-	$(PYTHON) circuits/top.py $(REBUILT)/circuits/sram32x8.sp
+	$(PYTHON) circuits/top.py $(REBUILT)/circuits
 
 stimulus:
 	$(PYTHON) benches/sequences.py $(REBUILT)/benches/stimulus
+
+# LAYOUT
+# The drawn core, and the project's own LU.b and wide-metal measurement on it.
+layout:
+	$(PYTHON) layout/sram_core.py build/gds
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
+
+# The layout picture in doc/, drawn by KLayout's Python module (not part of the checks)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/sram_core.gds doc/sram_core_layout.png
 
 # MAIN JOB
 read:
 	signoff sim signoff/sram.toml read --corner tt
 
 # CHECKS
-test: views unit signoff
+test: views layout unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/sram.toml
+signoff: layout
+	status=0; \
+	signoff run signoff/sram_core.toml || status=1; \
+	signoff run signoff/sram.toml || status=1; \
+	exit $$status
 
 # CROSSINGS
 # Outside CI and make test. rnm runs once without mismatch, sense with 2 draws.
 CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 # Both runs go ahead when the first one fails, and the target fails if either did.
-crossings:
+crossings: layout
 	status=0; \
 	signoff sim signoff/crossings.toml read write rnm --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/macro || status=1; \
 	signoff sim signoff/crossings.toml sense --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/sense || status=1; \

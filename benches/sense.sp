@@ -40,10 +40,9 @@ vsn search_n 0 {vdd}
 rsp search_p dl 1e12
 rsn search_n dl_n 1e12
 
-* ROW 15 DECODE, COLUMN SELECT AND PRECHARGE
+* ROW 15 DECODE AND COLUMN SELECT
 xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
 xcsel wl_en vss cs0 cs0_n cs1 cs1_n vdd vss col_select
-xpdrv pre_ctl pre_n vdd vss precharge_driver
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
 xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
@@ -52,9 +51,10 @@ xdph2 vdd ph_n3 wl_in13 vdd vss dec_final
 xdph3 vdd ph_n3 wl_in14 vdd vss dec_final
 
 * SLICE 0 AND OUTPUT
-xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_n bl1 blb1
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_n3 pre_ctl pre_n bl1 blb1
 + cs0 cs0_n cs1 cs1_n we_en d sae sa_out sa_out_n dl dl_n vdd vdda vss sram_core
 xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
+xwires1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vss column_wires
 xchain sense_track_n sae vdd vss delay_chain
 xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
 xcdout dout vss cparasitic c=5f
@@ -75,7 +75,7 @@ xrow12 vdd vdd wl15 vdda vss bitcell
 xrow13 vdd vdd wl15 vdda vss bitcell
 xrow14 vdd vdd wl15 vdda vss bitcell
 xrow15 vdd vdd wl15 vdda vss bitcell
-xcwl15 wl15 vss cparasitic c=6.72f
+xcwl15 wl15 vss cparasitic c=9.49f $ 14 columns of 3.39 um
 
 * SLICES 1 TO 7 AS LOAD
 * Bitlines and data lines sit at the precharge level, and each sense amplifier
@@ -110,11 +110,7 @@ xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=14
 xw_wl_en wl_en vss cparasitic c=6f
 xw_sense_start sense_start vss cparasitic c=2f
 xw_sae sae vss cparasitic c=20f
-xw_pre_n pre_n vss cparasitic c=16f
-xw_cs0 cs0 vss cparasitic c=8f
-xw_cs0_n cs0_n vss cparasitic c=8f
-xw_cs1 cs1 vss cparasitic c=8f
-xw_cs1_n cs1_n vss cparasitic c=8f
+xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 
 * INITIAL STATE
 * Checkerboard, cell (row, column) holds (row + column) mod 2, so address 30 starts at 1.
