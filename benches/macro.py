@@ -201,11 +201,12 @@ def standby(waves, vdd):
     figures = {f"{part}_ua": average(signal(waves, f"{part}_current"), start, start + 20e-9) * 1e6
                for part in ("array", "periphery", "ctrl")}
     figures["leakage_ua"] = sum(figures.values())
-    nodes = sorted(name[:-2] for name in waves if name.endswith(".q"))
+    # An extracted core's storage nodes read xcore.xcol0_xcell0_q, the schematic's xcol1_0.xcell0.q.
+    nodes = sorted(name for name in waves if name.endswith((".q", "_q")))
     if len(nodes) != 256:
         raise WaveError(f"the standby file holds {len(nodes)} cells, not 256")
-    end = signal(waves, f"{nodes[0]}.q")[0][-1]
-    figures["storage_min_mv"] = min(abs(value_at(signal(waves, f"{node}.q"), end) - value_at(signal(waves, f"{node}.qb"), end))
+    end = signal(waves, nodes[0])[0][-1]
+    figures["storage_min_mv"] = min(abs(value_at(signal(waves, node), end) - value_at(signal(waves, node + "b"), end))
                                     for node in nodes) * 1e3
     return figures
 

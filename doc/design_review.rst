@@ -178,4 +178,5 @@ The last column names the runs made since, all from the commit that drew the cor
      - Serious
      - chgtol=1e-15 on every whole-macro deck, with the reason beside the .option line.
      - Rows function and dout_hold in all 10 draws; the timing benches against reference runs at
-       reltol 1e-4 and chgtol 1e-16 (design notes, section Simulation settings).
+       reltol 1e-4 and chgtol 1e-16 (design notes, sections False flip in a mismatch draw and
+       Accuracy of the timing benches).

@@ -220,13 +220,15 @@ def test_crossing_direction_and_interpolation():
 
 # STANDBY BENCH
 
-def standby_waves(tmp_path, weak_cell, weak_mv, currents):
+def standby_waves(tmp_path, weak_cell, weak_mv, currents, extracted=False):
     stop = edge(1) + 60e-9
     waves = {f"{part}_current": (lambda value: lambda time: value)(value) for part, value in currents.items()}
     for _, _, path in sequences.cell_nodes():
         low = weak_mv * 1e-3 if path == weak_cell else 0.0
-        waves[f"{path}.q"] = (lambda value: lambda time: value)(low)
-        waves[f"{path}.qb"] = lambda time: VDD
+        renamed = extracted and path.startswith("xcore.")
+        node = path.replace("xcore.xcol0.", "xcore.xcol0_") + "_q" if renamed else path + ".q"
+        waves[node] = (lambda value: lambda time: value)(low)
+        waves[node + "b"] = lambda time: VDD
     return write_file(tmp_path / "standby.txt", waves, stop, 2e-9)
 
 
@@ -236,6 +238,12 @@ def test_standby_known_answer(tmp_path):
     assert figures["array_ua"] == pytest.approx(0.4) and figures["ctrl_ua"] == pytest.approx(0.1)
     assert figures["leakage_ua"] == pytest.approx(0.75)
     assert figures["storage_min_mv"] == pytest.approx(VDD * 1e3 - 900, abs=0.5)
+
+
+def test_standby_reads_the_extracted_core_cells(tmp_path):
+    weak = next(path for _, _, path in sequences.cell_nodes() if path.startswith("xcore."))
+    waves = standby_waves(tmp_path, weak, 700, {"array": 1e-6, "periphery": 0.0, "ctrl": 0.0}, extracted=True)
+    assert macro.standby(waves, VDD)["storage_min_mv"] == pytest.approx(VDD * 1e3 - 700, abs=0.5)
 
 
 def test_standby_needs_every_cell(tmp_path):

@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building the macro, with its cause and fix, and each recorded attempt at a missed limit.
-Figures name their run. All of them come from the schematic (no layout is drawn yet).
+Figures name their run, and come from the schematic unless they say that the core was extracted from its layout.
 
 ## Controller and timing
 
