@@ -16,20 +16,32 @@ vgnd vss 0 0
 vref dl_ref 0 {vdd-0.1}
 
 * STIMULUS
-* Read address 30 holding 1, write 0 into it, read it again.
-vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 2.2n {vdd} {2.2n+ramp} 0 3.0n 0 {3.0n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
-+ 5.6n 0 {5.6n+ramp} {vdd})
-vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 2.0n {vdd} {2.0n+ramp} 0 3.2n 0 {3.2n+ramp} {vdd} 4.4n {vdd} {4.4n+ramp} 0
-+ 5.8n 0 {5.8n+ramp} {vdd})
-vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 2.0n {vdd} {2.0n+ramp} 0 5.8n 0 {5.8n+ramp} {vdd})
-vween we_en_src 0 pwl(0 0 3.4n 0 {3.4n+ramp} {vdd} 4.3n {vdd} {4.3n+ramp} 0)
-vdata d_src 0 0
+* Bit 0 in the read bench's order: write 0 to address 31, read address 30 holding 1, write 0 to it and 1 to
+* address 31, read it again. The other column of the pair holds the opposite value in each read, and its falling
+* bitline couples into the data line that should stay high (0.54 fF from blb1 to dl_n in the drawn core): 21 mV
+* of the stored-0 split at ss_cold. The first write gives read 1 an earlier access on row 15, as every read in
+* the macro has; from the operating point the row decoder's series node sits 0.23 V low and the wordline comes
+* 7 ps late.
+vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 2.7n 0 {2.7n+ramp} {vdd} 4.8n {vdd} {4.8n+ramp} 0
++ 5.6n 0 {5.6n+ramp} {vdd} 7.2n {vdd} {7.2n+ramp} 0 8.2n 0 {8.2n+ramp} {vdd} 9.8n {vdd} {9.8n+ramp} 0
++ 10.8n 0 {10.8n+ramp} {vdd})
+vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
++ 5.8n 0 {5.8n+ramp} {vdd} 7.0n {vdd} {7.0n+ramp} 0 8.4n 0 {8.4n+ramp} {vdd} 9.6n {vdd} {9.6n+ramp} 0
++ 11.0n 0 {11.0n+ramp} {vdd})
+vstart start_src 0 pwl(0 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0 11.0n 0 {11.0n+ramp} {vdd})
+vween we_en_src 0 pwl(0 0 0.5n 0 {0.5n+ramp} {vdd} 1.4n {vdd} {1.4n+ramp} 0 6.0n 0 {6.0n+ramp} {vdd} 6.9n {vdd} {6.9n+ramp} 0
++ 8.6n 0 {8.6n+ramp} {vdd} 9.5n {vdd} {9.5n+ramp} 0)
+vaddr a0_src 0 pwl(0 {vdd} 2.2n {vdd} {2.2n+ramp} 0 7.6n 0 {7.6n+ramp} {vdd} 10.2n {vdd} {10.2n+ramp} 0)
+vdata d_src 0 pwl(0 0 7.6n 0 {7.6n+ramp} {vdd} 10.2n {vdd} {10.2n+ramp} 0)
 vrst rst_src 0 pwl(0 0 0.05n 0 {0.05n+ramp} {vdd})
 
+* The controller drives wl_en and sense_start from sg13g2_buf_4. The slower buf_2 edges put the wordline 28 ps
+* and sae 23 ps later, and cost 5 mV of split at ss_cold.
 xbpre pre_ctl pre_src vdd vss sg13g2_buf_2
-xbwl wl_en wl_en_src vdd vss sg13g2_buf_2
-xbst sense_start start_src vdd vss sg13g2_buf_2
+xbwl wl_en wl_en_src vdd vss sg13g2_buf_4
+xbst sense_start start_src vdd vss sg13g2_buf_4
 xbwe we_en we_en_src vdd vss sg13g2_buf_2
+xba a0 a0_src vdd vss sg13g2_buf_2
 xbd d d_src vdd vss sg13g2_buf_2
 xbrst rst_n rst_src vdd vss sg13g2_buf_2
 
@@ -42,7 +54,7 @@ rsn search_n dl_n 1e12
 
 * ROW 15 DECODE AND COLUMN SELECT
 xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
-xcsel wl_en vss cs0 cs0_n cs1 cs1_n vdd vss col_select
+xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
 xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
@@ -111,6 +123,9 @@ xw_wl_en wl_en vss cparasitic c=6f
 xw_sense_start sense_start vss cparasitic c=2f
 xw_sae sae vss cparasitic c=20f
 xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
+xw_a0 a0 vss cparasitic c=4f
+xw_bl1 bl1 vss cparasitic c=0.68f $ one column of 3.39 um into the mux
+xw_blb1 blb1 vss cparasitic c=0.68f $ as xw_bl1
 
 * INITIAL STATE
 * Checkerboard, cell (row, column) holds (row + column) mod 2, so address 30 starts at 1.
@@ -138,7 +153,7 @@ xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 
 .control
 save v(dl) v(dl_n) v(sae) v(sa_out) v(sa_out_n) v(dout) v(wl_en) v(wl15) v(sense_start) v(sense_track_n)
-tran 10p 7.6n 0 50p
+tran 10p 12.8n 0 50p
 
 * READS
 let vdd = vsupply
@@ -150,15 +165,16 @@ meas tran split_zero_neg find split when v(sae)=$&half rise=2
 meas tran common_one find common when v(sae)=$&half rise=1
 meas tran common_zero find common when v(sae)=$&half rise=2
 meas tran t_sae when v(sae)=$&half rise=1
-meas tran t_wordline trig v(wl_en) val=$&half rise=1 targ v(wl15) val=$&half rise=1
+meas tran t_start when v(sense_start)=$&half rise=1
+meas tran t_wordline trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
 meas tran t_dummy trig v(sense_start) val=$&half rise=1 targ v(sense_track_n) val=$&half fall=1
 meas tran t_chain trig v(sense_track_n) val=$&half fall=1 targ v(sae) val=$&half rise=1
-meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=1 targ v(sae) val=$&half rise=1
-meas tran t_ready trig v(wl_en) val=$&half rise=1 targ split val=0.11 rise=1
+meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&half rise=1
+meas tran t_ready trig v(wl_en) val=$&half rise=2 targ split val=0.11 rise=1
 meas tran t_sa trig v(sae) val=$&half rise=1 targ v(sa_out) val=$&half rise=1
 meas tran t_dout_one trig v(sae) val=$&half rise=1 targ v(dout) val=$&half rise=1
 meas tran t_dout_zero trig v(sae) val=$&half rise=2 targ v(dout) val=$&half fall=1
-meas tran dout_held find v(dout) at=5.7n
+meas tran dout_held find v(dout) at=10.8n
 let wordline_ns = 1e9*t_wordline
 let dummy_ns = 1e9*t_dummy
 let chain_ns = 1e9*t_chain
@@ -172,7 +188,7 @@ print wordline_ns dummy_ns chain_ns wl_en_to_sae_ns split_ready_ns sa_ns latch_o
 let common_mode = (common_one + common_zero)/2
 let split_one_mv = 1000*split_one
 let split_zero_mv = -1000*split_zero_neg
-let search_stop = t_sae + 1n
+let search_stop = t_sae - t_start + 1.4n
 set vcm = "$&common_mode"
 set splitone = "$&split_one_mv"
 set splitzero = "$&split_zero_mv"
@@ -181,11 +197,14 @@ set stopv = "$&search_stop"
 
 * OFFSET SEARCH
 * Mux closed, precharge off, 1 kohm sources hold the data lines about the reads'
-* common mode, and sense_start fires as in the first read. Ten halvings of
-* +-100 mV leave a 0.2 mV bracket. alter keeps this sample's mismatch, since
-* nothing is reloaded.
+* common mode, and sense_start fires with the first read's edge but at 0.3 ns, so
+* that no run carries the first write; each run stops about 1 ns after its sae.
+* Ten halvings of +-100 mV leave a 0.2 mV bracket. alter keeps this sample's
+* mismatch, since nothing is reloaded.
 alter @vwlen[pwl] = [ 0 0 10n 0 ]
 alter @vween[pwl] = [ 0 0 10n 0 ]
+alter @vpre[pwl] = [ 0 0 0.1n 0 0.15n $&vdd ]
+alter @vstart[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
 alter rsp 1k
 alter rsn 1k
 * reltol 3e-4 gave the same offset as 1e-4 at ss_cold in 30% less time.
