@@ -16,21 +16,21 @@ vgnd vss 0 0
 vref dl_ref 0 {vdd-0.1}
 
 * STIMULUS
-* Bit 0 in the read bench's order: write 0 to address 31, read address 30 holding 1, write 0 to it and 1 to
+* Bit 0 in the read bench's order: read address 31 holding 0, read address 30 holding 1, write 0 to it and 1 to
 * address 31, read it again. The other column of the pair holds the opposite value in each read, and its falling
 * bitline couples into the data line that should stay high (0.54 fF from blb1 to dl_n in the drawn core): 21 mV
-* of the stored-0 split at ss_cold. The first write gives read 1 an earlier access on row 15, as every read in
-* the macro has; from the operating point the row decoder's series node sits 0.23 V low and the wordline comes
-* 7 ps late.
+* of the stored-0 split at ss_cold. The first read sets the floating nodes of the row decoder and of the dummy
+* sense line as every earlier access does in the macro; from the operating point they sit low, and the wordline
+* comes 7 ps and sae 12 ps late.
 vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 2.7n 0 {2.7n+ramp} {vdd} 4.8n {vdd} {4.8n+ramp} 0
 + 5.6n 0 {5.6n+ramp} {vdd} 7.2n {vdd} {7.2n+ramp} 0 8.2n 0 {8.2n+ramp} {vdd} 9.8n {vdd} {9.8n+ramp} 0
 + 10.8n 0 {10.8n+ramp} {vdd})
 vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
 + 5.8n 0 {5.8n+ramp} {vdd} 7.0n {vdd} {7.0n+ramp} 0 8.4n 0 {8.4n+ramp} {vdd} 9.6n {vdd} {9.6n+ramp} 0
 + 11.0n 0 {11.0n+ramp} {vdd})
-vstart start_src 0 pwl(0 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0 11.0n 0 {11.0n+ramp} {vdd})
-vween we_en_src 0 pwl(0 0 0.5n 0 {0.5n+ramp} {vdd} 1.4n {vdd} {1.4n+ramp} 0 6.0n 0 {6.0n+ramp} {vdd} 6.9n {vdd} {6.9n+ramp} 0
-+ 8.6n 0 {8.6n+ramp} {vdd} 9.5n {vdd} {9.5n+ramp} 0)
+vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
++ 11.0n 0 {11.0n+ramp} {vdd})
+vween we_en_src 0 pwl(0 0 6.0n 0 {6.0n+ramp} {vdd} 6.9n {vdd} {6.9n+ramp} 0 8.6n 0 {8.6n+ramp} {vdd} 9.5n {vdd} {9.5n+ramp} 0)
 vaddr a0_src 0 pwl(0 {vdd} 2.2n {vdd} {2.2n+ramp} 0 7.6n 0 {7.6n+ramp} {vdd} 10.2n {vdd} {10.2n+ramp} 0)
 vdata d_src 0 pwl(0 0 7.6n 0 {7.6n+ramp} {vdd} 10.2n {vdd} {10.2n+ramp} 0)
 vrst rst_src 0 pwl(0 0 0.05n 0 {0.05n+ramp} {vdd})
@@ -160,20 +160,20 @@ let vdd = vsupply
 let half = vdd/2
 let split = v(dl) - v(dl_n)
 let common = (v(dl) + v(dl_n))/2
-meas tran split_one find split when v(sae)=$&half rise=1
-meas tran split_zero_neg find split when v(sae)=$&half rise=2
-meas tran common_one find common when v(sae)=$&half rise=1
-meas tran common_zero find common when v(sae)=$&half rise=2
-meas tran t_sae when v(sae)=$&half rise=1
-meas tran t_start when v(sense_start)=$&half rise=1
+meas tran split_one find split when v(sae)=$&half rise=2
+meas tran split_zero_neg find split when v(sae)=$&half rise=3
+meas tran common_one find common when v(sae)=$&half rise=2
+meas tran common_zero find common when v(sae)=$&half rise=3
+meas tran t_sae when v(sae)=$&half rise=2
+meas tran t_start when v(sense_start)=$&half rise=2
 meas tran t_wordline trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
-meas tran t_dummy trig v(sense_start) val=$&half rise=1 targ v(sense_track_n) val=$&half fall=1
-meas tran t_chain trig v(sense_track_n) val=$&half fall=1 targ v(sae) val=$&half rise=1
-meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&half rise=1
+meas tran t_dummy trig v(sense_start) val=$&half rise=2 targ v(sense_track_n) val=$&half fall=2
+meas tran t_chain trig v(sense_track_n) val=$&half fall=2 targ v(sae) val=$&half rise=2
+meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran t_ready trig v(wl_en) val=$&half rise=2 targ split val=0.11 rise=1
-meas tran t_sa trig v(sae) val=$&half rise=1 targ v(sa_out) val=$&half rise=1
-meas tran t_dout_one trig v(sae) val=$&half rise=1 targ v(dout) val=$&half rise=1
-meas tran t_dout_zero trig v(sae) val=$&half rise=2 targ v(dout) val=$&half fall=1
+meas tran t_sa trig v(sae) val=$&half rise=2 targ v(sa_out) val=$&half rise=1
+meas tran t_dout_one trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1
+meas tran t_dout_zero trig v(sae) val=$&half rise=3 targ v(dout) val=$&half fall=1
 meas tran dout_held find v(dout) at=10.8n
 let wordline_ns = 1e9*t_wordline
 let dummy_ns = 1e9*t_dummy
@@ -197,8 +197,8 @@ set stopv = "$&search_stop"
 
 * OFFSET SEARCH
 * Mux closed, precharge off, 1 kohm sources hold the data lines about the reads'
-* common mode, and sense_start fires with the first read's edge but at 0.3 ns, so
-* that no run carries the first write; each run stops about 1 ns after its sae.
+* common mode, and sense_start fires with the reads' edge at 0.3 ns; each run stops
+* about 1 ns after its sae.
 * Ten halvings of +-100 mV leave a 0.2 mV bracket. alter keeps this sample's
 * mismatch, since nothing is reloaded.
 alter @vwlen[pwl] = [ 0 0 10n 0 ]

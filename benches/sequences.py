@@ -58,8 +58,11 @@ def checkerboard():
 
 
 def read_bench():
-    return [Access("write", 30, 0xA5), Access("write", 31, 0x5A), Access("read", 30, 0xA5), Access("read", 31, 0x5A),
-            Access("write", 30, 0x5A), Access("write", 31, 0xA5), Access("read", 31, 0xA5), Access("read", 30, 0x5A)]
+    # The first read after power-up finds the dummy sense line's floating nodes low and fires sae about 12 ps late.
+    # A read of address 31 takes that case, so both reads of address 30 see the line as every later read does.
+    return [Access("write", 31, 0x5A), Access("read", 31, 0x5A), Access("write", 30, 0xA5), Access("read", 30, 0xA5),
+            Access("read", 31, 0x5A), Access("write", 30, 0x5A), Access("write", 31, 0xA5), Access("read", 31, 0xA5),
+            Access("read", 30, 0x5A)]
 
 
 def write_bench():

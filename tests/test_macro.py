@@ -102,7 +102,7 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9):
 
 
 def test_read_known_answer(tmp_path):
-    figures = macro.read(read_waves(tmp_path, {2: 1.3e-9, 3: 1.1e-9, 6: 1.2e-9, 7: 1.25e-9}), VDD)
+    figures = macro.read(read_waves(tmp_path, {3: 1.3e-9, 4: 1.1e-9, 7: 1.2e-9, 8: 1.25e-9}), VDD)
     assert figures["access_ns"] == pytest.approx(1.3, abs=0.02)
     assert figures["access_a30_one_ns"] == pytest.approx(1.3, abs=0.02)
     assert figures["access_a30_zero_ns"] == pytest.approx(1.25, abs=0.02)
@@ -114,12 +114,12 @@ def test_read_known_answer(tmp_path):
     assert figures["address_settled_ns"] == pytest.approx(0.15, abs=0.02)
     assert figures["split_ready_ns"] == pytest.approx(0.0, abs=0.03)
     assert figures["split_a30_one_mv"] == pytest.approx(110, abs=8)
-    assert figures["bits_correct"] == 32
+    assert figures["bits_correct"] == 40
 
 
 def test_read_picks_the_slowest_in_either_order(tmp_path):
-    first = macro.read(read_waves(tmp_path, {2: 2.5e-9, 7: 1.0e-9}), VDD)["access_ns"]
-    second = macro.read(read_waves(tmp_path, {2: 1.0e-9, 7: 2.5e-9}), VDD)["access_ns"]
+    first = macro.read(read_waves(tmp_path, {3: 2.5e-9, 8: 1.0e-9}), VDD)["access_ns"]
+    second = macro.read(read_waves(tmp_path, {3: 1.0e-9, 8: 2.5e-9}), VDD)["access_ns"]
     assert first == pytest.approx(2.5, abs=0.02) and second == pytest.approx(2.5, abs=0.02)
 
 
