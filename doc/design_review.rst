@@ -139,9 +139,9 @@ The last column names the runs made since, all from the commit that drew the cor
      - circuits/top.py types out sram32x8_flat.sp beside the top subcircuit, and the fixture of the
        whole-macro decks includes it, so the core is xcore at deck level. Every probe and .ic line
        reads xcore.<path>, and the core's storage nodes are labelled in the layout's top cell.
-     - Read bench at tt and ss_cold and sense bench at tt (30 draws) and ss_cold on the extracted
-       core (`signoff sim`, design notes, section Drawn core). Every macro bench at every corner in
-       the whole run of .ci/run.
+     - Read and sense benches at tt and ss_cold on the extracted core and the crossings (`signoff sim`,
+       design notes, section Drawn core). Every macro bench at every corner in the whole run of
+       .ci/run.
    * - D2
      - Nets that leave the core would have lost their undrawn wire (row 15's wordline about 36 um,
        pre_n about 15 fF).
@@ -155,9 +155,9 @@ The last column names the runs made since, all from the commit that drew the cor
      - Magic's capacitors stay at nominal where cparasitic follows the wire corner.
      - Moderate
      - One run outside CI at ss_cold with every capacitor of the extracted core scaled by 1.1.
-     - Design notes, section Drawn core: the sense bench's split fell by 18 and 19 mV (stored 1
-       and 0), which is larger than the 5 mV the review expected, because the extracted wire is more
-       than half of the data-line load.
+     - Design notes, section Drawn core: the splits of the read and sense benches fell by 17 mV
+       (stored 1) and 19 mV (stored 0), more than the 5 mV the review expected, because the extracted
+       wire is more than half of the data-line load. Read access moved by 1 ps.
    * - D4
      - A core bench driving the wordline port directly would fight the drawn wl_driver and see a
        fraction of its load.

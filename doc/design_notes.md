@@ -323,6 +323,35 @@ once without mismatch and its figure is only printed. Two draws give the sense r
 runs check the circuits at the crossings and say nothing of yield there. The checkerboard was not run at the
 crossings.
 
+### Crossings on the extracted core
+
+`make crossings` ran again once the core was drawn, with the macro on the extracted core, at the commit that merged
+it (build/crossings/macro and build/crossings/sense, 4 runs at a time while other runs shared the machine). These
+runs used the read and sense benches as they were before the change described in Sense bench against the read
+bench, whose stored-1 read of address 30 was the first sense enable after power-up.
+
+| figure | ss_hot | ff_low_hot | ff_cold | ss_cold_bcs | ff_hot_wcs | limit |
+|---|---|---|---|---|---|---|
+| read access_ns | 2.047 | 1.318 | 0.878 | 2.011 | 0.935 | at most 5.0 |
+| read split_a30_one_mv | 304.3 | 372.6 | 448.0 | 304.1 | 440.6 | |
+| read split_a30_zero_mv | 273.4 | 345.3 | 413.0 | 265.8 | 410.8 | |
+| read bits_correct | 32 | 32 | 32 | 32 | 32 | |
+| read split_ready_ns | 0.155 | 0.126 | 0.097 | 0.140 | 0.107 | at least 0 |
+| read precharge_off_ns | 0.431 | 0.282 | 0.186 | 0.427 | 0.200 | at least 0 |
+| read address_settled_ns | 0.380 | 0.253 | 0.169 | 0.377 | 0.179 | at least 0 |
+| write write_ns | 0.740 | 0.529 | 0.359 | 0.697 | 0.400 | at most 2.0 |
+| write readback_bits | 16 | 16 | 16 | 16 | 16 | at least 16 |
+| write write_data_settled_ns | 0.289 | 0.250 | 0.173 | 0.232 | 0.204 | at least 0 |
+| write precharge_on_ns | 1.012 | 0.790 | 0.524 | 0.884 | 0.618 | at least 0 |
+| rnm rnm_mv, no mismatch | 243.5 | 207.8 | 272.7 | 251.9 | 252.4 | |
+| sense margin_mv, least of 2 draws | 251.3 | 328.2 | 397.2 | 245.7 | 392.0 | |
+| sense margin_zero_mv, least of 2 draws | 289.8 | 368.7 | 440.7 | 284.5 | 436.8 | |
+
+Every judged row met its limit again. The stretch row on read access was missed at ss_hot (2.047 ns) and
+ss_cold_bcs (2.011 ns). The extracted core slowed the write by 0.04 to 0.08 ns, through the 9.5 fF that the drawn
+we_en carries, and it opened a gap of 27 to 38 mV between the read bench's stored-1 and stored-0 splits, which the
+schematic did not show (see Drawn core).
+
 ## CPU per bench
 
 Device counts are the sg13_lv transistors of each deck as signoff writes it. The times are wall times of single-thread
@@ -347,3 +376,145 @@ table of the README takes every bench's time from the run folders of the final s
 /tmp/helperA were not kept.
 
 The reference settings cost 2.8 to 2.9 times the chosen ones on the read and write benches, and 2.9 to 3.8 times on the sense bench.
+
+## Drawn core
+
+sram_core holds what the read and write of address 30, bit 0 pass through: column 0 of slice 0 (16 cells, precharge
+and equaliser), the column mux, sense amplifier and write driver of slice 0, the dec_final and wl_driver of row 15,
+and the precharge driver. The gdstk scripts in layout/ draw each block and place and wire them. The generator draws
+its three drivers (generator/draw.py) from the finger counts, contacts and Metal1 widths that drivers.py computes.
+
+| block | drawn, um |
+|---|---|
+| bitcell | 3.39 x 1.19 |
+| column (16 cells, precharge) | 3.39 x 25.34 |
+| colmux | 3.39 x 6.56 |
+| sense_amp | 4.60 x 7.63 |
+| write_driver | 15.29 x 8.40 |
+| wl_driver | 5.96 x 10.21 |
+| precharge_driver | 6.47 x 13.03 |
+| dec_final | 2.12 x 4.94 |
+| sram_core | 28.02 x 59.90 (1678 um2) |
+
+The drawn bitcell is 3.39 um wide and 1.19 um tall, against the 2.4 x 2.0 um of the floorplan estimate. It is a thin
+cell, point-symmetric about its centre, with each half's access and pull-down devices on one NMOS stack at the outer
+edge and both pull-ups in a shared NWell stripe, so the two inverters sit side by side. The wordline is therefore 41% longer and the bitline 40% shorter than estimated. Every undrawn
+wire now takes the drawn pitch at 0.2 fF/um, and the generator sizes the wordline and precharge drivers for 16
+columns of 3.39 um and the write driver for 16 cells of 1.19 um plus the data line. The wl_driver went to 2.70/5.40
+um, the precharge driver to 3.50/7.00 um, and the write driver's pull-downs to 1.60 um in one finger.
+
+### Nets at the core's edge
+
+A net that leaves the core keeps its undrawn run as cparasitic at the top, in the sense bench and in core_write.
+
+| net | undrawn run | load |
+|---|---|---|
+| wl15 | 15 columns of 3.39 um | 0.678 fF a column, in column_wires (14 columns lumped in the sense bench, 9.49 fF) |
+| pre_n | 15 columns of 3.39 um | 10.17 fF |
+| cs0, cs0_n, cs1, cs1_n | 15 columns of 3.39 um | 10.17 fF each, inside col_select |
+| bl1_0, blb1_0 | one column into the mux | 0.68 fF each |
+| sae | 100 um to the eight sense amplifiers | 20 fF |
+| dl, dl_n of slices 1 to 7 | 15 um from the mux to the sense amplifier | 3 fF each, in slice.sp |
+
+### Checks on the layout
+
+- The kit's DRC deck (run_drc.py without density) finds 0 errors, and signoff's drc check passes.
+- LVS matches the schematic with 157 devices.
+- Capacitance-only extraction gives 543 capacitors and 136.1 fF of wiring (signoff figure sram_core.wiring_fF).
+  The largest nets are we_en 9.47 fF, d 8.34 fF, bl 7.38 fF, blb 7.21 fF, dl_n 6.29 fF, dl 5.80 fF, pre_n 5.07 fF,
+  wl15 4.77 fF and sae 4.24 fF.
+- layout/rules.py measures LU.b and the wide-metal spacing on the same GDS. The farthest N+ point from a substrate
+  tie is 8.27 um, and the smallest space beside a wide Metal1 line is 0.220 um, exactly at the rule.
+
+### Failures met while drawing
+
+- **Paths into the extracted core not renamed.** signoff renames an extracted cell's inner nets (x1.n becomes x1_n)
+  only on paths that start at an instance of that cell in the deck. The macro decks reached the core through the
+  top subcircuit, so their probes into the core found nothing. Fix: top.py also types out sram32x8_flat.sp, the
+  top's blocks at deck level, and the whole-macro fixture includes it, so the core is xcore in every deck.
+- **Kit DRC misses a wide-line space.** Two 0.8 um Metal2 lines 0.22 um apart pass the kit's deck, which flags a
+  0.5 um line beside a 0.2 um line at the same space. The own rule script does flag the first case, and the planted
+  layout fault (a Metal2 strap moved to 0.22 um of the narrow dl_n riser) is the case that both catch.
+- **Device read as too narrow.** A 0.30 um finger, exactly a contact and its two enclosures, came out a little
+  narrower in floating point and was drawn with the dogbone contact of a narrow device. The comparison now allows
+  1e-6 um.
+
+### The macro on the extracted core
+
+Every figure in this table comes from `signoff sim signoff/sram.toml BENCH` on the macro with the extracted core,
+with the read and sense benches in their final form (see Sense bench against the read bench), without mismatch.
+
+| bench | corner | figure | value | run |
+|---|---|---|---|---|
+| read | tt | access_ns | 1.288 | /tmp/v2/read_tt |
+| read | tt | split_a30_one_mv, split_a30_zero_mv | 379.2, 349.0 | /tmp/v2/read_tt |
+| read | ss_cold | access_ns | 2.023 | /tmp/v2/read_ss_cold |
+| read | ss_cold | split_a30_one_mv, split_a30_zero_mv | 292.6, 264.2 | /tmp/v2/read_ss_cold |
+| core_write | tt, ss_cold, ff_hot, sf_cold, fs_hot | write_ns | 0.073, 0.115, 0.056, 0.104, 0.076 | build/signoff/sram_core |
+
+core_write on the schematic core gave 0.064 ns at tt. The extracted core adds 9.5 fF on we_en and 8.3 fF on d.
+
+### Extracted capacitance 10% high
+
+Magic's capacitors come from the nominal wire corner, while the undrawn cparasitic follows the corner. To see what
+a 10% error in the extracted wiring costs, every one of the 543 capacitors of the extracted core was scaled by 1.1 in
+a copy of the ss_cold run folder, and ngspice ran the same deck once more, outside CI.
+
+| bench at ss_cold | nominal extraction | capacitors x 1.1 | change |
+|---|---|---|---|
+| read, split_a30_one_mv | 292.6 | 275.7 | -16.8 mV |
+| read, split_a30_zero_mv | 264.1 | 245.5 | -18.7 mV |
+| read, access_ns | 2.023 | 2.024 | +0.001 ns |
+| sense, split_one_mv | 293.5 | 276.7 | -16.8 mV |
+| sense, split_zero_mv | 265.5 | 246.1 | -19.4 mV |
+
+The nominal runs are /tmp/v2/read_ss_cold and /tmp/v2/sense_ss_cold, and their scaled copies /tmp/d3/read_v2_x11
+and /tmp/d3/sense_v2_x11, with both benches in their final form. The split falls by about
+6%, nearly in proportion, because the extracted wire is more than half of the data-line load. The access time hardly
+moves, since sae is timed by the delay chain and not by the split.
+
+### Sense bench against the read bench
+
+On the extracted core the sense bench first gave 286.75 and 280.46 mV at ss_cold (stored 1 and 0), against the
+read bench's 301.69 and 264.15 mV. At sae the discharging side agreed within 1 mV in both benches (dl 0.851 V,
+bl0 0.76 V), and the side that should stay high was 17 mV lower in the read bench (dl_n 1.115 against 1.132 V).
+The runs are in /tmp/split, and every figure below is at ss_cold on the extracted core unless it says tt.
+
+- **The other column of the pair.** Address 31 shares bit 0's data lines and, in the read bench, always holds the
+  opposite of address 30. In the stored-0 read its blb1 falls to 0.37 V by sae, and the drawn core couples blb1 to
+  dl_n with 0.54 fF (bl1 to dl with 0.27 fF), so the data line that should stay high is dragged down. The sense
+  bench's checkerboard left address 31 at 0 for both reads. With that cell at 1 the stored-0 split went from 285.2
+  to 264.0 mV.
+- **Edges of wl_en and sense_start.** The sense bench drove them from sg13g2_buf_2, the controller from
+  sg13g2_buf_4. The slower edges put the wordline 28 ps and sae 23 ps later, and cost 4.6 and 4.8 mV.
+- **The first read from the operating point.** The row-15 decoder has a floating node between two series PMOS. From
+  the operating point it sits at 1.04 V, after any access at 1.28 V, so the sense bench's first wordline came 7 ps
+  late. Every read in the macro follows an earlier access of row 15.
+- **bl1 and blb1 wire.** The macro has 0.68 fF on each, the sense bench had none (0.5 and 1.5 mV).
+
+The read bench had the opposite fault. Its stored-1 read of address 30 was the macro's first sense enable since
+power-up, and the load gates on the dummy sense line have the same kind of floating node (0.57 V from the operating
+point with rshunt, 1.26 V after any sense enable). sense_track_n then fell in 219 ps in place of 196 ps, and sae
+came 11 to 13 ps later than in any later read, which added about 10 mV to that split. With those nodes preset to
+1.257 V the read bench gave 291.93 mV for stored 1.
+
+Fix: both benches now read address 30 only after an earlier sense enable. The read bench starts with a write and a
+read of address 31, whose access time still counts, so the slower first read after power-up stays in read_access.
+The sense bench runs bit 0 in the same order (read address 31 holding 0, read address 30 holding 1, write 0 to it and
+1 to address 31, read it again), with the column select driven from a0, buf_4 on wl_en and sense_start, and the
+bl1/blb1 wire. Its figures are taken at the second and third sae, and its offset search is unchanged (the offset of
+the sample tried stayed at -1.5695 mV). A sense run costs about 45% more (57 s against 39 s on the same busy
+machine), and a read run 10 ns more of simulated time.
+
+| run | ss_cold, stored 1 / 0 | tt, stored 1 / 0 |
+|---|---|---|
+| read bench before, extracted core | 301.69 / 264.15 | 381.36 / 349.02 |
+| sense bench before, extracted core | 286.75 / 280.46 | 370.30 / 368.48 |
+| read bench after, extracted core | 292.55 / 264.15 | 379.18 / 349.02 |
+| sense bench after, extracted core | 293.53 / 265.47 | 377.29 / 347.12 |
+| read bench after, schematic core | 421.05 / 421.16 | |
+| sense bench after, schematic core | 420.61 / 421.97 | |
+
+The runs after the fix are in /tmp/v2 (`signoff sim`, without mismatch). The benches now agree within 1.9 mV, and
+within 1.3 mV at ss_cold on both the extracted and the schematic core. The schematic core carries no wire inside it,
+since its wires now come only from the extraction, so its splits are about 130 mV larger.
