@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import functools
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import drivers  # noqa: E402
 from devices import (CONT_ACTIV, CONT_POLY, CONT_SIZE, GATE_PAD, M1_ENDCAP, M1_SPACE, M1_WIDTH,  # noqa: E402
-                     PSD_PMOS, TAP_WIDTH, VIA_SIZE, VIA_SPACE, label, mos, rect, ring, snap, via1)
+                     PSD_PMOS, TAP_WIDTH, VIA_SIZE, VIA_SPACE, mos, rect, ring, snap, via1, write_check)
 from layers import METAL1, METAL2, NWELL, PSD, VIA1  # noqa: E402
 
 LENGTH = drivers.TABLE_LENGTH_UM
@@ -323,20 +322,6 @@ def draw(lib, name):
                   for net, shapes in pins.items()}
 
 
-def wrapper(lib, cell, ports):
-    """A flat copy of the cell with its ports labelled, for the stand-alone check."""
-    top = cell.copy(cell.name + "_check")
-    for net, shapes in ports.items():
-        layer, box = shapes[0]
-        label(top, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    lib.add(top)
-    return top
-
-
 if __name__ == "__main__":
-    os.makedirs("build/gds", exist_ok=True)
     for name in FLOORPLANS:
-        lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
-        cell, ports = draw(lib, name)
-        wrapper(lib, cell, ports)
-        lib.write_gds(f"build/gds/{name}.gds")
+        write_check(name, functools.partial(draw, name=name))

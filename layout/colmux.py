@@ -1,13 +1,12 @@
 import os
 import sys
 
-import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from bitcell import BL_X, WIDTH
 from column import CENTRE, precharge
-from devices import cont_row, label, rect, tap
+from devices import cont_row, rect, tap, write_check
 from layers import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, VIA1
 
 # The pass devices stand with their gates horizontal, so each select line is one poly line across the
@@ -132,18 +131,5 @@ def draw(lib):
     return cell, ports
 
 
-def wrapper(lib, cell, ports):
-    top = lib.new_cell("colmux_check")
-    top.add(gdstk.Reference(cell))
-    for net, shapes in ports.items():
-        layer, box = shapes[0]
-        label(top, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    return top
-
-
 if __name__ == "__main__":
-    lib = gdstk.Library("colmux", unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    wrapper(lib, cell, ports)
-    os.makedirs("build/gds", exist_ok=True)
-    lib.write_gds("build/gds/colmux.gds")
+    write_check("colmux", draw)

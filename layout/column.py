@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bitcell
 from bitcell import BL_X, HEIGHT, MID_Y, WIDTH, tap_row
-from devices import cont_column, label, rect, tap
+from devices import cont_column, rect, tap, write_check
 from layers import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1
 
 ROWS = 16
@@ -111,18 +111,5 @@ def draw(lib):
     return cell, ports
 
 
-def wrapper(lib, cell, ports):
-    top = lib.new_cell("column_check")
-    top.add(gdstk.Reference(cell))
-    for net, shapes in ports.items():
-        layer, box = shapes[0]
-        label(top, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    return top
-
-
 if __name__ == "__main__":
-    lib = gdstk.Library("column", unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    wrapper(lib, cell, ports)
-    os.makedirs("build/gds", exist_ok=True)
-    lib.write_gds("build/gds/column.gds")
+    write_check("column", draw)

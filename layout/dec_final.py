@@ -1,11 +1,10 @@
 import os
 import sys
 
-import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import CONT_SIZE, M1_WIDTH, NWELL_PACTIV, label, mos, rect, snap, tap, via1
+from devices import CONT_SIZE, M1_WIDTH, NWELL_PACTIV, mos, rect, snap, tap, via1, write_check
 from layers import CONT, GATPOLY, METAL1, METAL2, NWELL
 
 LENGTH = 0.13
@@ -75,19 +74,5 @@ def draw(lib):
                   for net, shapes in ports.items()}
 
 
-def wrapper(lib, cell, ports):
-    """A flat copy of the cell with its ports labelled, for the stand-alone check."""
-    top = cell.copy(cell.name + "_check")
-    for net, shapes in ports.items():
-        layer, box = shapes[0]
-        label(top, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    lib.add(top)
-    return top
-
-
 if __name__ == "__main__":
-    lib = gdstk.Library("dec_final", unit=1e-6, precision=1e-9)
-    cell, ports = draw(lib)
-    wrapper(lib, cell, ports)
-    os.makedirs("build/gds", exist_ok=True)
-    lib.write_gds("build/gds/dec_final.gds")
+    write_check("dec_final", draw)

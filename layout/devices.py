@@ -1,5 +1,6 @@
 """Drawing primitives for the SG13G2 core: transistors, contacts, vias, taps and labels."""
 
+import os
 from dataclasses import dataclass, field
 
 import gdstk
@@ -243,3 +244,17 @@ def ring(cell, kind, x0, y0, x1, y1, width=TAP_WIDTH):
     for xc in (x0 - width / 2, x1 + width / 2):
         rect(cell, METAL1, xc - M1_WIDTH / 2, y0 - width / 2, xc + M1_WIDTH / 2, y1 + width / 2)
     return (x0 - width, y0 - width, x1 + width, y1 + width)
+
+
+# STAND-ALONE CHECK
+def write_check(name, draw):
+    """Write build/gds/NAME.gds: the block as drawn, and a copy of it with its ports labelled for DRC and LVS."""
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    cell, ports = draw(lib)
+    top = cell.copy(cell.name + "_check")
+    for net, shapes in ports.items():
+        layer, box = shapes[0]
+        label(top, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    lib.add(top)
+    os.makedirs("build/gds", exist_ok=True)
+    lib.write_gds(f"build/gds/{name}.gds")
