@@ -251,6 +251,21 @@ further. Two ways look open, and neither is tried yet:
 - Fewer decisions. The latch's resolution time grows with the log of the input's distance from the offset, so a
   search that uses it beside the sign needs fewer runs than ten halvings for the same 0.2 mV.
 
+A second attempt, on the sense bench in its present form (see Sense bench against the read bench), looked at the
+loads (runs in /tmp/cost, user CPU of single runs at a load of about 4 on 8 cores):
+
+| change | devices | CPU a run | figures |
+|---|---|---|---|
+| none | 957 | 52.8 to 57.2 s | |
+| the 7 load latches and 7 load sense amplifiers as one instance each with m=7, the row-15 cells of columns 2 to 15 as one cell of kit devices with m=14, the dout flip-flop as sg13g2_dlygate4sd3_1, the sae flip-flop as sg13g2_inv_1 (its clock input), 9 halvings | about 600 | 31.6 to 32.4 s | splits within 0.2 mV at tt and ss_cold, timing within 0.6%, offsets of 5 draws within 0.49 mV |
+| the same with the 7 colmux lumped as well | | 25.0 s at a load of 1.4 | split_zero_mv at ss_cold moved by 0.51 to 0.55 mV |
+
+The change was not taken. m= on our own subcircuits gives every copy one mismatch draw, and ngspice can drop it
+silently, so the loads are kept as repeated instances; the m=14 cell also had to copy the bitcell's sizes by hand,
+since signoff's netlist defines bitcell twice and ngspice refuses m= on it. The two kit-cell swaps and the ninth
+halving alone save about a tenth of a run, which leaves the aim as far off. The aim stays open, at 46 to 48 s a run
+at tt on a lightly loaded machine (/tmp/v2/sense_tt_mm, 2 draws).
+
 Offsets of today's bench for that check, at tt (/tmp/helperA/sense_base):
 
 | draw | offset_mv | split_one_mv | split_zero_mv |
