@@ -47,29 +47,36 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn) and from one run of `.ci/run` (`signoff run
-signoff/sram.toml` whole, in a clean clone) on 2026-12-25, at the commit that let the sense bench's offset search go
-on through slow decisions. It ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
-sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
+Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (`signoff run` on
+`signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that recorded the sense bench's second cost attempt.
+The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item (the step-3
+rows) on `signoff/pending`. Macro figures come from the whole macro
+with sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire
+loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs
+wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
-| figure | limit | result | where | status |
-|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | met |
-| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in 7 draws; 3 draws unmeasured (ngspice stops) | all corners | open |
-| read access, clock edge to valid data | at most 5.0 ns | 2.06 ns (tt 1.31, sf_cold 1.64, fs_hot 1.68, ff_hot 0.94) | ss_cold | met |
-| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.65 ns (tt 0.45) | ss_cold | met |
-| read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | met |
-| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 216.1 mV (30 draws a corner) | ss_cold | met |
-| the same, stored 0 | at least 50 mV | 217.5 mV (30 draws a corner) | ss_cold | met |
-| read energy per access, 100 MHz | at most 4 pJ | 2.39 pJ | tt | met |
-| standby leakage | at most 2 uA | 1.29 uA | ff_hot | met |
-| model access time against transistors | within 10% | not built | | open |
-| stretch: read access, extracted core | at most 2.0 ns | 1.31 ns on the schematic | tt | printed, gates nothing |
+| figure | limit | result | where | source | status |
+|---|---|---|---|---|---|
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | met |
+| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core | met |
+| outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
+| read access, clock edge to valid data | at most 5.0 ns | 2.02 ns (tt 1.29, sf_cold 1.61, fs_hot 1.65, ff_hot 0.93) | ss_cold | extracted core | met |
+| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.69 ns (tt 0.49) | ss_cold | extracted core | met |
+| read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
+| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 223.9 mV (30 draws a corner) | sf_cold | extracted core | met |
+| the same, stored 0 | at least 50 mV | 189.8 mV (30 draws a corner) | sf_cold | extracted core | met |
+| read energy per access, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | met |
+| standby leakage | at most 2 uA | 1.28 uA | ff_hot | extracted core | met |
+| core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
+| model access time against transistors | within 10% | not built | | | open |
+| stretch: read access, extracted core | at most 2.0 ns | 1.29 ns | tt | extracted core | met |
 
-The read bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.51 ns, wl_en to
-wordline 0.25 ns, wordline to sae 0.25 ns and sae to dout 0.30 ns, and the split at sae is 385 mV. The five order-of-events intervals stay
-positive at every corner. Their smallest values are 0.20 ns (precharge off, ff_hot), 0.19 ns (address settled,
-ff_hot), 0.09 ns (split ready, sf_cold), 0.20 ns (write data settled, ff_hot) and 0.64 ns (precharge on, ff_hot).
+"Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
+bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.50 ns, wl_en to wordline 0.25 ns,
+wordline to sae 0.24 ns and sae to dout 0.30 ns, and the splits at sae are 379 mV (stored 1) and 349 mV (stored 0).
+The five order-of-events intervals stay positive at every corner. Their smallest values, all at ff_hot, are 0.20 ns
+(precharge off), 0.18 ns (address settled), 0.10 ns (split ready), 0.21 ns (write data settled) and 0.62 ns
+(precharge on).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
@@ -113,21 +120,29 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each bench, one ngspice thread a run, was taken from the run folders of the previous `.ci/run`
-(8 cores, all busy):
+The CPU time of each run was read from the run folders of that `.ci/run` (8 cores, all busy). Each ngspice run is
+one thread, and a run's time is the time from its deck to the end of its log. Device counts are the deck's sg13_lv
+transistors, with the subcircuits flattened.
 
-| bench | runs in `signoff run` | time a run |
-|---|---|---|
-| checkerboard | 11 | 29 to 34 min (129 cycles); a stopped draw ends early |
-| read | 5 | 3.2 min |
-| write | 5 | 2.4 min |
-| energy | 1 | 2.3 min |
-| standby | 1 | 1.0 min |
-| rnm | 150 | 1 s |
-| sense | 150 | 56 s (84 s at most) |
+| configuration | bench or check | devices | runs | time a run | CPU minutes |
+|---|---|---|---|---|---|
+| sram | checkerboard | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
+| sram | sense | 957 | 150 | 51 to 66 s | 143.6 |
+| sram | read | 3102 | 5 | 4.0 to 4.4 min | 20.9 |
+| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.4 |
+| sram | energy | 3102 | 1 | 3.8 min | 3.8 |
+| sram | standby | 3102 | 1 | 1.0 min | 1.0 |
+| sram | rnm | 12 | 150 | under 1 s | 0.6 |
+| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
+| sram_core | core_write | 457 | 5 | 12 s | 1.0 |
+| sram_core | DRC, LVS and extraction | | 1 | 7 s | 0.1 |
+| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s for both | 1.5 |
 
-The whole `.ci/run` took 59 to 65 minutes, most of it in the checkerboard. The design notes explain the checkerboard's
-time and what was tried to cut it.
+Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 740.5 CPU minutes (user and
+system time of the whole run) in 104.4 minutes of wall time. Both miss the budget of 600 CPU minutes and 100
+minutes, and both are on the open list. The checkerboard is three quarters of the CPU, and its 11 runs of about 50
+minutes on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two cores
+cannot run the sign-off within CI's 120 minutes, since 740 CPU minutes on two cores take at least 370 minutes.
 
 ## Layout of the repository
 

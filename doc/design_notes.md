@@ -533,3 +533,17 @@ machine), and a read run 10 ns more of simulated time.
 The runs after the fix are in /tmp/v2 (`signoff sim`, without mismatch). The benches now agree within 1.9 mV, and
 within 1.3 mV at ss_cold on both the extracted and the schematic core. The schematic core carries no wire inside it,
 since its wires now come only from the extraction, so its splits are about 130 mV larger.
+
+## Sign-off cost
+
+The final `.ci/run` of this step, in a clean clone at the commit that recorded the second attempt on the sense bench,
+took 740.5 CPU minutes and 104.4 minutes of wall time on 8 cores (`/usr/bin/time` around the whole run). It ended
+SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. The budget is 600 CPU minutes and 100 minutes, so both stay
+open. The 11 checkerboard runs take 556 CPU minutes, at 49 to 53 minutes each with every core busy, against 29 to 34
+minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so far:
+
+- Output loads as delay gates, 208 fewer devices a whole-macro deck (Output loads).
+- Two attempts on the sense bench (Sense bench cost). Neither was taken.
+
+A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
+The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
