@@ -135,8 +135,8 @@ transistors, with the subcircuits flattened.
 | sram | rnm | 12 | 150 | under 1 s | 0.6 |
 | sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
 | sram_core | core_write | 457 | 5 | 12 s | 1.0 |
-| sram_core | DRC, LVS and extraction | | 1 | 7 s | 0.1 |
-| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s for both | 1.5 |
+| sram_core | DRC, LVS and extraction | | 1 | 7 s of wall time | not read (about 0.1 if one thread) |
+| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s of wall time for both | not read (signoff gives each fault 4 cores) |
 
 Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 740.5 CPU minutes (user and
 system time of the whole run) in 104.4 minutes of wall time. Both miss the budget of 600 CPU minutes and 100
