@@ -276,6 +276,32 @@ Offsets of today's bench for that check, at tt (/tmp/helperA/sense_base):
 | 4 | -10.359 | 365.74 | 372.20 |
 | 5 | 5.266 | 355.67 | 346.39 |
 
+A third attempt ran the ten decisions of the search in one transient, so that the circuit settles from zero only
+once. sense_start rises, the run stops when either output of the amplifier passes half supply or 1.1 ns after sae,
+and the control loop sets the next levels, drops sense_start and raises it again 0.6 ns plus the sae delay later
+(ngspice's stop, alter and resume, with the PWL of sense_start altered in the stopped run). We ran it on draw 1 at
+tt, in a copy of the final sign-off run's folder with only the control block changed (/tmp/s3/one_1 against
+/tmp/s3/base_1, both beside three checkerboard runs):
+
+| search | accepted points | Newton iterations | user CPU of the run | offset_mv |
+|---|---|---|---|---|
+| ten runs from zero | 1213 | 5558 | 54.9 s | 6.438 |
+| one transient | 884 | 4634 | 46.2 s | 5.852 |
+
+The reset between decisions costs most of what the settling from zero did, and each resume after a stepped source
+takes extra iterations, so the search saved 17% of its iterations. The offset moved by 0.59 mV, more than the
+0.5 mV the offsets must hold, because each decision now starts from the last one's latch state. Not taken.
+
+Trapezoidal integration in place of Gear on the same bench (draws 1 to 3 at tt, /tmp/s3/gear_* and /tmp/s3/trap_*)
+took 22% less CPU, kept the offsets within 0.2 mV and raised the splits by 1.3 to 2.3 mV. That would leave the run
+near 37 s and bring the split toward the 5 mV within which the sense and read benches must agree, so it was not
+taken either.
+
+After three recorded attempts the aim stays open at its best figure, 46 to 48 s a run at tt on a lightly loaded
+machine. A run is about 8,500 Newton iterations of 957 devices, each device costing about 5 us an iteration. 25 s
+needs close to half of either. The devices are the read path and its real loads, kept as repeated instances, and
+the iterations are the reads that set the split and the ten decisions that set the offset to 0.2 mV.
+
 ## Output loads
 
 The whole-macro fixture loaded each dout with a sg13g2_dfrbp_1 (34 transistors). Only its D pin loads the output,
