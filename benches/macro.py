@@ -72,7 +72,12 @@ def need(value, what):
     return value
 
 
-def order_of_events(accesses, waves, vdd, intervals):
+def sae_rise(waves, cycle, vdd):
+    """The one sae edge of a read cycle, shared by the stages, the split and the split-ready interval."""
+    return need(first_cross(waves, "sae", vdd, True, edge(cycle), edge(cycle + 1)), f"sae rising in cycle {cycle}")
+
+
+def order_of_events(accesses, waves, vdd, intervals, senses=None):
     """Smallest of each order-of-events interval over the run's accesses, in ns."""
     worst = {}
 
@@ -107,7 +112,7 @@ def order_of_events(accesses, waves, vdd, intervals):
                     for bit in range(BITS) for rising in (True, False)]
             keep("write_data_settled_ns", strobe - max([select_up] + [time for time in data if time is not None]))
         if "split_ready_ns" in intervals and access.kind == "read":
-            sense = need(first_cross(waves, "sae", vdd, True, start, end), f"sae rising in cycle {cycle}")
+            sense = senses[cycle]
             keep("split_ready_ns", sense - split_time(waves, start, end, SPLIT_READY_MV * 1e-3, cycle))
     return {name: value * 1e9 for name, value in worst.items()}
 
@@ -121,19 +126,17 @@ def split_time(waves, start, until, split, cycle):
     raise WaveError(f"the split at the sense amplifier never reached {split * 1e3:.0f} mV in cycle {cycle}")
 
 
-def split_at_sae(waves, cycle, vdd):
-    """|dl0 - dl_n0| when sae crosses 50% in the read of this cycle, in mV."""
-    sense = need(first_cross(waves, "sae", vdd, True, edge(cycle), edge(cycle + 1)), f"sae rising in cycle {cycle}")
+def split_at_sae(waves, sense):
+    """|dl0 - dl_n0| when sae crosses 50%, in mV."""
     return abs(value_at(signal(waves, "dl0"), sense) - value_at(signal(waves, "dl_n0"), sense)) * 1e3
 
 
-def stages(waves, cycle, vdd):
+def stages(waves, cycle, vdd, sense):
     """Read stages of one cycle at address 30: clk, wl_en, wordline 15, sae, dout0, in ns."""
     clock = clock_edge(waves, cycle, vdd)
     end = edge(cycle + 1)
     word_enable = need(first_cross(waves, "wl_en", vdd, True, clock, end), "wl_en rising")
     wordline = need(first_cross(waves, "wl15", vdd, True, word_enable, end), "wl15 rising")
-    sense = need(first_cross(waves, "sae", vdd, True, word_enable, end), "sae rising")
     out = [first_cross(waves, "dout0", vdd, rising, sense, end) for rising in (True, False)]
     out = need(min([time for time in out if time is not None], default=None), "dout0 moving after sae")
     return {"clk_to_wl_en_ns": (word_enable - clock) * 1e9, "wl_en_to_wordline_ns": (wordline - word_enable) * 1e9,
@@ -147,17 +150,19 @@ def read(waves, vdd):
     if missing:
         raise WaveError(f"dout{missing[0][1]} never moved in the read of cycle {missing[0][0]}")
     figures = {"access_ns": max(time for _, _, time in times) * 1e9}
+    senses = {cycle: sae_rise(waves, cycle, vdd) for cycle, access in enumerate(accesses) if access.kind == "read"}
     for cycle, access in enumerate(accesses):
         if access.kind == "read" and access.address == 30:
             polarity = "one" if access.data & 1 else "zero"
             bit_zero = [time for number, bit, time in times if number == cycle and bit == 0]
             if bit_zero:
                 figures[f"access_a30_{polarity}_ns"] = bit_zero[0] * 1e9
-            figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, cycle, vdd)
+            figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, senses[cycle])
             if polarity == "one":
-                figures |= stages(waves, cycle, vdd)
+                figures |= stages(waves, cycle, vdd, senses[cycle])
     figures |= {"bits_correct": correct, "dout_moves": moves}
-    figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"))
+    figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"),
+                               senses)
     return figures
 
 

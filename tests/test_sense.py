@@ -62,3 +62,21 @@ def test_missing_sense_enable_prints_no_margin(tmp_path):
     figures, _ = run_control(tmp_path, "fire=0")
     assert "margin_mv" not in figures
     assert "margin_zero_mv" not in figures
+
+
+# With a 7 mV offset the halving tries 5.95, 9.075 and 7.512 mV while the bracket is still wider than
+# 2 mV, at 1.05, 2.075 and 0.512 mV from the offset. A band of 0.8, 1.5 and 2.5 mV makes one, two and
+# three of those decisions slow.
+
+@pytest.mark.parametrize("band, slow", [("0.8m", 1), ("1.5m", 2)])
+def test_search_goes_on_through_two_slow_decisions(tmp_path, band, slow):
+    figures, output = run_control(tmp_path, f"offset=7m band={band}")
+    assert figures["offset_mv"] == pytest.approx(7, abs=0.3)
+    assert "margin_mv" in figures
+    assert "did not resolve" not in output
+
+
+def test_search_fails_on_three_slow_decisions(tmp_path):
+    figures, output = run_control(tmp_path, "offset=7m band=2.5m")
+    assert "margin_mv" not in figures
+    assert "error: the sense amplifier did not resolve" in output

@@ -1,6 +1,6 @@
 * Behavioural read path for the sense bench's control block, with the bench's own
 * source and net names. Test input only: every element here is ideal.
-.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1
+.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0
 .csparam vsupply={vdd}
 
 vsup vdd 0 {vdd}
@@ -38,6 +38,7 @@ rsp search_p dl 1e12
 rsn search_n dl_n 1e12
 
 * COMPARATOR
-* Decides dl - dl_n against a fixed offset while sae is high.
-bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) > {offset})
-bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) <= {offset})
+* Decides dl - dl_n against a fixed offset while sae is high. An input within band of the offset
+* leaves the outputs at 0.3 vdd, a slow decision that still leans the right way.
+bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) > {offset})*(1 - 0.7*(abs(v(dl) - v(dl_n) - {offset}) < {band}))
+bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) <= {offset})*(1 - 0.7*(abs(v(dl) - v(dl_n) - {offset}) < {band}))
