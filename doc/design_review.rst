@@ -32,8 +32,9 @@ A second reading of the plan gave the cases S1 and S2, which are kept in the sam
      - sense_start goes through the dummy NAND3 in the predecoder, so the delay chain starts with
        the wordline path. The sense bench runs the read path from a kit buffer on wl_en through
        the predecoder, row 15, col_select and sram_core.
-     - Sense bench (rows sense_margin and sense_margin_zero). The comparison of its split with
-       the read bench's at ss_cold within 5 mV is still open (signoff/pending).
+     - Sense bench (rows sense_margin and sense_margin_zero). Its split agrees with the read
+       bench's within 1.9 mV at tt and ss_cold, on the schematic and on the extracted core
+       (design notes, Sense bench against the read bench).
    * - R3
      - The generator took the peak current at the slow corner, about half of what the driver
        carries at ff_hot, and so gave too few contacts and vias.

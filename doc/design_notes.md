@@ -460,7 +460,8 @@ A net that leaves the core keeps its undrawn run as cparasitic at the top, in th
 ### Checks on the layout
 
 - The kit's DRC deck (run_drc.py without density) finds 0 errors, and signoff's drc check passes.
-- LVS matches the schematic with 157 devices.
+- LVS matches. signoff's item reports 149 devices and 36 ports, netgen's summary lists 185 devices on both sides,
+  and the schematic has 157 transistor instances. We have not traced how each tool counts.
 - Capacitance-only extraction gives 543 capacitors and 136.1 fF of wiring (signoff figure sram_core.wiring_fF).
   The largest nets are we_en 9.47 fF, d 8.34 fF, bl 7.38 fF, blb 7.21 fF, dl_n 6.29 fF, dl 5.80 fF, pre_n 5.07 fF,
   wl15 4.77 fF and sae 4.24 fF.
