@@ -1,0 +1,2 @@
+source $::env(FLOW_DIR)/keep.tcl
+release_cells
