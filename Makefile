@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png read test unit signoff crossings clean
+.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png flow logic read test unit signoff crossings clean
 
 all: views read
 
@@ -43,6 +43,14 @@ rules: layout
 # The layout picture in doc/, drawn by KLayout's Python module (not part of the checks)
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/sram_core.gds doc/sram_core_layout.png
+
+# SEQUENCER
+# The stock OpenROAD flow on sram_ctrl (2 threads, build/flow) and its Icarus benches.
+flow:
+	flow/run.sh build/flow
+
+logic:
+	$(PYTHON) benches/logic.py
 
 # MAIN JOB
 read:

@@ -113,6 +113,8 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 |---|---|
 | `make` | builds every generated view from source (tables, drivers, controller netlist, top netlist, bench stimulus) under `build/rebuilt`, then runs the read bench at typical and prints its figures |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` (about 2 minutes, most of it the generator's sizing) |
+| `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
+| `make logic` | runs the sequencer's Icarus benches (the reset test) and prints their figures |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core with `layout/rules.py` |
 | `make test` | builds the views, draws the core, runs the unit tests and the own rule check, then `signoff run` on `signoff/sram_core.toml` (the drawn core alone) and `signoff/sram.toml` (the macro) |
 | `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |
@@ -153,6 +155,7 @@ cannot run the sign-off within CI's 120 minutes, since 740 CPU minutes on two co
 | `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |
 | `rtl/`, `synth/` | sram_ctrl in SystemVerilog, its Yosys script and the SPICE writer |
+| `flow/` | the stock OpenROAD flow on sram_ctrl: run script, configuration, SDC, hooks and the sign-off timing script |
 | `benches/` | ngspice decks, their stimulus (typed out by `sequences.py`) and the scripts that compute figures from waveforms |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |

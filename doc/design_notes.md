@@ -18,6 +18,77 @@ Figures name their run, and come from the schematic unless they say that the cor
   sense_start, which lasts until clk falls. The dummy NAND3 is driven by sense_start and starts the delay chain, so
   the sense timing still starts where the wordline path starts.
 
+## Sequencer through OpenROAD
+
+`make flow` (flow/run.sh) takes rtl/sram_ctrl.sv through the stock OpenROAD flow for ihp-sg13g2 on 2 threads, from
+Yosys to a routed and filled design, and then times the routed design in OpenSTA with the extracted parasitics
+(6_final.spef), one Liberty corner a session with its own SDC edge for sae. benches/flow.py reads the router's log
+and the two timing reports and prints the figures. The flow's netlist is results/ihp-sg13g2/sram_ctrl/base/6_final.v
+in the run folder. The transistor benches do not use it: they simulate the Yosys netlist, circuits/sram_ctrl.sp,
+which synth/sram_ctrl.tcl and synth/to_spice.py write.
+
+The SDC (flow/sram_ctrl.sdc) holds:
+
+- clk at 10 ns, and sae as the clock of the done register, with a 5% derate early and late on cells and nets.
+- The sae edge 0.6 ns after clk in the fast session and 1.4 ns in the slow one. The read bench's stage figures in
+  the crossings run on the extracted core (build/crossings/macro) put sae 0.68 ns after clk at ff_cold and 1.53 ns
+  at ss_cold_bcs, the earliest at each end. The edge bounds the release of done's reset by clk_word.
+- Inputs 2.0 ns (max) and 0.1 ns (min) after clk, driven by sg13g2_buf_2 as in the benches. Outputs 2.0 ns and
+  0.0 ns before the edge, into an estimated 30 fF each.
+
+| figure | limit | result | worst path |
+|---|---|---|---|
+| route_violations | 0 | 0 | |
+| slack_slow_ns | at least 0 | 0.2454 ns | removal of rst_n at d[6] (hold), setup 0.2534 ns on done's recovery |
+| slack_fast_ns | at least 0 | 0.1224 ns | recovery of done against sae, hold 0.1463 ns |
+
+The figures come from `signoff sim signoff/sram.toml flow logic --corner tt --out build/flowcheck`, with the flow in
+build/flowcheck/spec/flow/tt/flow. The flow took 72 s of wall time on 2 threads (54 s in an earlier run), and the routed block is 1586 um2 of
+cells at 34% utilisation. All eight kept cells (the six delay gates and the two sg13g2_buf_4) are in 6_final.v with
+their own names and masters, which flow.py checks on every run.
+
+The reset test (benches/logic/reset_tb.sv, run by benches/logic.py in Icarus with the kit's cell models) checks
+all 17 output bits on both clock phases for three cycles in each of three phases: reset with known inputs, released
+with idle inputs, and reset again with en, we, addr, din and sae unknown. Its first checks come before the first
+clock edge, so only the reset can set the registers. The same run gave reset_unknowns = 0. A stand-in with we_en
+left floating gives 3 (tests/cases/ctrl_floating_we_en.sv), and the bench with rst_n never asserted gives 30.
+
+### Settings that are not stock
+
+- CORNERS = slow fast, with the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty. The platform carries an older
+  revision (0.1.3) of the same files, so every Liberty path points at the kit.
+- SYNTH_HDL_FRONTEND = slang, because the RTL is SystemVerilog, as synth/sram_ctrl.tcl reads it.
+- CORE_UTILIZATION = 20, since at 30% the core was 52.9 um wide and the platform's TopMetal2 straps did not fit.
+- The kept cells are dont_touch from the floorplan on (flow/keep.tcl), so buffer removal and resizing leave them.
+- Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a layer adjustment of 0.3 for global routing.
+- Clock tree leaves of 8 sinks at most (the kit's fanout limit), without non-default rules and without delay
+  buffers in front of the non-register loads of clk.
+- SKIP_CTS_REPAIR_TIMING, with the repair run in POST_CTS_TCL once the kept cells are dont_touch again.
+- HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN of 0.1 ns, and fillers without decap cells.
+- SAE_CORNER = slow in the flow's own session, which loads both corners but can hold one sae edge. The path it
+  bounds is made of kept cells and clock buffers that repair cannot change, and the fast edge is timed at sign-off.
+
+### Failures met on the way
+
+- **Kept cells lost their supplies.** global_connect skips dont_touch instances (ODB-0383), so the six delay gates
+  and two buffers had no VDD or VSS. Fix: flow/floorplan_pre.tcl connects the supplies before it marks them.
+- **Source list erased.** The flow unsets VERILOG_FILES after synthesis, so the floorplan hook could not find the
+  RTL. Fix: the hook reads its own variable, KEEP_SOURCES.
+- **PDN-0185.** At 30% utilisation the core was too narrow for the TopMetal2 straps. Fix: 20%.
+- **ODB-0370 in the clock tree.** clock_tree_synthesis buffers clk in front of word_delay and stopped on its
+  dont_touch input. Fix: flow/cts_pre.tcl releases the kept cells for the tree alone, and flow/cts_post.tcl marks
+  them again before the repair.
+- **ODB-0445 in repair_timing after the tree.** Fix: the tree is built with -apply_ndr none.
+- **Delay buffers ahead of the delay gates.** The tree balanced the non-register loads of clk against the registers
+  with five buffers, about 0.5 ns at the slow corner, which put pre_n 0.51 ns late there (its falling edge runs
+  through the late chain). -delay_buffer_derate 0 left them in place, and -no_insertion_delay removed them, so only
+  the latter is kept. pre_n
+  then had 0.35 ns of slack at the slow corner, and done's recovery gained 0.46 ns.
+- **One sae edge for both corners.** With sae at 0.6 ns in every session, done's recovery failed at the slow corner
+  by 0.435 ns, and repair in the flow added 8.7% of area without closing it. sae cannot come that early at the slow
+  end, since the read bench puts it at 1.53 ns or later there. Fix: each corner takes its own edge. The slow
+  corner then has 0.253 ns of recovery slack.
+
 ## Bitcell and column
 
 - **Sizes not taken.** Writing device sizes through parameters (`w={wpre}u`) gave the same precharge time for 0.15,
