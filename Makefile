@@ -6,7 +6,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
 
-.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png read test unit signoff crossings clean
+.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png read plots test unit signoff crossings clean
 
 all: views read
 
@@ -47,6 +47,18 @@ layout-png: layout
 # MAIN JOB
 read:
 	signoff sim signoff/sram.toml read --corner tt
+
+# PLOTS
+# The datasheet's curves, redrawn from a whole sign-off run of the macro (drawn with ImageMagick's magick)
+RUN ?= build/signoff/sram
+
+plots:
+	$(PYTHON) doc/plot_read.py $(RUN) tt doc/read_tt.png
+	$(PYTHON) doc/plot_read.py $(RUN) ss_cold doc/read_ss_cold.png
+	$(PYTHON) doc/plot_access.py $(RUN) doc/access_corners.png
+	$(PYTHON) doc/plot_sense.py $(RUN) doc/sense_margin.png
+	$(PYTHON) doc/plot_butterfly.py $(RUN) doc/rnm_butterfly.png
+	$(PYTHON) doc/corner_table.py $(RUN)
 
 # CHECKS
 test: views layout unit rules signoff
