@@ -80,9 +80,8 @@ The five order-of-events intervals stay positive at every corner. Their smallest
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
-The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from an earlier run of
-`signoff sim signoff/sram.toml read --corner tt`, with the present delay chain but before the whole-macro decks
-moved to Gear integration.
+The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of the
+same run. The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of that run.
 
 ## Ports
 
@@ -117,6 +116,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 | `make test` | builds the views, draws the core, runs the unit tests and the own rule check, then `signoff run` on `signoff/sram_core.toml` (the drawn core alone) and `signoff/sram.toml` (the macro) |
 | `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |
 | `make layout-png` | redraws `doc/sram_core_layout.png` with KLayout's Python module (`PYTHON_EXE`) |
+| `make plots` | redraws the datasheet's plots from the sign-off run in `RUN` (default `build/signoff/sram`) with ImageMagick's `magick`, and prints its corner table |
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
@@ -156,4 +156,4 @@ cannot run the sign-off within CI's 120 minutes, since 740 CPU minutes on two co
 | `benches/` | ngspice decks, their stimulus (typed out by `sequences.py`) and the scripts that compute figures from waveforms |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the datasheet and the scripts that draw its plots |

@@ -1,0 +1,235 @@
+# sram32x8 datasheet
+
+sram32x8 is a 256-bit single-port 6T SRAM, 32 words of 8 bits, on IHP SG13G2 with the 1.2 V sg13_lv devices. It
+serves the ECG and motion DSP of a wearable patch, which wakes, reads or writes a frame in a burst and sleeps. Every
+access takes one cycle of a 100 MHz clock. The array is 16 rows by 16 columns with a 2:1 column mux, so each of the 8
+bits has one latch-type sense amplifier and one write driver. The wordline, precharge and write drivers are sized by
+a generator from their load and target edge, with the finger count taken from their peak current at the fast corner.
+A read is timed by an inverter delay chain that starts with the wordline path. The core of the critical path
+(column 0 of bit 0, its mux, sense amplifier and write driver, row 15's last decoder stage and wordline driver, and
+the precharge driver) is drawn, and the rest of the macro is schematic.
+
+## Operating range
+
+| parameter | range |
+|---|---|
+| supply (vdd, vdda, vddc) | 1.08 to 1.32 V |
+| die temperature | 0 to 70 C |
+| clock | 100 MHz, 50% duty |
+
+The sign-off corners cover the range as follows.
+
+| corner | process | supply | temperature | wire and resistor corner |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 25 C | typical |
+| ss_cold | ss | 1.08 V | 0 C | wcs |
+| ff_hot | ff | 1.32 V | 70 C | bcs |
+| sf_cold | sf | 1.08 V | 0 C | typical |
+| fs_hot | fs | 1.08 V | 70 C | typical |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | the rising edge starts an access |
+| rst_n | input | asynchronous reset of the control logic and the output latches, active low |
+| en | input | access enable, sampled at the rising edge of clk |
+| we | input | write when high, read when low, sampled |
+| addr[4:0] | input | word address, sampled. addr[4:1] selects the row and addr[0] the column of each bit |
+| din[7:0] | input | write data, sampled |
+| dout[7:0] | output | read data, held through writes and idle cycles until the next read, 0 after reset |
+| vdd | supply | periphery |
+| vdda | supply | bitcell array |
+| vddc | supply | control logic |
+| vss | supply | ground |
+
+The three supplies are separate pins only so that the standby bench can read each current. They must be tied
+together outside the macro.
+
+## Timing
+
+```
+                 read of A                      write of B                  idle
+              |<---------- 10 ns --------->|<---------- 10 ns --------->|
+clk       ____/^^^^^^^^^^^^^\_____________/^^^^^^^^^^^^^\_____________/^^^^^^
+en, we  ==X===================X===========================X=================
+          |   en=1, we=0      |      en=1, we=1           |   en=0
+addr, din ==X== A ==============X== B, data ================X==================
+dout      ========== old ======X== word A ==================================
+              |<- access ->|
+```
+
+Inputs are sampled at the rising edge of clk. Every bench changes them at the falling edge before their cycle and
+holds them for half a cycle after the rising edge (5 ns of setup and 5 ns of hold), through a kit buffer
+(sg13g2_buf_2) driven by a 50 ps ramp. Setup and hold times of the macro's inputs have not been characterised. dout
+changes only in a read, after sae of that read, and keeps its word through writes and idle cycles. Each output was
+loaded with 5 fF of wire and the input of a kit delay gate (sg13g2_dlygate4sd3_1, 1.50 fF), which stands for the D
+pin of a sg13g2_dfrbp_1 (1.55 fF).
+
+Within a read, pre_n rises to end the precharge, wl_en rises once the registered address has settled, the wordline
+and the column mux open, and sae fires the sense amplifiers after the delay chain. sae also closes the wordline and
+the mux. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
+are precharged during the low phase. A write opens the wordline and mux until clk falls, and we_en rises after the
+column select and the write data.
+
+![Read of address 30 at tt](read_tt.png)
+
+![Read of address 30 at ss_cold](read_ss_cold.png)
+
+The two plots show the read of address 30 holding 0xA5 (bit 0 goes from 0 to 1) in the read bench, at tt and at
+ss_cold, with the data lines of bit 0 at the sense amplifier.
+
+| interval, read and write benches | smallest over the corners | at | limit |
+|---|---|---|---|
+| pre_n rises before the first wordline or column select | 0.20 ns | ff_hot | at least 0 |
+| last predecoder input settles before wl_en rises | 0.18 ns | ff_hot | at least 0 |
+| split at the sense amplifier reaches 110 mV before sae rises | 0.10 ns | ff_hot | at least 0 |
+| write data and column select settle before we_en rises | 0.21 ns | ff_hot | at least 0 |
+| last wordline and column select fall before pre_n falls | 0.62 ns | ff_hot | at least 0 |
+
+## Results
+
+Every figure in this datasheet comes from one whole sign-off run: the CI run in a clean clone at commit 9916d82, with
+the run folders under build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone). These
+figures will be renewed from the next whole run. "Extracted core" means the whole macro with sram_core extracted from
+its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch.
+The signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind
+models, but every macro deck of this run includes the extracted sram_core.
+
+| row of the specification | limit | figure | worst corner | source | bench and run folder | status |
+|---|---|---|---|---|---|---|
+| read access, clock edge to valid data, every corner | at most 5.0 ns | 2.02 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
+| write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.69 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
+| read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm, spec/rnm/fs_hot_sample_* | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 223.9 mV | sf_cold | extracted core (30 samples) | sense, spec/sense/sf_cold_sample_* | met |
+| the same, stored 0 | at least 50 mV | 189.8 mV | sf_cold | extracted core (30 samples) | sense, spec/sense/sf_cold_sample_* | met |
+| read energy per access, typical, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | energy, spec/energy/tt | met |
+| standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.28 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
+| model access time within 10% of transistors, tt and slow corner | at most 10% | not measured | | model | none | open |
+| stretch: read access at typical, extracted | at most 2.0 ns | 1.29 ns | tt | extracted core | read, spec/read/tt | met |
+
+The project adds rows for the function of the whole macro and for the order of events.
+
+| row | limit | figure | where | source | bench | status |
+|---|---|---|---|---|---|---|
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard, spec/checkerboard/tt | met |
+| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard, spec/checkerboard/*_sample_* | met |
+| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core | checkerboard | met |
+| address 30 read back after a write to address 31 | 16 bits | 16 bits | every corner | extracted core | write | met |
+| the five order-of-events intervals | at least 0 ns | see Timing | ff_hot | extracted core | read, write | met |
+| core write, drawn core alone | at most 2.0 ns | 0.115 ns | ss_cold | extracted (sram_core alone) | core_write, build/signoff/sram_core/spec/core_write/ss_cold | met |
+| sequencer self-checking bench, failed checks | 0 | not measured | | logic | none | open |
+| sequencer reset test, unknown outputs | 0 | not measured | | logic | none | open |
+| sequencer routing violations, stock OpenROAD flow | 0 | not measured | | logic | none | open |
+| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | not measured | | logic | none | open |
+
+### Corner table
+
+Every figure comes from the extracted core except the read noise margin, which is the bitcell schematic alone. Read
+energy is specified and run at tt only, and standby current at ff_hot only. `doc/corner_table.py` prints this table
+from a run folder.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| read access, clk to dout (ns) | 1.29 | 2.02 | 0.93 | 1.61 | 1.65 |
+| split at sae, address 30, stored 1 / 0 (mV) | 379 / 349 | 293 / 264 | 443 / 412 | 294 / 267 | 380 / 353 |
+| write, wordline to cell flip (ns) | 0.49 | 0.69 | 0.40 | 0.59 | 0.61 |
+| read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
+| split minus offset, 3 sigma, stored 1 / 0 (mV) | 309.6 / 271.0 | 225.8 / 191.1 | 373.2 / 335.5 | 223.9 / 189.8 | 312.5 / 279.9 |
+| read energy per access (pJ) | 2.34 | not run | not run | not run | not run |
+| standby current (uA) | not run | not run | 1.28 | not run | not run |
+| checkerboard bits correct, least of 2 draws | 512 | 512 | 512 | 512 | 512 |
+| checkerboard slowest access, 2 draws (ns) | 1.30 | 2.05 | 0.94 | 1.63 | 1.67 |
+
+The read access row is judged on the read bench without mismatch. The checkerboard's mismatch draws read slightly
+slower (2.05 ns at ss_cold), which is still far inside the 5.0 ns limit but just above the 2.02 ns of the row.
+
+Read energy at tt splits into 1.47 pJ in the periphery, 0.87 pJ in the control logic and less than 0.001 pJ from the
+array supply. Standby current at ff_hot splits into 0.72 uA in the periphery, 0.33 uA in the control logic and
+0.23 uA in the array, and the smallest storage-node difference over the array stays at 1320 mV.
+
+![Read access by stage at every corner](access_corners.png)
+
+The access plot stacks the four stages of the address-30 read (clk to wl_en, wl_en to wordline, wordline to sae,
+sae to dout) and marks the slowest read of the bench, which is the figure of the row.
+
+![Split at sense enable and sense-amplifier offset](sense_margin.png)
+
+The sense bench runs the address-30 read path (predecoder with its dummy NAND3, row 15, col_select, sram_core with
+column 1, the precharge driver, the delay chain and the other seven sense amplifiers as load) with 30 mismatch
+samples a corner. In each sample it prints the split at sae for a stored 1 and a stored 0 and the offset of
+sram_core's own sense amplifier, found by a search in the same run. The offset has a mean of 1.6 to 2.1 mV and a
+sigma of 10.8 to 12.7 mV over the corners.
+
+![Read butterfly at fs_hot](rnm_butterfly.png)
+
+The butterfly shows the 30 samples of the bitcell at fs_hot, the row's worst corner, with the largest square in
+each lobe of the weakest sample. The bench sweeps q in one cell and qb in a second one, with the wordline high and
+both bitlines at vdd. Because the extraction is capacitance only and a DC sweep ignores capacitance, the drawn cell
+would give the same curves apart from its junction areas.
+
+## Stability and start-up
+
+These rows do not apply, because the macro contains no feedback amplifier and no self-biased block. It holds static
+CMOS logic (the control logic in kit cells, the decoder and the generated drivers), the 6T bitcells, the
+transmission-gate column mux, an inverter delay chain, the NAND SR output latches and eight clocked sense
+amplifiers. A sense amplifier is a cross-coupled latch whose tail conducts only while sae is high. While sae is low
+its isolation devices let its nodes follow the precharged data lines, so it is reset every cycle and has no bias
+point to start and no loop to compensate. The macro has no
+reference, bias generator or regulator. The state of the cells and latches at power-up is set in the benches by .ic
+on every storage node and by rst_n, and the output latches read 0 after reset.
+
+## Area and layout
+
+The drawn core, sram_core, measures 28.02 by 59.90 um (1678 um2, figure sram_core.area_um2 of the core's run). The
+bitcell is 3.39 by 1.19 um. The kit's DRC finds no violation, LVS matches 149 devices and 36 ports, and the
+capacitance-only extraction gives 136.1 fF of wiring. The rest of the macro is not drawn, so the area of the whole
+macro is not known.
+
+![sram_core layout](sram_core_layout.png)
+
+## Simulation cost
+
+The CPU time of each run was read from the run folders of the same CI run (8 cores, all busy). Each ngspice run
+uses one thread. Device counts are the deck's sg13_lv transistors, with the subcircuits flattened.
+
+| configuration | bench or check | devices | runs | time a run | CPU minutes |
+|---|---|---|---|---|---|
+| sram | checkerboard | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
+| sram | sense | 957 | 150 | 51 to 66 s | 143.6 |
+| sram | read | 3102 | 5 | 4.0 to 4.4 min | 20.9 |
+| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.4 |
+| sram | energy | 3102 | 1 | 3.8 min | 3.8 |
+| sram | standby | 3102 | 1 | 1.0 min | 1.0 |
+| sram | rnm | 12 | 150 | under 1 s | 0.6 |
+| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
+| sram_core | core_write | 457 | 5 | 12 s | 1.0 |
+| sram_core | DRC, LVS and extraction | | 1 | 7 s of wall time | not read (about 0.1 if one thread) |
+| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s of wall time for both | not read (signoff gives each fault 4 cores) |
+
+The whole CI run took 740.5 CPU minutes in 104.4 minutes of wall time, against a budget of 600 CPU minutes and 100
+minutes.
+
+## Open items
+
+The macro's sign-off ended OPEN in this run, with every failing item on the open list. We list them plainly.
+
+- **Model.** The real-number SystemVerilog model and its comparison with the transistors (row model_access) are not
+  built, so that row reads "not measured".
+- **Sequencer flow and logic.** sram_ctrl has not been through the stock OpenROAD flow, and the self-checking March
+  C- bench and the Icarus reset test come with the model. The routing, both slack rows and both logic rows read "not
+  measured". Until the flow exists, sram_ctrl is mapped to kit cells by Yosys, and every transistor bench simulates
+  that netlist.
+- **Planted faults still to come.** The delay-chain fault (which must move a model figure) and the sequencer fault
+  come with the model and the sequencer bench.
+- **Sense bench cost.** A sense run takes 51 to 66 s against an aim of 25 s. Two attempts are recorded in the design
+  notes (section Sense bench cost).
+- **CPU budget.** The whole sign-off took 740.5 CPU minutes and 104.4 minutes on 8 cores, against 600 minutes and
+  100 minutes. The checkerboard's 11 runs take 556 of them. A machine with two cores cannot run the sign-off within
+  CI's 120 minutes.
+- **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
+  m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
+- **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of
+  the whole macro are not measured. The macro ships no Liberty view.
+- **This datasheet.** Its figures come from the CI run at commit 9916d82 and will be renewed, with the plots, from the
+  next whole run (`make plots RUN=build/signoff/sram`).
