@@ -96,7 +96,7 @@ its layout (capacitance only) and every other block from its schematic, with wir
 The signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind
 models, but every macro deck of this run includes the extracted sram_core.
 
-| row of the specification | limit | figure | worst corner | source | bench and run folder | status |
+| row of the specification | limit | figure | worst corner | source | bench, folder under build/signoff/sram | status |
 |---|---|---|---|---|---|---|
 | read access, clock edge to valid data, every corner | at most 5.0 ns | 2.02 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
 | write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.69 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
@@ -110,7 +110,7 @@ models, but every macro deck of this run includes the extracted sram_core.
 
 The project adds rows for the function of the whole macro and for the order of events.
 
-| row | limit | figure | where | source | bench | status |
+| row | limit | figure | where | source | bench, folder | status |
 |---|---|---|---|---|---|---|
 | checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard, spec/checkerboard/tt | met |
 | checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard, spec/checkerboard/*_sample_* | met |
