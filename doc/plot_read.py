@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from chart import COLOURS, ChartError, Figure  # noqa: E402
-from macro import clock_edge, first_cross, need, split_at_sae  # noqa: E402
+from macro import clock_edge, first_cross, need, sae_rise, split_at_sae  # noqa: E402
 from run_data import RunError, supply  # noqa: E402
 from sequences import PERIOD, SEQUENCES  # noqa: E402
 from waves import WaveError, read_wrdata, signal  # noqa: E402
@@ -29,10 +29,10 @@ def read_marks(waves, vdd):
     cycle, data = first_read()
     clock = clock_edge(waves, cycle, vdd)
     end = clock + PERIOD
-    sense = need(first_cross(waves, "sae", vdd, True, clock, end), f"sae rising in cycle {cycle}")
+    sense = sae_rise(waves, cycle, vdd)
     out = need(first_cross(waves, "dout0", vdd, bool(data & 1), clock, end), f"dout0 moving to {data & 1} in cycle {cycle}")
     return {"cycle": cycle, "data": data, "clock": clock, "sae": sense, "dout": out,
-            "split_mv": split_at_sae(waves, cycle, vdd)}
+            "split_mv": split_at_sae(waves, sense)}
 
 
 def window(wave, start, stop, scale=1.0):
