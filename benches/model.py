@@ -232,7 +232,7 @@ def run_model(folder, values):
     (folder / "model.log").write_text(text)
     if done.returncode != 0:
         raise BenchError(f"vvp exit code {done.returncode}: {text.strip()[:300]}")
-    return figures(text, ["access_ns", "split_mv", "t_on_ns", "order_violations"], "model")
+    return figures(text, ["access_ns", "split_mv", "t_on_ns", "model_order_violations"], "model")
 
 
 # TRANSISTORS
@@ -287,7 +287,7 @@ def main():
     core = f"sram_core from its {source}, the rest schematic"
     print(f"split_block_mv = {blocks['read_path']['split_one_mv']:.2f} (read path block, {core})")
     print(f"split_model_mv = {model['split_mv']:.2f} (model)")
-    print(f"order_violations = {model['order_violations']:.0f} (model)")
+    print(f"order_violations = {model['model_order_violations']:.0f} (model)")
     print(f"access_ns = {model['access_ns']:.4f} (model, parameters from block runs with {core})")
     print(f"transistor_access_ns = {transistor_ns:.4f} (whole macro, {core})")
     signed = error_pct(model["access_ns"], transistor_ns)

@@ -214,9 +214,9 @@ module sram32x8_core_model (
     always @(negedge we_en) select_pending = 1'b0;
 
     final begin
-        $display("order_violations = %0d", order_violations);
+        $display("model_order_violations = %0d", order_violations);
         foreach (smallest_ns[interval])
-            if (smallest_ns[interval] < 1.0e9) $display("%s_ns = %0.4f", interval_name(interval), smallest_ns[interval]);
+            if (smallest_ns[interval] < 1.0e9) $display("model_%s_ns = %0.4f", interval_name(interval), smallest_ns[interval]);
     end
 
 endmodule

@@ -285,3 +285,37 @@ def test_parameter_sources():
     assert model.parameter_source("i_read_ua", "schematic") == "bitcell block, schematic"
     assert all(name in model.SEQUENCER_PARAMETERS or model.parameter_source(name, "x") != "sram_ctrl block, schematic of kit cells"
                for name in model.parameters(block_logs()))
+
+
+# MARCH C-
+
+import march  # noqa: E402
+
+
+def march_text(**changes):
+    values = {"reads": 320, "wrong_reads": 0, "moved_outputs": 0, "order_violations": 0, "failures": 0} | changes
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_march_counts():
+    assert march.counts("noise\n" + march_text(wrong_reads=2, order_violations=3, failures=5))["failures"] == 5
+
+
+def test_march_missing_or_garbled_count_fails():
+    with pytest.raises(march.MarchError, match="failures"):
+        march.counts(march_text().replace("failures = 0\n", ""))
+    with pytest.raises(march.MarchError, match="not a count"):
+        march.counts(march_text(failures="x"))
+    with pytest.raises(march.MarchError, match="reads"):
+        march.counts(march_text(reads=319))
+    with pytest.raises(march.MarchError, match="sum"):
+        march.counts(march_text(wrong_reads=1))
+
+
+def test_march_passes_and_catches_the_late_precharge_slip(tmp_path):
+    assert march.run(tmp_path / "clean")["failures"] == 0
+    text = (ROOT / "rtl" / "sram_ctrl.sv").read_text()
+    control = tmp_path / "sram_ctrl.sv"
+    control.write_text(re.sub(r"assign pre_n\s*=\s*en_q & \(clk \| clk_late\);", "assign pre_n = en_q & clk;", text))
+    slipped = march.run(tmp_path / "slipped", control=control)
+    assert slipped["order_violations"] > 0 and slipped["failures"] == slipped["order_violations"]
