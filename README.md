@@ -105,7 +105,7 @@ together outside the macro.
 
 ## Building and testing
 
-The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Python 3 with pytest, NumPy and
+The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy and
 gdstk, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`.
 
@@ -152,7 +152,7 @@ cannot run the sign-off within CI's 120 minutes, since 740 CPU minutes on two co
 | `generator/` | the driver generator, the three driver subcircuits it writes, and `draw.py`, which draws them |
 | `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |
-| `rtl/`, `synth/` | sram_ctrl in SystemVerilog, its Yosys script and the SPICE writer |
+| `rtl/`, `synth/` | sram_ctrl in SystemVerilog, its Yosys script and the SPICE writer, and the real-number model of the macro |
 | `benches/` | ngspice decks, their stimulus (typed out by `sequences.py`) and the scripts that compute figures from waveforms |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |

@@ -547,3 +547,113 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
+
+## Real-number model
+
+The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
+real-number core (rtl/sram32x8_core_model.sv) from its strobes. The kit delay cells and buffers inside sram_ctrl
+are replaced in the model by stand-ins of the same names (rtl/kit_cells_timed.sv) whose rise and fall delays are
+set at time 0. Every delay, the cell read current and the data-line capacitance come in as plusargs, so one
+compiled model serves every corner. A missing plusarg stops the model.
+
+A read at a rising clock edge follows these equations, with each delay taken at 50% of vdd:
+
+- clk to wl_en = t_word_rise_ns + t_wl_en_rise_ns (delay cell, then NAND2, NOR2 and buffer)
+- wl_en to wordline = t_wordline_rise_ns
+- wordline to sae = t_sense_rise_ns + t_sae_rise_ns - t_wl_en_rise_ns - t_wordline_rise_ns, since sae follows
+  sense_start through the dummy NAND3 and the delay chain
+- sae to dout = t_dout_rise_ns or t_dout_fall_ns, by the direction of each bit
+- split_mv = i_read_ua * t_on_ns / c_dl_ff * 1000, where t_on_ns runs from the later of wordline and column select
+  to sae (1 uA for 1 ns into 1 fF is 1 V)
+
+Read access is the sum of the four stages, for the last bit to move. When split_mv is below the 110 mV design point
+the read drives X on dout. dout is cleared while rst_n is low and changes only at sae, so it holds through writes
+and idle cycles. The registered address and data reach the core t_clk_q_ns after clk, and pre_n reaches the
+columns through t_pre_gate and t_precharge. The flip-flop that ends wl_en in a read is zero-delay RTL, so its
+clock-to-output time (t_done_ns) is put on sae where it enters the sequencer.
+
+The core checks each interval of the architecture's order-of-events table on every access. An interval that is zero
+or negative is printed with its time and counted (model_order_violations), and the smallest value of each interval
+is printed at the end of the run. With pre_n falling at clk's fall (clk_late left out of the o21ai) every write
+gives a precharge-on interval of -0.52 ns at tt, and every one of the 320 writes of the March C- bench is flagged.
+
+### Parameters
+
+The model bench (benches/model.py) runs four block decks under benches/model/ at the corner that signoff gives it,
+through its header and netlist, then the model in Icarus, then the transistor read on the whole macro. Where a block
+deck measures two cases of one strobe, the later one is taken (or the smaller read current and the larger
+capacitance), which narrows the order-of-events margins and leaves the access path alone.
+
+| deck | blocks | gives |
+|---|---|---|
+| control | sram_ctrl with the predecoder, col_select, precharge driver and 8 write drivers as load | sequencer cell delays, clock to outputs, pre_n gate |
+| read_path | the sense bench's read path of address 30 (sram_core, column 1, decoder, delay chain, latch) | wordline, column select, sae, dout and precharge driver delays, and the split at sae |
+| data_line | sram_core with column 0 selected and a 20 uA sink on dl, then dl_n, for 0.5 ns | c_dl_ff |
+| cell | two bitcells, wordline high, bitlines held at vdd | i_read_ua |
+
+The data-line figure is the capacitance seen from dl over 0.5 ns, so it includes the effect of the mux resistance
+between dl and the bitline. It falls from 26.5 fF at tt to 23.8 fF at ss_cold for that reason, while the extracted
+capacitors do not follow the wire corner. The model's split agrees with the read-path deck's within 11 mV at tt and
+1 mV at ss_cold (table below).
+
+Parameters from `signoff sim signoff/sram.toml model --corner tt --out build/m_tt` and the same at ss_cold
+(build/m_ss_cold). sram_core comes from its extracted layout in every deck, every other block from its schematic,
+and the bitcell deck from the schematic cell.
+
+| parameter | tt | ss_cold | deck |
+|---|---|---|---|
+| t_word_rise_ns | 0.2367 | 0.3683 | control |
+| t_wl_en_rise_ns | 0.2561 | 0.4189 | control |
+| t_sense_rise_ns | 0.2544 | 0.4066 | control |
+| t_done_ns | 0.1124 | 0.1868 | control |
+| t_clk_q_ns | 0.2521 | 0.4147 | control |
+| t_pre_gate_rise_ns / fall | 0.3311 / 0.1286 | 0.5382 / 0.1971 | control |
+| t_late_1 + 2 + 3, fall | 1.1234 | 1.5634 | control |
+| t_precharge_rise_ns / fall | 0.0997 / 0.0951 | 0.1571 / 0.1485 | read_path |
+| t_wordline_rise_ns / fall | 0.2490 / 0.2367 | 0.4058 / 0.3889 | read_path |
+| t_select_rise_ns / fall | 0.2985 / 0.3196 | 0.4840 / 0.5158 | read_path |
+| t_sae_rise_ns | 0.4846 | 0.7347 | read_path |
+| t_dout_rise_ns / fall | 0.2977 / 0.2736 | 0.4889 / 0.4527 | read_path |
+| i_read_ua | 52.65 | 29.38 | cell |
+| c_dl_ff | 26.47 | 23.77 | data_line |
+
+The bench prints every parameter with its source. The typical set is kept in benches/model/typical.args for the
+March C- bench.
+
+### Comparison
+
+| figure | tt | ss_cold | source |
+|---|---|---|---|
+| clk to wl_en | 0.4928 ns | 0.7872 ns | model |
+| wl_en to wordline | 0.2490 ns | 0.4058 ns | model |
+| wordline to sae | 0.2339 ns | 0.3166 ns | model |
+| sae to dout | 0.2977 ns | 0.4889 ns | model |
+| access_ns | 1.2733 ns | 1.9986 ns | model |
+| transistor_access_ns | 1.2859 ns | 2.0175 ns | whole macro, sram_core extracted |
+| error_pct | 0.98% | 0.94% | model against the macro (limit 10%) |
+| split at sae, read path deck | 377.2 mV | 293.8 mV | sram_core extracted |
+| split at sae, model | 366.9 mV | 294.6 mV | model |
+| model_order_violations | 0 | 0 | model |
+
+The transistor figure is the last of the eight outputs in the read of 0xA5 from address 30 after 0x5A from address
+31, in the read bench's timing and settings on a shorter sequence (write 31, read 31, write 30, read 30). The model
+runs the same sequence. The model is about 1% fast at both corners. error_pct is printed as a magnitude, because
+signoff does not accept a lone maximum met only by a negative figure; the signed value is printed beside it as
+model_minus_transistor_pct.
+
+The model's own order-of-events minimums are pessimistic, because each strobe takes the later of its measured cases.
+At ss_cold the model gives 0.056 ns for write data settled, where the write bench measured 0.235 ns on the
+transistors. The precharge-off figure uses the first access after an idle cycle, where en_q rises with clk.
+
+One model run took 3.6 to 3.7 CPU minutes (user time of `signoff sim`, one thread): the control deck 46 to 62 s, the
+read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
+
+### Failures met
+
+- **dout unknown after reset.** The first model cleared dout on the falling edge of rst_n, which never comes when
+  reset is held from time 0. dout is now cleared while rst_n is low, as the latch does.
+- **wl_en unknown in the first cycle.** The stand-in cells left their outputs unknown until the input moved, so the
+  done flop never saw clk_word low and wl_en stayed X through the first write. Each stand-in now starts from its
+  input's value at time 0.
+- **A run that mixed two versions.** The first ss_cold run was started before the model's report lines were renamed,
+  and the bench stopped with "order_violations missing". Rerun; both corners above come from the committed sources.
