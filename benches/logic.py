@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import march  # noqa: E402
 RTL = [ROOT / "rtl" / "sram_ctrl.sv"]
 MINUTES = 5
 
@@ -80,6 +83,14 @@ def main(argv):
             status = 1
             continue
         print(f"{name} = {value}")
+
+    # March C- around the model, whose failures count wrong reads, moved outputs and order-of-events violations
+    try:
+        found = march.run(work / "march")
+    except (march.MarchError, OSError, subprocess.SubprocessError) as error:
+        print(f"logic.py: failures: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {found['failures']}")
     return status
 
 
