@@ -646,6 +646,37 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
 
+### Third attempt: trapezoidal integration on the checkerboard
+
+A checkerboard run spends its points in the 2 ns after each clock edge, about 15 ps a step, while the rest of the
+cycle takes 0.5 ns steps. With chgtol at 1 fC every node of the macro, not only the cells, sits on the charge floor.
+We tried the integration method on the first 16 cycles at tt, in copies of the final sign-off run's folder with only
+the .option line changed (/tmp/cb3, one thread each, four runs side by side):
+
+| setting | accepted points | rejected points | Newton iterations | seconds |
+|---|---|---|---|---|
+| Gear, chgtol 1 fC (the deck) | 3682 | 1387 | 19067 | 371 |
+| Gear with maxord 3 | 3682 | 1387 | 19067 | 375 |
+| trapezoidal, chgtol 1 fC | 2419 | 707 | 12423 | 254 |
+| Gear, chgtol at the default 10 fC | 1655 | 449 | 9787 | 203 |
+
+maxord has no effect on Gear in this ngspice. The trapezoidal rule keeps the 1 fC floor, so it still sees a cell
+node, and its error constant (1/12 against 2/9 for second-order Gear) lets it take longer steps for the same
+error. It then carried the three draws that had stopped or flipped at the default chgtol through all 129 cycles
+(/tmp/cb3/trap_ff_hot_sample_1, trap_ff_hot_sample_2, trap_ss_cold_sample_1):
+
+| draw | bits | outputs moved in writes | slowest access, trapezoidal | same draw, Gear (final sign-off run) | user CPU |
+|---|---|---|---|---|---|
+| ff_hot 1 | 512 | 0 | 0.9259 ns | 0.9248 ns | 34.3 min |
+| ff_hot 2 | 512 | 0 | 0.9367 ns | 0.9361 ns | 34.2 min |
+| ss_cold 1 | 512 | 0 | 2.0181 ns | 2.0225 ns | 34.0 min |
+
+The Gear runs of the same draws took 50 to 52 minutes in the final sign-off run with every core busy, and about 45
+minutes on a lighter machine. The checkerboard judges bits and outputs that move, so it moves to trapezoidal
+integration with chgtol kept at 1 fC. The standby and energy decks keep Gear, where the trapezoidal rule made the
+supply current ring, and so do the read, write and sense benches, whose timing and splits were held against
+reference runs with Gear. The other seven draws and the nominal run are judged in the next whole sign-off run.
+
 ## Real-number model
 
 The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
