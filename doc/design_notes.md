@@ -777,6 +777,17 @@ transistors. The precharge-off figure uses the first access after an idle cycle,
 One model run took 3.6 to 3.7 CPU minutes (user time of `signoff sim`, one thread): the control deck 46 to 62 s, the
 read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
 
+### The delay-chain fault in the model
+
+The planted fault that leaves out two stages of the delay chain (tests/faults/delay_chain_two_stages.patch) makes
+sae fire early. On a patched copy the read bench gives a split-ready interval of -0.052 ns at tt and -0.031 ns at
+ff_hot (/tmp/fault/read), so order_split_ready fails, and that is the row the fault is judged by in CI. The model
+bench stops on the patched copy, because the read-path deck's dout never falls once the split at sae is down to
+29 mV, so it gives no figure there. We ran the model alone with the typical parameters and the faulted chain's
+sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (/tmp/fault/demo). Its split-ready interval
+went from 0.129 to -0.054 ns, two order-of-events violations were flagged, and the read of address 30 gave X. This
+run was made once outside CI.
+
 ### Failures met
 
 - **dout unknown after reset.** The first model cleared dout on the falling edge of rst_n, which never comes when
