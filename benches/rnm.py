@@ -28,8 +28,9 @@ def read_curves(path):
     return sweep, rows[:, 1], rows[:, 2]
 
 
-def lobes(sweep, qb_of_q, q_of_qb):
-    """Largest square in each lobe of the butterfly, in volts, as (lobe with q low, lobe with q high).
+def squares(sweep, qb_of_q, q_of_qb):
+    """Largest square in each lobe of the butterfly as (side, q at its left, qb at its bottom), in volts,
+    lobe with q low first.
 
     The square's diagonal lies on a line qb = q + w. Both curves cross every such line once, so the side is
     the distance in q between the crossings, taken at every w where either curve has a sample.
@@ -45,7 +46,15 @@ def lobes(sweep, qb_of_q, q_of_qb):
     q_on_first = np.interp(grid, w_forced_q[::-1], sweep[::-1])
     q_on_second = np.interp(grid, w_forced_qb, q_of_qb)
     side = q_on_first - q_on_second
-    return float(side.max()), float((-side).max())
+    low, high = int(np.argmax(side)), int(np.argmax(-side))
+    return ((float(side[low]), float(q_on_second[low]), float(q_on_second[low] + grid[low])),
+            (float(-side[high]), float(q_on_first[high]), float(q_on_first[high] + grid[high])))
+
+
+def lobes(sweep, qb_of_q, q_of_qb):
+    """Side of the largest square in each lobe, in volts, as (lobe with q low, lobe with q high)."""
+    first, second = squares(sweep, qb_of_q, q_of_qb)
+    return first[0], second[0]
 
 
 def main(argv):

@@ -2,7 +2,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -10,30 +9,8 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from chart import COLOURS, ChartError, Figure  # noqa: E402
 from plot_access import limit  # noqa: E402
-from rnm import CURVES, read_curves  # noqa: E402
+from rnm import CURVES, read_curves, squares  # noqa: E402
 from run_data import RunError, bench_runs, low_3sigma, printed, supply  # noqa: E402
-
-
-def squares(sweep, qb_of_q, q_of_qb):
-    """Largest square in each lobe as (side, q at its left, qb at its bottom), lobe with q low first.
-
-    The diagonal of each square lies on a line qb = q + offset, as in benches/rnm.py, and the lower-left and
-    upper-right corners sit on the two curves.
-    """
-    offset_first = qb_of_q - sweep
-    offset_second = sweep - q_of_qb
-    if np.any(np.diff(offset_first) >= 0) or np.any(np.diff(offset_second) <= 0):
-        raise ValueError("a transfer curve rises, so the butterfly is not made of two inverters")
-    low = max(offset_first.min(), offset_second.min())
-    high = min(offset_first.max(), offset_second.max())
-    grid = np.unique(np.concatenate([offset_first, offset_second]))
-    grid = grid[(grid >= low) & (grid <= high)]
-    q_first = np.interp(grid, offset_first[::-1], sweep[::-1])
-    q_second = np.interp(grid, offset_second, q_of_qb)
-    side = q_first - q_second
-    low, high = int(np.argmax(side)), int(np.argmax(-side))
-    return ((float(side[low]), float(q_second[low]), float(q_second[low] + grid[low])),
-            (float(-side[high]), float(q_first[high]), float(q_first[high] + grid[high])))
 
 
 def rnm_samples(run):
