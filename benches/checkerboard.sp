@@ -9,11 +9,10 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 
 * chgtol is cut from the default 10 fC to 1 fC, about the charge on a bitcell node, so that the truncation-error
 * check limits the step on the cells. At 10 fC a deselected cell flipped within one accepted step in a mismatch
-* draw, so a looser value can bring the false flip back. Trapezoidal integration has the same charge floor and a
-* smaller error constant than Gear, so it takes about a third fewer Newton iterations here. It carried the three
-* draws that had stopped or flipped to the end with every bit right. This deck judges bits only, and the timing
-* benches keep Gear.
-.option method=trap reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
+* draw, so a looser value can bring the false flip back. Trapezoidal integration at the same chgtol took a third
+* fewer iterations but stopped two of the eleven runs with a time step too small at the inner node of the o21ai
+* that makes pre_n.
+.option method=gear reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .tran 0.5n {t_stop}
 

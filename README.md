@@ -113,7 +113,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 | `make` | builds every generated view from source (tables, drivers, controller netlist, top netlist, bench stimulus) under `build/rebuilt`, then runs the read bench at typical and prints its figures |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` (about 2 minutes, most of it the generator's sizing) |
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
-| `make logic` | runs the sequencer's Icarus benches (the reset test) and prints their figures |
+| `make logic` | runs the sequencer's Icarus benches (the reset test, and the March C- bench around the real-number model) and prints their figures |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core with `layout/rules.py` |
 | `make test` | builds the views, draws the core, runs the unit tests and the own rule check, then `signoff run` on `signoff/sram_core.toml` (the drawn core alone) and `signoff/sram.toml` (the macro) |
 | `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |

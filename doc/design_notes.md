@@ -672,10 +672,15 @@ error. It then carried the three draws that had stopped or flipped at the defaul
 | ss_cold 1 | 512 | 0 | 2.0181 ns | 2.0225 ns | 34.0 min |
 
 The Gear runs of the same draws took 50 to 52 minutes in the final sign-off run with every core busy, and about 45
-minutes on a lighter machine. The checkerboard judges bits and outputs that move, so it moves to trapezoidal
-integration with chgtol kept at 1 fC. The standby and energy decks keep Gear, where the trapezoidal rule made the
-supply current ring, and so do the read, write and sense benches, whose timing and splits were held against
-reference runs with Gear. The other seven draws and the nominal run are judged in the next whole sign-off run.
+minutes on a lighter machine. The checkerboard judges bits and outputs that move, so we moved it to trapezoidal
+integration with chgtol kept at 1 fC, and ran the whole sign-off with it (`.ci/run` in a clean clone at the commit
+that made the change). Two of the eleven runs stopped with a time step too small at the inner node of the o21ai
+that makes pre_n (xctrl.x03.net14): sf_cold draw 1 at 401.4 ns and the nominal tt run at 1141.1 ns. That is the node
+at which the Gear runs stopped at the default chgtol. The other nine read 512 bits with no output moving in a write.
+The deck is back on Gear, which ran all eleven to the end in the sign-off run before, and the cost stays open after
+three attempts: the delay-gate output loads (a tenth of the devices), the sense bench (Sense bench cost) and this
+one. A fourth would have to find why the trapezoidal rule stalls at that node, which holds a weak level through a
+PMOS while clk and clk_late are both low.
 
 ## Real-number model
 
