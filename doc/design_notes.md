@@ -679,8 +679,8 @@ that makes pre_n (xctrl.x03.net14): sf_cold draw 1 at 401.4 ns and the nominal t
 at which the Gear runs stopped at the default chgtol. The other nine read 512 bits with no output moving in a write.
 The deck is back on Gear, which ran all eleven to the end in the sign-off run before, and the cost stays open after
 three attempts: the delay-gate output loads (a tenth of the devices), the sense bench (Sense bench cost) and this
-one. A fourth would have to find why the trapezoidal rule stalls at that node, which holds a weak level through a
-PMOS while clk and clk_late are both low.
+one. A fourth would have to find why the trapezoidal rule stalls at that node, which is left at a weak level by
+its series PMOS pair.
 
 ## Real-number model
 
