@@ -137,25 +137,33 @@ def stages(waves, cycle, vdd, sense):
     end = edge(cycle + 1)
     word_enable = need(first_cross(waves, "wl_en", vdd, True, clock, end), "wl_en rising")
     wordline = need(first_cross(waves, "wl15", vdd, True, word_enable, end), "wl15 rising")
+    figures = {"clk_to_wl_en_ns": (word_enable - clock) * 1e9, "wl_en_to_wordline_ns": (wordline - word_enable) * 1e9,
+               "wordline_to_sae_ns": (sense - wordline) * 1e9}
     out = [first_cross(waves, "dout0", vdd, rising, sense, end) for rising in (True, False)]
-    out = need(min([time for time in out if time is not None], default=None), "dout0 moving after sae")
-    return {"clk_to_wl_en_ns": (word_enable - clock) * 1e9, "wl_en_to_wordline_ns": (wordline - word_enable) * 1e9,
-            "wordline_to_sae_ns": (sense - wordline) * 1e9, "sae_to_dout_ns": (out - sense) * 1e9}
+    out = min([time for time in out if time is not None], default=None)
+    if out is not None:
+        figures["sae_to_dout_ns"] = (out - sense) * 1e9
+    return figures
 
 
 def read(waves, vdd):
     accesses = SEQUENCES["read"]()
     correct, moves, times = reads(accesses, waves, vdd)
+    # A read whose outputs do not all move has no access time, and signoff finds those figures missing. The
+    # order of events and the splits are still measured, since they tell why the read failed.
     missing = [(cycle, bit) for cycle, bit, time in times if time is None]
+    figures = {}
     if missing:
-        raise WaveError(f"dout{missing[0][1]} never moved in the read of cycle {missing[0][0]}")
-    figures = {"access_ns": max(time for _, _, time in times) * 1e9}
+        print(f"macro.py read: dout{missing[0][1]} never moved in the read of cycle {missing[0][0]}, so no access "
+              "time is printed", file=sys.stderr)
+    else:
+        figures["access_ns"] = max(time for _, _, time in times) * 1e9
     senses = {cycle: sae_rise(waves, cycle, vdd) for cycle, access in enumerate(accesses) if access.kind == "read"}
     for cycle, access in enumerate(accesses):
         if access.kind == "read" and access.address == 30:
             polarity = "one" if access.data & 1 else "zero"
             bit_zero = [time for number, bit, time in times if number == cycle and bit == 0]
-            if bit_zero:
+            if bit_zero and bit_zero[0] is not None:
                 figures[f"access_a30_{polarity}_ns"] = bit_zero[0] * 1e9
             figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, senses[cycle])
             if polarity == "one":

@@ -128,6 +128,17 @@ def test_split_after_sae_is_negative(tmp_path):
     assert figures["split_ready_ns"] == pytest.approx(-0.2, abs=0.03)
 
 
+def test_read_that_never_moves_keeps_its_order_of_events(tmp_path, capsys):
+    # The outputs of every read sit still, as when sae fires before the split has formed.
+    path = read_waves(tmp_path, {cycle: 1e-6 for cycle in range(9)}, split_delay=0.4e-9)
+    figures = macro.read(path, VDD)
+    assert "access_ns" not in figures and "access_a30_one_ns" not in figures and "sae_to_dout_ns" not in figures
+    assert figures["split_ready_ns"] == pytest.approx(-0.2, abs=0.03)
+    assert figures["wordline_to_sae_ns"] == pytest.approx(0.20, abs=0.02)
+    assert figures["bits_correct"] < 40
+    assert "never moved" in capsys.readouterr().err
+
+
 # CHECKERBOARD
 
 def test_checkerboard_counts_wrong_bits_and_moves(tmp_path):
