@@ -47,19 +47,23 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-25 (`signoff run` on
-`signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that recorded the sense bench's second cost attempt.
-The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with every failing item (the step-3
-rows) on `signoff/pending`. Macro figures come from the whole macro
-with sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire
-loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs
-wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
+Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-26 (`signoff run` on
+`signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that moved the checkerboard to trapezoidal
+integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF FAIL, for two reasons fixed
+after the run and not yet run again as a whole. Two of the eleven checkerboard runs stopped with a time step too
+small under the trapezoidal rule, so the function and dout_hold rows got no value from them, and the deck is back
+on Gear. The planted delay-chain fault made the read post stop at ss_cold, where no output moved, so the fault
+counted as uncaught, and the post now keeps the order-of-events figures of such a read. The checkerboard rows below
+therefore come from the run before (2026-12-25, Gear, all eleven runs with 512 bits), on the same circuits. Macro
+figures come from the whole macro with sram_core extracted from its layout (capacitance only) and every other block
+from its schematic, with wire loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs
+wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
 | figure | limit | result | where | source | status |
 |---|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | met |
-| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core | met |
-| outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core, run of 2026-12-25 | met there |
+| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core, run of 2026-12-25 | met there |
+| outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core, run of 2026-12-25 | met there |
 | read access, clock edge to valid data | at most 5.0 ns | 2.02 ns (tt 1.29, sf_cold 1.61, fs_hot 1.65, ff_hot 0.93) | ss_cold | extracted core | met |
 | write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.69 ns (tt 0.49) | ss_cold | extracted core | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
@@ -68,7 +72,11 @@ wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | read energy per access, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | met |
 | standby leakage | at most 2 uA | 1.28 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
-| model access time against transistors | within 10% | not built | | | open |
+| model access time against transistors | within 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); ss_cold 0.94% (1.999 against 2.018 ns) | tt | model against the macro with the extracted core | met |
+| sequencer, March C- around the model, failed checks | 0 | 0 | | model and sram_ctrl in Icarus | met |
+| sequencer reset test, outputs unknown after reset | 0 | 0 | | sram_ctrl in Icarus | met |
+| sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | routed sram_ctrl | met |
+| sequencer worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.245 ns slow, 0.122 ns fast | | routed sram_ctrl, OpenSTA | met |
 | stretch: read access, extracted core | at most 2.0 ns | 1.29 ns | tt | extracted core | met |
 
 "Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
@@ -122,29 +130,37 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each run was read from the run folders of that `.ci/run` (8 cores, all busy). Each ngspice run is
-one thread, and a run's time is the time from its deck to the end of its log. Device counts are the deck's sg13_lv
-transistors, with the subcircuits flattened.
+The CPU time of each run was read from the run folders of the `.ci/run` of 2026-12-26 (8 cores, all busy). Each
+ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a command bench,
+the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the subcircuits flattened.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
-| sram | sense | 957 | 150 | 51 to 66 s | 143.6 |
-| sram | read | 3102 | 5 | 4.0 to 4.4 min | 20.9 |
-| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.4 |
-| sram | energy | 3102 | 1 | 3.8 min | 3.8 |
-| sram | standby | 3102 | 1 | 1.0 min | 1.0 |
+| sram | checkerboard, trapezoidal (9 runs to the end, 2 stopped) | 3102 | 11 | 32.5 to 33.7 min for a whole run | 333.8 |
+| sram | checkerboard, Gear, the run of 2026-12-25 | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
+| sram | sense | 957 | 150 | 50 to 80 s | 166.6 |
+| sram | read | 3102 | 5 | 3.7 to 3.8 min | 18.7 |
+| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.3 |
+| sram | energy | 3102 | 1 | 3.5 min | 3.5 |
+| sram | standby | 3102 | 1 | 0.9 min | 0.9 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 3.2 to 3.3 min | 6.5 |
+| sram | flow | | 1 | 0.7 min of wall time on 2 threads | not read (at most 1.3) |
+| sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
 | sram | rnm | 12 | 150 | under 1 s | 0.6 |
 | sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
-| sram_core | core_write | 457 | 5 | 12 s | 1.0 |
-| sram_core | DRC, LVS and extraction | | 1 | 7 s of wall time | not read (about 0.1 if one thread) |
-| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s of wall time for both | not read (signoff gives each fault 4 cores) |
+| sram | fault delay_chain_two_stages (read) | 3098 | 5 | 3.4 to 3.6 min | 17.7 |
+| sram | fault pre_n_without_clk_late (logic) | | 1 | under 1 s | 0.0 |
+| sram_core | core_write | 457 | 5 | 12 s | 0.9 |
+| sram_core | DRC, LVS, extraction and the two layout faults | | | about 2 min of wall time | not read |
 
-Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 740.5 CPU minutes (user and
-system time of the whole run) in 104.4 minutes of wall time. Both miss the budget of 600 CPU minutes and 100
-minutes, and both are on the open list. The checkerboard is three quarters of the CPU, and its 11 runs of about 50
-minutes on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two cores
-cannot run the sign-off within CI's 120 minutes, since 740 CPU minutes on two cores take at least 370 minutes.
+Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 561 CPU minutes (user and
+system time of the whole run) in 85.0 minutes of wall time, within the budget of 600 CPU minutes and 100 minutes,
+but only with the trapezoidal checkerboard, which stopped two runs. With the checkerboard on Gear, as the deck is
+now, the run of 2026-12-25 took 740.5 CPU minutes and 104.4 minutes before the model, flow, logic and the two new
+faults were added (about 26 CPU minutes more in this run), so the budget stays on the open list. The checkerboard's
+11 runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two
+cores cannot run the sign-off within CI's 120 minutes, since about 770 CPU minutes on two cores take at least 385
+minutes.
 
 ## Layout of the repository
 

@@ -89,9 +89,12 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 ## Results
 
-Every figure in this datasheet comes from one whole sign-off run: the CI run in a clean clone at commit 9916d82, with
-the run folders under build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone). These
-figures will be renewed from the next whole run. "Extracted core" means the whole macro with sram_core extracted from
+The figures come from two whole sign-off runs in a clean clone, with the run folders under build/signoff/sram (the
+macro) and build/signoff/sram_core (the drawn core alone). The run of 2026-12-26 gives every row except the three
+checkerboard rows. In that run the checkerboard was on trapezoidal integration and two of its eleven runs stopped
+with a time step too small, so those rows come from the run of 2026-12-25 (commit 9916d82), with the checkerboard on
+Gear as the deck is now. The circuits are the same in both runs, and the read, write, sense, rnm, energy and standby
+figures of the two runs agree to the digits printed here. The plots are drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from
 its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch.
 The signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind
 models, but every macro deck of this run includes the extracted sram_core.
@@ -105,23 +108,29 @@ models, but every macro deck of this run includes the extracted sram_core.
 | the same, stored 0 | at least 50 mV | 189.8 mV | sf_cold | extracted core (30 samples) | sense, spec/sense/sf_cold_sample_* | met |
 | read energy per access, typical, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | energy, spec/energy/tt | met |
 | standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.28 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
-| model access time within 10% of transistors, tt and slow corner | at most 10% | not measured | | model | none | open |
+| model access time within 10% of transistors, tt and slow corner | at most 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); 0.94% at ss_cold | tt | model against the macro with the extracted core | model, spec/model/tt and ss_cold | met |
 | stretch: read access at typical, extracted | at most 2.0 ns | 1.29 ns | tt | extracted core | read, spec/read/tt | met |
 
 The project adds rows for the function of the whole macro and for the order of events.
 
 | row | limit | figure | where | source | bench, folder | status |
 |---|---|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard, spec/checkerboard/tt | met |
-| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard, spec/checkerboard/*_sample_* | met |
-| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core | checkerboard | met |
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core, run of 2026-12-25 | checkerboard, spec/checkerboard/tt | met there |
+| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core, run of 2026-12-25 | checkerboard, spec/checkerboard/*_sample_* | met there |
+| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core, run of 2026-12-25 | checkerboard | met there |
 | address 30 read back after a write to address 31 | 16 bits | 16 bits | every corner | extracted core | write | met |
 | the five order-of-events intervals | at least 0 ns | see Timing | ff_hot | extracted core | read, write | met |
 | core write, drawn core alone | at most 2.0 ns | 0.115 ns | ss_cold | extracted (sram_core alone) | core_write, build/signoff/sram_core/spec/core_write/ss_cold | met |
-| sequencer self-checking bench, failed checks | 0 | not measured | | logic | none | open |
-| sequencer reset test, unknown outputs | 0 | not measured | | logic | none | open |
-| sequencer routing violations, stock OpenROAD flow | 0 | not measured | | logic | none | open |
-| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | not measured | | logic | none | open |
+| sequencer self-checking bench (March C- around the model), failed checks | 0 | 0 | | model and sram_ctrl RTL in Icarus | logic, spec/logic/tt | met |
+| sequencer reset test, unknown outputs | 0 | 0 | | sram_ctrl RTL in Icarus | logic, spec/logic/tt | met |
+| sequencer routing violations, stock OpenROAD flow | 0 | 0 | | routed sram_ctrl | flow, spec/flow/tt | met |
+| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.245 ns slow, 0.122 ns fast | | routed sram_ctrl, OpenSTA | flow, spec/flow/tt | met |
+
+The model reads as its equations: read access is the sum of clk to wl_en, wl_en to wordline, wordline to sae and sae
+to dout, and the split at sae is the cell read current times the time the wordline is on before sae, over the
+data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. At tt it
+gives 0.493, 0.249, 0.234 and 0.298 ns for the four stages and a split of 367 mV, against 377 mV in the read-path
+block run.
 
 ### Corner table
 
@@ -190,46 +199,28 @@ macro is not known.
 
 ## Simulation cost
 
-The CPU time of each run was read from the run folders of the same CI run (8 cores, all busy). Each ngspice run
-uses one thread. Device counts are the deck's sg13_lv transistors, with the subcircuits flattened.
-
-| configuration | bench or check | devices | runs | time a run | CPU minutes |
-|---|---|---|---|---|---|
-| sram | checkerboard | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
-| sram | sense | 957 | 150 | 51 to 66 s | 143.6 |
-| sram | read | 3102 | 5 | 4.0 to 4.4 min | 20.9 |
-| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.4 |
-| sram | energy | 3102 | 1 | 3.8 min | 3.8 |
-| sram | standby | 3102 | 1 | 1.0 min | 1.0 |
-| sram | rnm | 12 | 150 | under 1 s | 0.6 |
-| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
-| sram_core | core_write | 457 | 5 | 12 s | 1.0 |
-| sram_core | DRC, LVS and extraction | | 1 | 7 s of wall time | not read (about 0.1 if one thread) |
-| sram_core | faults core_wide_metal_space and its own-script twin | | 2 | 89 s of wall time for both | not read (signoff gives each fault 4 cores) |
-
-The whole CI run took 740.5 CPU minutes in 104.4 minutes of wall time, against a budget of 600 CPU minutes and 100
-minutes.
+The README gives the CPU time of each bench, configuration and fault, read from the run folders of the run of
+2026-12-26. That run took 561 CPU minutes in 85.0 minutes on 8 cores, with the checkerboard on trapezoidal
+integration. With the checkerboard on Gear, as the deck is now, the run of 2026-12-25 took 740.5 CPU minutes in
+104.4 minutes, before the model, flow, logic and two faults added about 26 CPU minutes. The budget is 600 CPU minutes
+and 100 minutes, and a machine with two cores cannot run the sign-off within CI's 120 minutes.
 
 ## Open items
 
-The macro's sign-off ended OPEN in this run, with every failing item on the open list. We list them plainly.
+The last whole run ended SIGNOFF FAIL for the macro, for two reasons that were mended after it and have not yet been
+run again as a whole. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The
+planted delay-chain fault stopped the read post at ss_cold, where no output moved, and the post now prints the
+order-of-events figures of such a read. The open list holds:
 
-- **Model.** The real-number SystemVerilog model and its comparison with the transistors (row model_access) are not
-  built, so that row reads "not measured".
-- **Sequencer flow and logic.** sram_ctrl has not been through the stock OpenROAD flow, and the self-checking March
-  C- bench and the Icarus reset test come with the model. The routing, both slack rows and both logic rows read "not
-  measured". Until the flow exists, sram_ctrl is mapped to kit cells by Yosys, and every transistor bench simulates
-  that netlist.
-- **Planted faults still to come.** The delay-chain fault (which must move a model figure) and the sequencer fault
-  come with the model and the sequencer bench.
-- **Sense bench cost.** A sense run takes 51 to 66 s against an aim of 25 s. Two attempts are recorded in the design
-  notes (section Sense bench cost).
-- **CPU budget.** The whole sign-off took 740.5 CPU minutes and 104.4 minutes on 8 cores, against 600 minutes and
-  100 minutes. The checkerboard's 11 runs take 556 of them. A machine with two cores cannot run the sign-off within
-  CI's 120 minutes.
+- **Sense bench cost.** A sense run takes 46 to 48 s on a lightly loaded machine against an aim of 25 s. Three
+  attempts are recorded in the design notes (section Sense bench cost), and the aim is out of reach in this form.
+- **CPU budget.** With the checkerboard on Gear the sign-off takes about 770 CPU minutes and more than 100 minutes on
+  8 cores. The trapezoidal rule would bring it within budget, but it stops two runs at the inner node of the o21ai
+  that makes pre_n.
+- **Delay-chain fault and the model.** The fault is caught by the split-ready row. Its move of the model's figures
+  (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was shown once outside CI, because the model
+  bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of
   the whole macro are not measured. The macro ships no Liberty view.
-- **This datasheet.** Its figures come from the CI run at commit 9916d82 and will be renewed, with the plots, from the
-  next whole run (`make plots RUN=build/signoff/sram`).
