@@ -112,8 +112,9 @@ together outside the macro.
 
 ## Building and testing
 
-The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, NumPy and
-gdstk, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line
+The project needs ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest, NumPy and gdstk, the IHP SG13G2 kit under `PDK_ROOT`,
+and `signoff`, the project's sign-off command. `make plots` also needs ImageMagick's `magick`. Only a run of `signoff` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list in `signoff/pending`.
 
 | command | what it does |
