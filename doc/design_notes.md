@@ -680,7 +680,8 @@ at which the Gear runs stopped at the default chgtol. The other nine read 512 bi
 The deck is back on Gear, which ran all eleven to the end in the sign-off run before, and the cost stays open after
 three attempts: the delay-gate output loads (a tenth of the devices), the sense bench (Sense bench cost) and this
 one. A fourth would have to find why the trapezoidal rule stalls at that node, which is left at a weak level by
-its series PMOS pair.
+its series PMOS pair. Damping the trapezoidal rule (xmu=0.4, /tmp/xmu) carried sf_cold draw 1 past 401 ns but
+stopped the tt run at 581.1 ns at the same node, and moved the dout edges by about 23 ps, so it is no cure.
 
 ## Real-number model
 
