@@ -787,7 +787,7 @@ read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
 
 The planted fault that leaves out two stages of the delay chain (tests/faults/delay_chain_two_stages.patch) makes
 sae fire early. On a patched copy the read bench gives a split-ready interval of -0.052 ns at tt and -0.031 ns at
-ff_hot (/tmp/fault/read), so order_split_ready fails, and that is the row the fault is judged by in CI. The model
+ff_hot (/tmp/fault/read), so order_split_ready fails. The model
 bench stops on the patched copy, because the read-path deck's dout never falls once the split at sae is down to
 29 mV, so it gives no figure there.
 
@@ -796,7 +796,12 @@ the reads, the read post stopped before printing anything, and signoff counts a 
 as a failed row. The post now prints every figure it can measure and leaves out only the access times of such a
 read. On a patched copy with that post (`signoff sim ... read` at the five corners, /tmp/fault/c2_out), every corner
 printed its split-ready interval, from -0.031 ns at ff_hot to -0.099 ns at ss_cold, and order_split_ready missed at
-all five. read_access printed no value at ss_cold and sf_cold, which signoff reports as not measured. We ran the model alone with the typical parameters and the faulted chain's
+all five. read_access printed no value at ss_cold and sf_cold, which signoff reports as not measured.
+
+In that run the fault's five read runs went two at a time after the rest of the sign-off, 10.5 minutes at the end of
+a run whose Gear checkerboard already takes about 104 minutes of CI's 120. The fault is now judged on a row of its
+own, order_split_ready_ff_hot, the same read-bench figure at ff_hot alone, where the interval is smallest, so the
+faulted copy needs one read run. We ran the model alone with the typical parameters and the faulted chain's
 sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (/tmp/fault/demo). Its split-ready interval
 went from 0.129 to -0.054 ns, two order-of-events violations were flagged, and the read of address 30 gave X. This
 run was made once outside CI.
