@@ -217,7 +217,8 @@ order-of-events figures of such a read. The open list holds:
 - **CPU budget.** With the checkerboard on Gear the sign-off takes about 770 CPU minutes and more than 100 minutes on
   8 cores. The trapezoidal rule would bring it within budget, but it stops two runs at the inner node of the o21ai
   that makes pre_n.
-- **Delay-chain fault and the model.** The fault is caught by the split-ready row. Its move of the model's figures
+- **Delay-chain fault and the model.** The fault is judged on the split-ready interval at ff_hot (row
+  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. It has not yet been caught in a whole run. Its move of the model's figures
   (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was shown once outside CI, because the model
   bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
