@@ -53,7 +53,8 @@ integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF
 after the run and not yet run again as a whole. Two of the eleven checkerboard runs stopped with a time step too
 small under the trapezoidal rule, so the function and dout_hold rows got no value from them, and the deck is back
 on Gear. The planted delay-chain fault made the read post stop at ss_cold, where no output moved, so the fault
-counted as uncaught, and the post now keeps the order-of-events figures of such a read. The checkerboard rows below
+counted as uncaught. The post now keeps the order-of-events figures of such a read, and the fault is judged on the
+split-ready interval at ff_hot alone, so that it costs one read run. The checkerboard rows below
 therefore come from the run before (2026-12-25, Gear, all eleven runs with 512 bits), on the same circuits. Macro
 figures come from the whole macro with sram_core extracted from its layout (capacitance only) and every other block
 from its schematic, with wire loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs
