@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import march  # noqa: E402
+
 RTL = [ROOT / "rtl" / "sram_ctrl.sv"]
 MINUTES = 5
 

@@ -7,8 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/kit_cells_timed.sv", "rtl/sram_ctrl.sv", "rtl/sram32x8_core_model.sv", "rtl/sram32x8_model.sv",
-           "benches/model/march.sv"]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import BenchError, simulate_model  # noqa: E402
+
 PARAMETERS = ROOT / "benches" / "model" / "typical.args"
 READS = 5 * 32 * 2     # five read elements over 32 words, two backgrounds
 COUNTS = ("reads", "wrong_reads", "moved_outputs", "order_violations", "failures")
@@ -38,17 +40,12 @@ def counts(text):
 def run(folder, control=ROOT / "rtl" / "sram_ctrl.sv"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(control) if source == "rtl/sram_ctrl.sv" else str(ROOT / source) for source in SOURCES]
-    binary = folder / "march.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise MarchError(f"iverilog: {(compiled.stdout + compiled.stderr).strip()[:300]}")
     arguments = PARAMETERS.read_text().split()
-    done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True, timeout=300)
-    (folder / "march.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MarchError(f"vvp exit code {done.returncode}: {(done.stdout + done.stderr).strip()[:300]}")
-    return counts(done.stdout)
+    try:
+        out, _ = simulate_model("benches/model/march.sv", folder, "march", arguments, seconds=300, control=control)
+    except BenchError as error:
+        raise MarchError(str(error)) from None
+    return counts(out)
 
 
 def main():

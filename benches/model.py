@@ -17,8 +17,7 @@ from waves import WaveError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-MODEL_SOURCES = ["rtl/kit_cells_timed.sv", "rtl/sram_ctrl.sv", "rtl/sram32x8_core_model.sv", "rtl/sram32x8_model.sv",
-                 "benches/model/model_read.sv"]
+MODEL_RTL = ["rtl/kit_cells_timed.sv", "rtl/sram_ctrl.sv", "rtl/sram32x8_core_model.sv", "rtl/sram32x8_model.sv"]
 BLOCK_DECKS = ("control", "read_path", "data_line", "cell")
 READ_ADDRESS = 30
 
@@ -220,19 +219,26 @@ def ngspice(deck, minutes):
 
 # MODEL
 
-def run_model(folder, values):
-    binary = folder / "model_read.vvp"
-    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+def simulate_model(bench, folder, name, arguments, seconds, control=None):
+    """Compile the model with one of its benches (control in place of rtl/sram_ctrl.sv if given), run it with
+    the plusargs, write NAME.log, and return what Icarus printed on stdout and stderr."""
+    sources = [str(control) if control and source == "rtl/sram_ctrl.sv" else str(ROOT / source)
+               for source in MODEL_RTL + [bench]]
+    binary = folder / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {(compiled.stdout + compiled.stderr).strip()[:300]}")
-    (folder / "model.args").write_text("\n".join(plusargs(values)) + "\n")
-    done = subprocess.run(["vvp", "-n", str(binary)] + plusargs(values), capture_output=True, text=True, timeout=120)
-    text = done.stdout + done.stderr
-    (folder / "model.log").write_text(text)
+    done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True, timeout=seconds)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise BenchError(f"vvp exit code {done.returncode}: {text.strip()[:300]}")
-    return figures(text, ["access_ns", "split_mv", "t_on_ns", "model_order_violations"], "model")
+        raise BenchError(f"vvp exit code {done.returncode}: {(done.stdout + done.stderr).strip()[:300]}")
+    return done.stdout, done.stderr
+
+
+def run_model(folder, values):
+    (folder / "model.args").write_text("\n".join(plusargs(values)) + "\n")
+    out, err = simulate_model("benches/model/model_read.sv", folder, "model", plusargs(values), seconds=120)
+    return figures(out + err, ["access_ns", "split_mv", "t_on_ns", "model_order_violations"], "model")
 
 
 # TRANSISTORS
