@@ -11,7 +11,7 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * check limits the step on the cells. At 10 fC a deselected cell flipped within one accepted step in a mismatch
 * draw, so a looser value can bring the false flip back. Trapezoidal integration at the same chgtol took a third
 * fewer iterations but stopped two of the eleven runs with a time step too small at the inner node of the o21ai
-* that makes pre_n.
+* that makes pre_n. With rshunt=1e9 as well it ran those two to the end but stopped tt draw 2 at the same node.
 .option method=gear reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .tran 0.5n {t_stop}

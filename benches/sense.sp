@@ -7,7 +7,10 @@ sram32x8 sense margin, address 30 read path with the offset of the core's own se
 .param vdd=1.2
 .param ramp=50p
 .csparam vsupply={vdd}
-.option method=gear reltol=1e-4 noinit
+* Trapezoidal integration takes about a quarter less CPU than Gear here. Without mismatch it gave splits 1.1 to
+* 2.3 mV above a run at reltol 1e-4 with chgtol 1e-16 (Gear) at tt and ss_cold, and offsets within one 0.2 mV
+* step of Gear's on two draws at each.
+.option method=trap reltol=1e-4 noinit
 
 * SUPPLIES
 vsup vdd 0 {vdd}

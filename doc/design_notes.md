@@ -683,6 +683,83 @@ one. A fourth would have to find why the trapezoidal rule stalls at that node, w
 its series PMOS pair. Damping the trapezoidal rule (xmu=0.4, /tmp/xmu) carried sf_cold draw 1 past 401 ns but
 stopped the tt run at 581.1 ns at the same node, and moved the dout edges by about 23 ps, so it is no cure.
 
+### Fourth attempt: a 1 nS shunt under the trapezoidal rule
+
+With the whole specification built, the checkerboard was tried once more on the trapezoidal rule. The decks are the
+ones that `signoff sim` writes for each run, with only the .option line changed and, in the first set, four nodes
+of the o21ai added to the saved ones (/tmp/w4/v and /tmp/w4/val, one thread each, six to eleven runs side by side
+on 8 cores, so the CPU times read about 1.5 times those of the sign-off run's folders).
+
+The trapezoidal deck of the last sign-off run stopped sf_cold draw 1 again at 401.401 ns, with "trouble with node
+xctrl.x03.net14" at a step of 6e-22 s, so the stop is repeatable. The saved waveform shows what leads to it. clk
+rose at 400.1 ns, the o21ai's output (the complement of pre_n, before its inverter) went low and stayed within 2 mV of 0 V, and its
+inner node between the clk and clk_late PMOS decayed through the clk_late PMOS toward a weak low: 0.48 V at
+400.46 ns, 0.389 V at the stop. In the last 0.35 ns clk_late, held low by its delay cell, moved by up to 3.7 mV
+either way, and in the last two points it fell to -17 and -22 mV, about 50 ps before it was due to rise (1.35 ns
+after clk). Newton then failed at the inner node at every step down to 6e-22 s, where the node's capacitance
+alone should hold it, so the failure lies in the device equations at that bias more than in the step size. The
+Gear runs at the default chgtol stopped at the same node in step 1.
+
+| run | setting beside trapezoidal, chgtol 1 fC | end | time points | user CPU |
+|---|---|---|---|---|
+| sf_cold draw 1 | rshunt 1e12 (the last sign-off run's deck) | stopped at 401.401 ns | 6324 to the stop | 15.7 min to the stop |
+| sf_cold draw 1 | rshunt 1e12, step limit 0.2 ns | stopped at 461.394 ns | | |
+| tt, no mismatch | rshunt 1e12, step limit 0.2 ns | stopped at 1141.13 ns, as in the sign-off run | 20867 to 1141 ns | 43.6 min |
+| sf_cold draw 1 | rshunt 1e9 | 1290 ns, 512 bits, no output moved, slowest access 1.618 ns | 21450 (6332 to 401.4 ns) | 47.1 min |
+| tt, no mismatch | rshunt 1e9 | 1290 ns, 512 bits, no output moved, 1.295 ns | 21710 (19045 to 1141 ns) | 46.3 min |
+| sf_cold draw 1 | rshunt 1e12, xmu 0.25 | stopped by us after 50 min, still running | | |
+
+rshunt=1e9 puts 1 nS from every node to ground, at most 1.3 nA, a time constant of 1 us on a 1 fF node; it cost
+no time points. It carried both runs that had stopped, so the other nine ran with it (/tmp/w4/val):
+
+| run | end | bits | outputs moved in writes | slowest access | user CPU |
+|---|---|---|---|---|---|
+| tt draw 1 | 1290 ns | 512 | 0 | 1.288 ns | 54.2 min |
+| tt draw 2 | stopped at 1181.11 ns, at xctrl.x03.net14 | | | | 49.7 min |
+| ss_cold draw 1 | 1290 ns | 512 | 0 | 2.021 ns | 55.6 min |
+| ss_cold draw 2 | 1290 ns | 512 | 0 | 2.046 ns | 56.0 min |
+| ff_hot draw 1 | 1290 ns | 512 | 0 | 0.926 ns | 56.1 min |
+| ff_hot draw 2 | 1290 ns | 512 | 0 | 0.937 ns | 56.1 min |
+| sf_cold draw 2 | 1290 ns | 512 | 0 | 1.640 ns | 55.3 min |
+| fs_hot draw 1 | 1290 ns | 512 | 0 | 1.655 ns | 51.3 min |
+| fs_hot draw 2 | 1290 ns | 512 | 0 | 1.674 ns | 51.9 min |
+
+The shunt moves the stop rather than removing it: tt draw 2 stopped at the same node, in the same state. The deck
+stays on Gear, whose eleven runs all ended in the sign-off runs, and the budget stays open after four attempts.
+What is left is the o21ai itself: its inner node is left at a weak low by the series PMOS on every cycle, and a
+controller whose pre_n gate has no such node, or a deck that does not integrate that gate with the trapezoidal
+rule, would need eleven new runs to show it. Neither was tried.
+
+The same change was tried on the sense bench, where nothing stopped. Without mismatch (/tmp/w4/sv, user CPU with
+eleven runs sharing 8 cores):
+
+| run | setting | split_one_mv | split_zero_mv | offset_mv | user CPU |
+|---|---|---|---|---|---|
+| tt | Gear, reltol 1e-4 (the deck before) | 377.287 | 347.115 | -2.155 | 112 s |
+| tt | Gear, reltol 1e-4, chgtol 1e-16, search too (reference) | 377.260 | 346.990 | -2.351 | 326 s |
+| tt | trapezoidal, reltol 1e-4 | 379.439 | 349.243 | -2.155 | 84 s |
+| ss_cold | Gear, reltol 1e-4 | 293.532 | 265.469 | -1.570 | 108 s |
+| ss_cold | reference | 293.410 | 264.681 | -1.570 | 308 s |
+| ss_cold | trapezoidal | 294.535 | 265.793 | -1.570 | 76 s |
+
+and on two mismatch draws at each corner:
+
+| draw | Gear offset_mv | trapezoidal offset_mv | Gear splits | trapezoidal splits | user CPU, Gear / trapezoidal |
+|---|---|---|---|---|---|
+| tt 1 | 6.438 | 6.438 | 362.52 / 336.57 | 364.09 / 337.84 | 107 / 83 s |
+| tt 2 | 1.751 | 1.751 | 365.91 / 335.60 | 367.20 / 337.04 | 110 / 86 s |
+| ss_cold 1 | 6.438 | 6.243 | 277.47 / 248.17 | 277.19 / 248.74 | 104 / 77 s |
+| ss_cold 2 | 1.360 | 1.360 | 281.96 / 258.39 | 280.91 / 259.16 | 105 / 80 s |
+
+The trapezoidal splits lie 1.1 to 2.3 mV above the reference (the bar is 5 mV), and 0.3 and 0.2 mV (tt) and 2.0
+and 1.6 mV (ss_cold) above the read bench's 379.18 / 349.02 and 292.55 / 264.15 mV (the bar is 5 mV). The offsets
+stay within one 0.2 mV step of the search. The sense bench moved to the trapezoidal rule, 21 to 29% less CPU a run.
+The run of all 150 sign-off sense runs with the trapezoidal deck (`signoff sim`, /tmp/w4/sense_all) was stopped by us
+after 43 of them (30 at tt, 13 at ss_cold) to free the cores for the sign-off run; none of the 43 stopped or failed.
+The other corners run with it first in the sign-off run. Those 43 took 70 to 113 s of wall time each with 8 at
+once on this machine, which runs the same decks about 1.5 times slower than the machine of the earlier sign-off
+runs, so the bench's best figure on a lightly loaded machine (46 to 48 s, Gear) has no trapezoidal counterpart yet.
+
 ## Real-number model
 
 The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
