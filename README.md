@@ -50,12 +50,16 @@ sram_core.area_um2).
 Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-26 (`signoff run` on
 `signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that moved the checkerboard to trapezoidal
 integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF FAIL, for two reasons fixed
-after the run and not yet run again as a whole. Two of the eleven checkerboard runs stopped with a time step too
-small under the trapezoidal rule, so the function and dout_hold rows got no value from them, and the deck is back
-on Gear. The planted delay-chain fault made the read post stop at ss_cold, where no output moved, so the fault
-counted as uncaught. The post now keeps the order-of-events figures of such a read, and the fault is judged on the
-split-ready interval at ff_hot alone, so that it costs one read run. The checkerboard rows below
-therefore come from the run before (2026-12-25, Gear, all eleven runs with 512 bits), on the same circuits. Macro
+after that run. Two of the eleven checkerboard runs stopped with a time step too small under the trapezoidal rule,
+so the function and dout_hold rows got no value from them, and the deck is back on Gear. The planted delay-chain
+fault made the read post stop at ss_cold, where no output moved, so the fault counted as uncaught. The post now
+keeps the order-of-events figures of such a read, and the fault is judged on the split-ready interval at ff_hot
+alone, so that it costs one read run. The checkerboard rows below therefore come from the run before (2026-12-25,
+Gear, all eleven runs with 512 bits), on the same circuits. The `.ci/run` of the commit with both fixes (c62eb1c)
+passed in 101.6 minutes, but its output was not kept, so none of its figures is quoted here. The sense bench has
+since moved to the trapezoidal rule, and the two sense rows below come from its Gear deck. In single-corner runs the
+trapezoidal deck moved the splits by -1.1 to +2.2 mV against Gear and kept the offsets within one 0.2 mV step of
+the search (design notes, Sign-off cost). Macro
 figures come from the whole macro with sram_core extracted from its layout (capacitance only) and every other block
 from its schematic, with wire loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs
 wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
@@ -159,7 +163,10 @@ Everything in `.ci/run`, the core's drawing and the generator's sizing included,
 system time of the whole run) in 85.0 minutes of wall time, within the budget of 600 CPU minutes and 100 minutes,
 but only with the trapezoidal checkerboard, which stopped two runs. With the checkerboard on Gear, as the deck is
 now, the run of 2026-12-25 took 740.5 CPU minutes and 104.4 minutes before the model, flow, logic and the two new
-faults were added (about 26 CPU minutes more in this run), so the budget stays on the open list. The checkerboard's
+faults were added (about 26 CPU minutes more in this run), so the budget stays on the open list. A fourth attempt
+put a 1 nS shunt from every node to ground beside the trapezoidal rule: it ran the two stopped runs to the end but
+stopped tt draw 2 at the same node, so the checkerboard stays on Gear, while the sense bench moved to the
+trapezoidal rule (21 to 29% less CPU a run; design notes, Sign-off cost). The checkerboard's
 11 runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two
 cores cannot run the sign-off within CI's 120 minutes, since about 770 CPU minutes on two cores take at least 385
 minutes.

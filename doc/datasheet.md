@@ -94,7 +94,9 @@ macro) and build/signoff/sram_core (the drawn core alone). The run of 2026-12-26
 checkerboard rows. In that run the checkerboard was on trapezoidal integration and two of its eleven runs stopped
 with a time step too small, so those rows come from the run of 2026-12-25 (commit 9916d82), with the checkerboard on
 Gear as the deck is now. The circuits are the same in both runs, and the read, write, sense, rnm, energy and standby
-figures of the two runs agree to the digits printed here. The plots are drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from
+figures of the two runs agree to the digits printed here. The sense bench has since moved to the trapezoidal rule;
+the sense rows come from its Gear deck, and in single-corner runs the trapezoidal deck moved the splits by -1.1 to
++2.2 mV against Gear and kept the offsets within one 0.2 mV step (design notes, Sign-off cost). The plots are drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from
 its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch.
 The signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind
 models, but every macro deck of this run includes the extracted sram_core.
@@ -207,18 +209,21 @@ and 100 minutes, and a machine with two cores cannot run the sign-off within CI'
 
 ## Open items
 
-The last whole run ended SIGNOFF FAIL for the macro, for two reasons that were mended after it and have not yet been
-run again as a whole. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The
-planted delay-chain fault stopped the read post at ss_cold, where no output moved, and the post now prints the
-order-of-events figures of such a read. The open list holds:
+The whole run whose figures this sheet gives ended SIGNOFF FAIL for the macro, for two reasons that were mended after
+it. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The planted delay-chain
+fault stopped the read post at ss_cold, where no output moved, and the post now prints the order-of-events figures
+of such a read. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6 minutes, but its output was not
+kept, so no figure here comes from it. The open list holds:
 
-- **Sense bench cost.** A sense run takes 46 to 48 s on a lightly loaded machine against an aim of 25 s. Three
-  attempts are recorded in the design notes (section Sense bench cost), and the aim is out of reach in this form.
+- **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
+  Four attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
+  trapezoidal rule, is taken and cuts a run's CPU by 21 to 29% under the same load, which still leaves the aim out
+  of reach.
 - **CPU budget.** With the checkerboard on Gear the sign-off takes about 770 CPU minutes and more than 100 minutes on
-  8 cores. The trapezoidal rule would bring it within budget, but it stops two runs at the inner node of the o21ai
-  that makes pre_n.
+  8 cores. The trapezoidal rule would bring it within budget, but it stopped two runs at the inner node of the o21ai
+  that makes pre_n, and with a 1 nS shunt from every node to ground it still stopped one (tt draw 2, at 1181 ns).
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval at ff_hot (row
-  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. It has not yet been caught in a whole run. Its move of the model's figures
+  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. No whole run whose output was kept has judged it yet. Its move of the model's figures
   (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was shown once outside CI, because the model
   bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse

@@ -642,6 +642,9 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 
 - Output loads as delay gates, 208 fewer devices a whole-macro deck (Output loads).
 - Two attempts on the sense bench (Sense bench cost). Neither was taken.
+- The trapezoidal rule on the checkerboard (third attempt below), which stopped two runs, and with a 1 nS shunt
+  beside it (fourth attempt below), which stopped one. The checkerboard stays on Gear.
+- The trapezoidal rule on the sense bench (fourth attempt below), taken: 21 to 29% less CPU a run.
 
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
