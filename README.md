@@ -169,7 +169,9 @@ stopped tt draw 2 at the same node, so the checkerboard stays on Gear, while the
 trapezoidal rule (21 to 29% less CPU a run; design notes, Sign-off cost). The checkerboard's
 11 runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two
 cores cannot run the sign-off within CI's 120 minutes, since about 770 CPU minutes on two cores take at least 385
-minutes.
+minutes. The budget also depends on the machine: in a later run on another 8-core machine the same Gear
+checkerboard runs took 79 to 83 minutes each in place of 49 to 53, which puts the whole sign-off near 160 minutes
+there, past CI's 120 (design notes, Sign-off cost).
 
 ## Layout of the repository
 

@@ -733,6 +733,16 @@ What is left is the o21ai itself: its inner node is left at a weak low by the se
 controller whose pre_n gate has no such node, or a deck that does not integrate that gate with the trapezoidal
 rule, would need eleven new runs to show it. Neither was tried.
 
+The slowest access of the runs that ended moved by -3.5 to +8.4 ps against the Gear runs of the same draws in the
+sign-off run started after this change (commit 4893a15): ff_hot draws 1 and 2 0.9248 and 0.9361 ns, sf_cold draw 1
+1.6094 ns, ss_cold draws 1 and 2 2.0225 and 2.0496 ns, tt 1.2916 ns and tt draw 1 1.2832 ns with Gear.
+
+That sign-off run also shows how much the machine sets the budget. Its first eight checkerboard runs (Gear, the
+same deck as in the run of 2026-12-25) took 79.3 to 82.7 minutes each with 8 at once, against 48.8 to 52.6
+minutes in that run: this machine (8 cores of a 2.0 GHz AMD EPYC with 8 MiB of shared L3) runs the same decks about
+1.6 times slower when every core is busy. By that ratio the whole run needs about 160 minutes, past CI's 120; it
+had not ended when this session stopped, so it gives no verdict for the macro (the core's configuration ended SIGNOFF PASS) and no CPU total.
+
 The same change was tried on the sense bench, where nothing stopped. Without mismatch (/tmp/w4/sv, user CPU with
 eleven runs sharing 8 cores):
 
