@@ -56,7 +56,7 @@ fault made the read post stop at ss_cold, where no output moved, so the fault co
 keeps the order-of-events figures of such a read, and the fault is judged on the split-ready interval at ff_hot
 alone, so that it costs one read run. The checkerboard rows below therefore come from the run before (2026-12-25,
 Gear, all eleven runs with 512 bits), on the same circuits. The `.ci/run` of the commit with both fixes (c62eb1c)
-passed in 101.6 minutes, but its output was not kept, so none of its figures is quoted here. The sense bench has
+passed in 101.6 minutes, but its output was not kept, so none of its figures is quoted here. Its pass means that every row and fault not on the open list passed in it, the checkerboard rows at all eleven runs among them. The sense bench has
 since moved to the trapezoidal rule, and the two sense rows below come from its Gear deck. In single-corner runs the
 trapezoidal deck moved the splits by -1.1 to +2.2 mV against Gear and kept the offsets within one 0.2 mV step of
 the search (design notes, Sign-off cost). Macro

@@ -213,7 +213,7 @@ The whole run whose figures this sheet gives ended SIGNOFF FAIL for the macro, f
 it. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The planted delay-chain
 fault stopped the read post at ss_cold, where no output moved, and the post now prints the order-of-events figures
 of such a read. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6 minutes, but its output was not
-kept, so no figure here comes from it. The open list holds:
+kept, so no figure here comes from it. Its pass means that every row and fault not on the open list passed in it, the checkerboard rows at all eleven runs among them. The open list holds:
 
 - **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
   Four attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
