@@ -769,7 +769,7 @@ and 1.6 mV (ss_cold) above the read bench's 379.18 / 349.02 and 292.55 / 264.15 
 stay within one 0.2 mV step of the search. The sense bench moved to the trapezoidal rule, 21 to 29% less CPU a run.
 The run of all 150 sign-off sense runs with the trapezoidal deck (`signoff sim`, /tmp/w4/sense_all) was stopped by us
 after 43 of them (30 at tt, 13 at ss_cold) to free the cores for the sign-off run; none of the 43 stopped or failed.
-In the sign-off run started after this change (commit 4893a15), all 150 sense runs at the five corners ended and printed every figure, with no stop, in 70 to 102 s each (median 82 s) with 8 runs at once on the slower machine named below. Those 43 took 70 to 113 s of wall time each with 8 at
+In the sign-off run started after this change (commit 4893a15), all 150 sense runs at the five corners ended and printed every figure, with no stop, in 70 to 102 s each (median 82 s) with 8 runs at once on the slower machine named above. Those 43 took 70 to 113 s of wall time each with 8 at
 once on this machine, which runs the same decks about 1.5 times slower than the machine of the earlier sign-off
 runs, so the bench's best figure on a lightly loaded machine (46 to 48 s, Gear) has no trapezoidal counterpart yet.
 
