@@ -49,20 +49,21 @@ sram_core.area_um2).
 
 Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-26 (`signoff run` on
 `signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that moved the checkerboard to trapezoidal
-integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF FAIL, for two reasons fixed
-after that run. Two of the eleven checkerboard runs stopped with a time step too small under the trapezoidal rule,
-so the function and dout_hold rows got no value from them, and the deck is back on Gear. The planted delay-chain
-fault made the read post stop at ss_cold, where no output moved, so the fault counted as uncaught. The post now
-keeps the order-of-events figures of such a read, and the fault is judged on the split-ready interval at ff_hot
-alone, so that it costs one read run. The checkerboard rows below therefore come from the run before (2026-12-25,
-Gear, all eleven runs with 512 bits), on the same circuits. The `.ci/run` of the commit with both fixes (c62eb1c)
-passed in 101.6 minutes, but its output was not kept, so none of its figures is quoted here. Its pass means that every row and fault not on the open list passed in it, the checkerboard rows at all eleven runs among them. The sense bench has
-since moved to the trapezoidal rule, and the two sense rows below come from its Gear deck. In single-corner runs the
-trapezoidal deck moved the splits by -1.1 to +2.2 mV against Gear and kept the offsets within one 0.2 mV step of
-the search (design notes, Sign-off cost). Macro
-figures come from the whole macro with sram_core extracted from its layout (capacitance only) and every other block
-from its schematic, with wire loads at the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs
-wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
+integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF FAIL, for two reasons fixed after
+that run. Two of the eleven checkerboard runs stopped with a time step too small under the trapezoidal rule, so the
+function and dout_hold rows got no value from them, and the deck is back on Gear. The planted delay-chain fault made
+the read post stop at ss_cold, where no output moved, so the fault counted as uncaught. The post now keeps the
+order-of-events figures of such a read, and the fault is judged on the split-ready interval at ff_hot alone, so that
+it costs one read run. The checkerboard rows below therefore come from the run before (2026-12-25, Gear, all eleven
+runs with 512 bits), on the same circuits. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6
+minutes, but its output was not kept, so none of its figures is quoted here. Its pass means that every row and fault
+not on the open list passed in it, the checkerboard rows at all eleven runs among them. The sense bench has since
+moved to the trapezoidal rule, and the two sense rows below come from its Gear deck. In single-corner runs the
+trapezoidal deck moved the splits from 1.1 mV below to 2.2 mV above Gear and kept the offsets within one 0.2 mV step
+of the search (design notes, Sign-off cost). Macro figures come from the whole macro with sram_core extracted from
+its layout (capacitance only) and every other block from its schematic, with wire loads at the drawn pitch. Corners:
+tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V, 0 C), fs_hot
+(1.08 V, 70 C).
 
 | figure | limit | result | where | source | status |
 |---|---|---|---|---|---|

@@ -95,11 +95,12 @@ checkerboard rows. In that run the checkerboard was on trapezoidal integration a
 with a time step too small, so those rows come from the run of 2026-12-25 (commit 9916d82), with the checkerboard on
 Gear as the deck is now. The circuits are the same in both runs, and the read, write, sense, rnm, energy and standby
 figures of the two runs agree to the digits printed here. The sense bench has since moved to the trapezoidal rule;
-the sense rows come from its Gear deck, and in single-corner runs the trapezoidal deck moved the splits by -1.1 to
-+2.2 mV against Gear and kept the offsets within one 0.2 mV step (design notes, Sign-off cost). The plots are drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from
-its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch.
-The signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind
-models, but every macro deck of this run includes the extracted sram_core.
+the sense rows come from its Gear deck, and in single-corner runs the trapezoidal deck moved the splits from 1.1 mV
+below to 2.2 mV above Gear and kept the offsets within one 0.2 mV step (design notes, Sign-off cost). The plots are
+drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from its layout
+(capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch. The
+signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind models,
+but every macro deck of this run includes the extracted sram_core.
 
 | row of the specification | limit | figure | worst corner | source | bench, folder under build/signoff/sram | status |
 |---|---|---|---|---|---|---|
@@ -209,11 +210,12 @@ and 100 minutes, and a machine with two cores cannot run the sign-off within CI'
 
 ## Open items
 
-The whole run whose figures this sheet gives ended SIGNOFF FAIL for the macro, for two reasons that were mended after
-it. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The planted delay-chain
-fault stopped the read post at ss_cold, where no output moved, and the post now prints the order-of-events figures
-of such a read. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6 minutes, but its output was not
-kept, so no figure here comes from it. Its pass means that every row and fault not on the open list passed in it, the checkerboard rows at all eleven runs among them. The open list holds:
+The whole run whose figures this sheet gives ended SIGNOFF FAIL for the macro, for two reasons that were mended
+after it. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The planted
+delay-chain fault stopped the read post at ss_cold, where no output moved, and the post now prints the
+order-of-events figures of such a read. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6
+minutes, but its output was not kept, so no figure here comes from it. Its pass means that every row and fault not
+on the open list passed in it, the checkerboard rows at all eleven runs among them. The open list holds:
 
 - **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
   Four attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
@@ -223,9 +225,10 @@ kept, so no figure here comes from it. Its pass means that every row and fault n
   8 cores. The trapezoidal rule would bring it within budget, but it stopped two runs at the inner node of the o21ai
   that makes pre_n, and with a 1 nS shunt from every node to ground it still stopped one (tt draw 2, at 1181 ns).
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval at ff_hot (row
-  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. The `.ci/run` of commit c62eb1c passed, which the macro's configuration allows only with the fault caught, since no fault item is on the open list; that run's output was not kept. Its move of the model's figures
-  (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was shown once outside CI, because the model
-  bench gives no figure on the faulted copy.
+  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. The `.ci/run` of commit c62eb1c passed, which
+  the macro's configuration allows only with the fault caught, since no fault item is on the open list; that run's
+  output was not kept. Its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at tt, and X on
+  dout) was shown once outside CI, because the model bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of
