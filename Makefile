@@ -69,7 +69,23 @@ plots:
 	$(PYTHON) doc/corner_table.py $(RUN)
 
 # CHECKS
-test: views layout unit rules signoff
+# The macro's sign-off takes nearly all of the time, on every core, while the steps before it run on one. So the
+# views and the layout are built side by side, the macro's sign-off starts once they are built, and the unit
+# tests, the own rule check and the core's sign-off run beside it. Their logs go to build/logs and are printed as
+# each ends; the macro's prints as it runs. The target fails if any of them fails.
+test:
+	$(MAKE) -j 4 views layout
+	mkdir -p build/logs
+	status=0; \
+	signoff run signoff/sram.toml & macro=$$!; \
+	$(PYTHON) -m pytest -q tests > build/logs/unit.log 2>&1 || status=1; \
+	cat build/logs/unit.log; \
+	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core > build/logs/rules.log 2>&1 || status=1; \
+	cat build/logs/rules.log; \
+	signoff run signoff/sram_core.toml > build/logs/sram_core.log 2>&1 || status=1; \
+	cat build/logs/sram_core.log; \
+	wait $$macro || status=1; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
