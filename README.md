@@ -130,7 +130,8 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
 | `make logic` | runs the sequencer's Icarus benches (the reset test, and the March C- bench around the real-number model) and prints their figures |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core with `layout/rules.py` |
-| `make test` | builds the views, draws the core, runs the unit tests and the own rule check, then `signoff run` on `signoff/sram_core.toml` (the drawn core alone) and `signoff/sram.toml` (the macro) |
+| `make signoff` | `signoff run` on the core's configuration and then on the macro's, one after the other |
+| `make test` | builds the views and draws the core side by side, then starts `signoff run` on `signoff/sram.toml` (the macro) and, beside it, runs the unit tests, the own rule check and `signoff run` on `signoff/sram_core.toml` (the drawn core alone), whose logs it prints from `build/logs` as each ends; it fails if any of them fails |
 | `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |
 | `make layout-png` | redraws `doc/sram_core_layout.png` with KLayout's Python module (`PYTHON_EXE`) |
 | `make plots` | redraws the datasheet's plots from the sign-off run in `RUN` (default `build/signoff/sram`) with ImageMagick's `magick`, and prints its corner table |

@@ -224,11 +224,13 @@ on the open list passed in it, the checkerboard rows at all eleven runs among th
 - **CPU budget.** With the checkerboard on Gear the sign-off takes about 770 CPU minutes and more than 100 minutes on
   8 cores. The trapezoidal rule would bring it within budget, but it stopped two runs at the inner node of the o21ai
   that makes pre_n, and with a 1 nS shunt from every node to ground it still stopped one (tt draw 2, at 1181 ns).
-- **Delay-chain fault and the model.** The fault is judged on the split-ready interval at ff_hot (row
-  order_split_ready_ff_hot), which a patched copy missed at -0.031 ns. The `.ci/run` of commit c62eb1c passed, which
-  the macro's configuration allows only with the fault caught, since no fault item is on the open list; that run's
-  output was not kept. Its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at tt, and X on
-  dout) was shown once outside CI, because the model bench gives no figure on the faulted copy.
+- **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
+  ff_hot without mismatch (row order_split_ready_sense_ff_hot), which a patched copy missed at -0.015 ns against
+  0.127 ns without the fault (`signoff sim`, outside CI). Before, it was judged on the same interval in the read
+  bench at ff_hot, which a patched copy missed at -0.031 ns, and the `.ci/run` of commit c62eb1c passed with that
+  row, which the macro's configuration allows only with the fault caught, since no fault item is on the open list;
+  that run's output was not kept. Its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at
+  tt, and X on dout) was shown once outside CI, because the model bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of

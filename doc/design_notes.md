@@ -645,6 +645,10 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 - The trapezoidal rule on the checkerboard (third attempt below), which stopped two runs, and with a 1 nS shunt
   beside it (fourth attempt below), which stopped one. The checkerboard stays on Gear.
 - The trapezoidal rule on the sense bench (fourth attempt below), taken: 21 to 29% less CPU a run.
+- The o21ai's inputs exchanged under the trapezoidal rule (fifth attempt below), which stopped the trapezoidal
+  checkerboard sooner; not taken. Taken in the same attempt: the views and the layout built side by side and the
+  core's sign-off, unit tests and rule check run beside the macro's sign-off, and the delay-chain fault judged on
+  one sense run in place of one read run.
 
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
@@ -773,6 +777,57 @@ In the sign-off run started after this change (commit 4893a15), all 150 sense ru
 once on this machine, which runs the same decks about 1.5 times slower than the machine of the earlier sign-off
 runs, so the bench's best figure on a lightly loaded machine (46 to 48 s, Gear) has no trapezoidal counterpart yet.
 
+### Fifth attempt: the o21ai's inputs exchanged under the trapezoidal rule
+
+The stops of the trapezoidal rule come at the inner node of the o21ai that makes the complement of pre_n, between
+the PMOS of clk (on the supply side, pin A1) and that of clk_late (next to the output, A2), as clk_late rises while
+clk is high. Written as `en_q & (clk_late | clk)`, the same function maps to the same cells with the two inputs
+exchanged (Yosys and ABC, checked on the netlist): clk_late then drives the supply-side PMOS, which holds the inner
+node at vdd while clk is high, so the node is never left at a PMOS threshold above ground. We ran the two draws that
+had stopped under the trapezoidal rule with that netlist, in copies of the last sign-off run's folders with only
+the o21ai line and the .option line changed (/tmp/sw, one thread each, four to eight runs side by side):
+
+| run | setting beside trapezoidal, chgtol 1 fC, inputs exchanged | end |
+|---|---|---|
+| sf_cold draw 1 | rshunt 1e12 | stopped at 421.40 ns, "trouble with node xctrl.x03.net14" |
+| sf_cold draw 1 | rshunt 1e9 | stopped at 621.40 ns at the same node |
+| tt draw 2 | rshunt 1e12 and rshunt 1e9 | stopped by us unfinished once the sf_cold runs had stopped |
+
+With the inputs in their order sf_cold draw 1 had run to the end under rshunt 1e9 (fourth attempt), so the
+exchange makes the trapezoidal rule stop sooner, at the same node and again about 1.4 ns after clk rose, as
+clk_late rises. The inputs stay as they were and the checkerboard on Gear. The node's level is not the cause: it
+stops both when the node sits at a weak low and when it sits at vdd.
+
+The other settings tried this time, on the first 60 ns of the tt checkerboard (/tmp/prof, one thread each, up to
+seven runs side by side), change nothing that counts:
+
+| setting beside the deck's Gear, reltol 1e-3, chgtol 1 fC, KLU, rshunt 1e12 | accepted points | rejected points | Newton iterations |
+|---|---|---|---|
+| the deck | 1275 | 466 | 6510 |
+| itl4 20 or 50 | 1275 | 466 | 6510 |
+| maxord 3, 4 or 6 | 1275 | 466 | 6510 |
+| abstol 1e-10 | 1276 | 464 | 6454 |
+| vntol 1e-4 | 1274 | 467 | 6336 |
+| trapezoidal in place of Gear | 845 | 232 | 4244 |
+
+No step is cut for a Newton failure (itl4 changes nothing), so the rejected points are all truncation-error
+rejections. A profile of the transient (perf, 60 s) puts 56% of the time in the PSP model's evaluation and 17% more
+in the maths library under it; the matrix takes about 5%. The operating point at the start costs about 48 s a run
+and goes to gmin stepping. On the sense bench, noopiter gave the same splits and offsets at tt and ff_hot but moved
+the ss_cold draw 3 offset by 0.39 mV, and saved too little to take; starting the read transient from the .ic
+values alone (uic) changed the edges that the bench counts, so neither was taken.
+
+What was taken is in the run itself. The steps before the macro's sign-off ran on one core for about 10 minutes
+on this machine (views 195 s, layout 192 s, unit tests 62 s, the rule check 154 s, timed while other runs loaded
+the machine) and then the core's sign-off for about 5 minutes more. `make test` now builds the views and the layout
+side by side (178 s together) and starts the macro's sign-off at once, with the unit tests, the rule check and the
+core's sign-off beside it. A run of the core's sign-off started together with a read run of the macro's
+configuration (`signoff sim ... read --corner tt`, both extracting the core at the same time) ended SIGNOFF PASS,
+and the read run wrote its deck from the extracted core and simulated; we stopped it before its end to free the
+cores, so it gave no figure. The delay-chain fault moved to the
+sense bench (The delay-chain fault in the model), which shortens the faults at the end of the run from one read run
+to one sense run.
+
 ## Real-number model
 
 The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
@@ -895,6 +950,14 @@ faulted copy needs one read run. We ran the model alone with the typical paramet
 sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (/tmp/fault/demo). Its split-ready interval
 went from 0.129 to -0.054 ns, two order-of-events violations were flagged, and the read of address 30 gave X. This
 run was made once outside CI.
+
+The sense bench measures the same interval on the read path of address 30, with the same delay chain, in a run of
+12.8 ns. Without mismatch at ff_hot it gave 0.127 ns, and on a copy with the fault's patch -0.015 ns (`signoff sim
+signoff/sram.toml sense --corner ff_hot --samples 0`, /tmp/fs_clean and /tmp/fs_fault, on the slower machine of
+Sign-off cost). The fault is now judged on a row over that figure, order_split_ready_sense_ff_hot, so the faulted
+copy needs one sense run, about a quarter of a read run's time, and the sign-off one sense run more. The read-bench
+row order_split_ready_ff_hot, kept only for the fault, is gone; order_split_ready still holds the interval in the
+whole macro at every corner.
 
 ### Failures met
 
