@@ -47,34 +47,24 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone on 2026-12-26 (`signoff run` on
-`signoff/sram_core.toml` and `signoff/sram.toml`), at the commit that moved the checkerboard to trapezoidal
-integration. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF FAIL, for two reasons fixed after
-that run. Two of the eleven checkerboard runs stopped with a time step too small under the trapezoidal rule, so the
-function and dout_hold rows got no value from them, and the deck is back on Gear. The planted delay-chain fault made
-the read post stop at ss_cold, where no output moved, so the fault counted as uncaught. The post now keeps the
-order-of-events figures of such a read, and the fault is judged on the split-ready interval at ff_hot alone, so that
-it costs one read run. The checkerboard rows below therefore come from the run before (2026-12-25, Gear, all eleven
-runs with 512 bits), on the same circuits. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6
-minutes, but its output was not kept, so none of its figures is quoted here. Its pass means that every row and fault
-not on the open list passed in it, the checkerboard rows at all eleven runs among them. The sense bench has since
-moved to the trapezoidal rule, and the two sense rows below come from its Gear deck. In single-corner runs the
-trapezoidal deck moved the splits from 1.1 mV below to 2.2 mV above Gear and kept the offsets within one 0.2 mV step
-of the search (design notes, Sign-off cost). Macro figures come from the whole macro with sram_core extracted from
-its layout (capacitance only) and every other block from its schematic, with wire loads at the drawn pitch. Corners:
-tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V, 0 C), fs_hot
-(1.08 V, 70 C).
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 7d3bb90 on 2026-12-26 (`signoff run`
+on `signoff/sram_core.toml` and `signoff/sram.toml`). Both configurations ended SIGNOFF PASS: every row was met and
+every planted fault caught, the checkerboard rows in all eleven runs among them. The run took 168.1 minutes of wall
+time on its 8-core machine, past CI's 120 minutes (CPU table below). Macro figures come from the whole macro with
+sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at
+the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
+sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
 | figure | limit | result | where | source | status |
 |---|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core, run of 2026-12-25 | met there |
-| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core, run of 2026-12-25 | met there |
-| outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core, run of 2026-12-25 | met there |
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | met |
+| checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core | met |
+| outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
 | read access, clock edge to valid data | at most 5.0 ns | 2.02 ns (tt 1.29, sf_cold 1.61, fs_hot 1.65, ff_hot 0.93) | ss_cold | extracted core | met |
 | write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.69 ns (tt 0.49) | ss_cold | extracted core | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
-| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 223.9 mV (30 draws a corner) | sf_cold | extracted core | met |
-| the same, stored 0 | at least 50 mV | 189.8 mV (30 draws a corner) | sf_cold | extracted core | met |
+| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 225.9 mV (30 draws a corner) | ss_cold | extracted core | met |
+| the same, stored 0 | at least 50 mV | 190.7 mV (30 draws a corner) | ss_cold | extracted core | met |
 | read energy per access, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | met |
 | standby leakage | at most 2 uA | 1.28 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
@@ -138,42 +128,40 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each run was read from the run folders of the `.ci/run` of 2026-12-26 (8 cores, all busy). Each
-ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a command bench,
-the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the subcircuits flattened.
+The CPU time of each run was read from the run folders of the `.ci/run` of commit 7d3bb90 (2026-12-26, 8 cores, all
+busy). Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a
+command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
+subcircuits flattened. The last row names the run of 2026-12-25 on a faster 8-core machine, for comparison.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard, trapezoidal (9 runs to the end, 2 stopped) | 3102 | 11 | 32.5 to 33.7 min for a whole run | 333.8 |
-| sram | checkerboard, Gear, the run of 2026-12-25 | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
-| sram | sense | 957 | 150 | 50 to 80 s | 166.6 |
-| sram | read | 3102 | 5 | 3.7 to 3.8 min | 18.7 |
-| sram | write | 3102 | 5 | 2.2 to 2.4 min | 11.3 |
-| sram | energy | 3102 | 1 | 3.5 min | 3.5 |
-| sram | standby | 3102 | 1 | 0.9 min | 0.9 |
-| sram | model (block runs, Icarus, whole-macro read) | | 2 | 3.2 to 3.3 min | 6.5 |
-| sram | flow | | 1 | 0.7 min of wall time on 2 threads | not read (at most 1.3) |
+| sram | checkerboard, Gear | 3102 | 11 | 78.6 to 87.2 min | 921.1 |
+| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 1.15 to 1.93 min | 224.9 |
+| sram | read | 3102 | 5 | 7.0 to 7.4 min | 35.4 |
+| sram | write | 3102 | 5 | 3.8 to 4.7 min | 20.6 |
+| sram | energy | 3102 | 1 | 6.1 min | 6.1 |
+| sram | standby | 3102 | 1 | 1.8 min | 1.8 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 6.3 to 6.4 min | 12.6 |
+| sram | flow | | 1 | 1.1 min of wall time on 2 threads | not read (at most 2.2) |
 | sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
-| sram | rnm | 12 | 150 | under 1 s | 0.6 |
-| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 0.7 |
-| sram | fault delay_chain_two_stages (read) | 3098 | 5 | 3.4 to 3.6 min | 17.7 |
+| sram | rnm | 12 | 150 | under 1 s | 1.1 |
+| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 1.0 |
+| sram | fault delay_chain_two_stages (sense at ff_hot) | 953 | 1 | 1.1 min | 1.1 |
 | sram | fault pre_n_without_clk_late (logic) | | 1 | under 1 s | 0.0 |
-| sram_core | core_write | 457 | 5 | 12 s | 0.9 |
-| sram_core | DRC, LVS, extraction and the two layout faults | | | about 2 min of wall time | not read |
+| sram_core | core_write | 457 | 5 | 49 to 54 s | 4.3 |
+| sram_core | DRC, LVS, extraction and the two layout faults | | | about 5 min of wall time | not read |
+| sram | checkerboard, Gear, the run of 2026-12-25 on a faster machine | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
 
-Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 561 CPU minutes (user and
-system time of the whole run) in 85.0 minutes of wall time, within the budget of 600 CPU minutes and 100 minutes,
-but only with the trapezoidal checkerboard, which stopped two runs. With the checkerboard on Gear, as the deck is
-now, the run of 2026-12-25 took 740.5 CPU minutes and 104.4 minutes before the model, flow, logic and the two new
-faults were added (about 26 CPU minutes more in this run), so the budget stays on the open list. A fourth attempt
-put a 1 nS shunt from every node to ground beside the trapezoidal rule: it ran the two stopped runs to the end but
-stopped tt draw 2 at the same node, so the checkerboard stays on Gear, while the sense bench moved to the
-trapezoidal rule (21 to 29% less CPU a run; design notes, Sign-off cost). The checkerboard's
-11 runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. A machine with two
-cores cannot run the sign-off within CI's 120 minutes, since about 770 CPU minutes on two cores take at least 385
-minutes. The budget also depends on the machine: in a later run on another 8-core machine the same Gear
-checkerboard runs took 79 to 83 minutes each in place of 49 to 53, which puts the whole sign-off near 160 minutes
-there, past CI's 120 (design notes, Sign-off cost).
+Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 1225.6 CPU minutes (user and
+system time of the whole run) in 168.1 minutes of wall time, against a budget of 600 CPU minutes and 100 minutes, and
+past CI's 120 minutes, so the budget stays on the open list. The checkerboard alone takes three quarters of it. Its 11
+runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. On the faster machine of
+the run of 2026-12-25 the same Gear checkerboard runs took 49 to 53 minutes each, and that run 740.5 CPU minutes in
+104.4 minutes. `make test` builds the views and the layout side by side and runs the unit tests, the rule check and
+the core's sign-off beside the macro's, so that only about 3 minutes pass before the macro's sign-off starts. The
+trapezoidal rule would cut the checkerboard by about a third, but it stopped runs at the o21ai that makes pre_n, with
+a 1 nS shunt and with the o21ai's inputs exchanged too (design notes, Sign-off cost). A machine with two cores cannot
+run the sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 

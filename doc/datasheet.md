@@ -89,15 +89,12 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 ## Results
 
-The figures come from two whole sign-off runs in a clean clone, with the run folders under build/signoff/sram (the
-macro) and build/signoff/sram_core (the drawn core alone). The run of 2026-12-26 gives every row except the three
-checkerboard rows. In that run the checkerboard was on trapezoidal integration and two of its eleven runs stopped
-with a time step too small, so those rows come from the run of 2026-12-25 (commit 9916d82), with the checkerboard on
-Gear as the deck is now. The circuits are the same in both runs, and the read, write, sense, rnm, energy and standby
-figures of the two runs agree to the digits printed here. The sense bench has since moved to the trapezoidal rule;
-the sense rows come from its Gear deck, and in single-corner runs the trapezoidal deck moved the splits from 1.1 mV
-below to 2.2 mV above Gear and kept the offsets within one 0.2 mV step (design notes, Sign-off cost). The plots are
-drawn from the run of 2026-12-25. "Extracted core" means the whole macro with sram_core extracted from its layout
+Every figure comes from one whole sign-off run, the `.ci/run` of commit 7d3bb90 in a clean clone on 2026-12-26,
+with the run folders under build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone). Both
+configurations ended SIGNOFF PASS, with every row and planted fault met or caught. The checkerboard ran on Gear and
+the sense bench on the trapezoidal rule, as the decks are now. The run took 168.1 minutes of wall time on an 8-core
+machine slower than that of the earlier runs, past CI's 120 minutes (Sign-off cost below). The plots are drawn from
+this run by `make plots`. "Extracted core" means the whole macro with sram_core extracted from its layout
 (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch. The
 signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind models,
 but every macro deck of this run includes the extracted sram_core.
@@ -107,8 +104,8 @@ but every macro deck of this run includes the extracted sram_core.
 | read access, clock edge to valid data, every corner | at most 5.0 ns | 2.02 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
 | write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.69 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
 | read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm, spec/rnm/fs_hot_sample_* | met |
-| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 223.9 mV | sf_cold | extracted core (30 samples) | sense, spec/sense/sf_cold_sample_* | met |
-| the same, stored 0 | at least 50 mV | 189.8 mV | sf_cold | extracted core (30 samples) | sense, spec/sense/sf_cold_sample_* | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 225.9 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
+| the same, stored 0 | at least 50 mV | 190.7 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
 | read energy per access, typical, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | energy, spec/energy/tt | met |
 | standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.28 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
 | model access time within 10% of transistors, tt and slow corner | at most 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); 0.94% at ss_cold | tt | model against the macro with the extracted core | model, spec/model/tt and ss_cold | met |
@@ -118,9 +115,9 @@ The project adds rows for the function of the whole macro and for the order of e
 
 | row | limit | figure | where | source | bench, folder | status |
 |---|---|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core, run of 2026-12-25 | checkerboard, spec/checkerboard/tt | met there |
-| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core, run of 2026-12-25 | checkerboard, spec/checkerboard/*_sample_* | met there |
-| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core, run of 2026-12-25 | checkerboard | met there |
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard, spec/checkerboard/tt | met |
+| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard, spec/checkerboard/*_sample_* | met |
+| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core | checkerboard | met |
 | address 30 read back after a write to address 31 | 16 bits | 16 bits | every corner | extracted core | write | met |
 | the five order-of-events intervals | at least 0 ns | see Timing | ff_hot | extracted core | read, write | met |
 | core write, drawn core alone | at most 2.0 ns | 0.115 ns | ss_cold | extracted (sram_core alone) | core_write, build/signoff/sram_core/spec/core_write/ss_cold | met |
@@ -147,7 +144,7 @@ from a run folder.
 | split at sae, address 30, stored 1 / 0 (mV) | 379 / 349 | 293 / 264 | 443 / 412 | 294 / 267 | 380 / 353 |
 | write, wordline to cell flip (ns) | 0.49 | 0.69 | 0.40 | 0.59 | 0.61 |
 | read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
-| split minus offset, 3 sigma, stored 1 / 0 (mV) | 309.6 / 271.0 | 225.8 / 191.1 | 373.2 / 335.5 | 223.9 / 189.8 | 312.5 / 279.9 |
+| split minus offset, 3 sigma, stored 1 / 0 (mV) | 311.3 / 272.2 | 225.9 / 190.7 | 375.4 / 337.8 | 226.1 / 193.0 | 313.2 / 281.0 |
 | read energy per access (pJ) | 2.34 | not run | not run | not run | not run |
 | standby current (uA) | not run | not run | 1.28 | not run | not run |
 | checkerboard bits correct, least of 2 draws | 512 | 512 | 512 | 512 | 512 |
@@ -202,35 +199,33 @@ macro is not known.
 
 ## Simulation cost
 
-The README gives the CPU time of each bench, configuration and fault, read from the run folders of the run of
-2026-12-26. That run took 561 CPU minutes in 85.0 minutes on 8 cores, with the checkerboard on trapezoidal
-integration. With the checkerboard on Gear, as the deck is now, the run of 2026-12-25 took 740.5 CPU minutes in
-104.4 minutes, before the model, flow, logic and two faults added about 26 CPU minutes. The budget is 600 CPU minutes
-and 100 minutes, and a machine with two cores cannot run the sign-off within CI's 120 minutes.
+The README gives the CPU time of each bench, configuration and fault, read from the run folders of the `.ci/run` of
+commit 7d3bb90. That run took 1225.6 CPU minutes (user and system time of the whole run) in 168.1 minutes on 8
+cores, with the checkerboard on Gear. The machine ran the same Gear checkerboard decks in 78.6 to 87.2 minutes each,
+against 48.8 to 52.6 minutes in the run of 2026-12-25 on another 8-core machine, which took 740.5 CPU minutes in
+104.4 minutes before the model, flow, logic and two faults were added. The budget is 600 CPU minutes and 100
+minutes, and CI stops at 120 minutes, so on a machine like that of this run the sign-off does not end within CI's
+time. A machine with two cores cannot run it within 120 minutes either.
 
 ## Open items
 
-The whole run whose figures this sheet gives ended SIGNOFF FAIL for the macro, for two reasons that were mended
-after it. Two checkerboard runs stopped under the trapezoidal rule, and the deck is back on Gear. The planted
-delay-chain fault stopped the read post at ss_cold, where no output moved, and the post now prints the
-order-of-events figures of such a read. The `.ci/run` of the commit with both fixes (c62eb1c) passed in 101.6
-minutes, but its output was not kept, so no figure here comes from it. Its pass means that every row and fault not
-on the open list passed in it, the checkerboard rows at all eleven runs among them. The open list holds:
+The whole run whose figures this sheet gives ended SIGNOFF PASS for both configurations, but took longer than CI
+allows on that machine. The open list holds:
 
 - **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
-  Four attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
+  Five attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
   trapezoidal rule, is taken and cuts a run's CPU by 21 to 29% under the same load, which still leaves the aim out
-  of reach.
-- **CPU budget.** With the checkerboard on Gear the sign-off takes about 770 CPU minutes and more than 100 minutes on
-  8 cores. The trapezoidal rule would bring it within budget, but it stopped two runs at the inner node of the o21ai
-  that makes pre_n, and with a 1 nS shunt from every node to ground it still stopped one (tt draw 2, at 1181 ns).
+  of reach. In the run above the 151 sense runs took 1.15 to 1.93 minutes each with every core busy.
+- **CPU budget.** With the checkerboard on Gear the sign-off took 1225.6 CPU minutes and 168.1 minutes on the 8
+  cores of the run above, and 740.5 and 104.4 on a faster machine. The trapezoidal rule would cut the checkerboard by
+  about a third, but it stopped two runs at the inner node of the o21ai that makes pre_n, with a 1 nS shunt from
+  every node to ground it still stopped one (tt draw 2, at 1181 ns), and with the o21ai's inputs exchanged it stopped
+  sooner.
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
-  ff_hot without mismatch (row order_split_ready_sense_ff_hot), which a patched copy missed at -0.015 ns against
-  0.127 ns without the fault (`signoff sim`, outside CI). Before, it was judged on the same interval in the read
-  bench at ff_hot, which a patched copy missed at -0.031 ns, and the `.ci/run` of commit c62eb1c passed with that
-  row, which the macro's configuration allows only with the fault caught, since no fault item is on the open list;
-  that run's output was not kept. Its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at
-  tt, and X on dout) was shown once outside CI, because the model bench gives no figure on the faulted copy.
+  ff_hot without mismatch (row order_split_ready_sense_ff_hot), where the patched copy gave -0.015 ns in the run
+  above against 0.126 ns without the fault, so it was caught. The architecture has it caught by a row of the model
+  bench; its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was
+  shown once outside CI, because the model bench gives no figure on the faulted copy.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of

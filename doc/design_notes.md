@@ -828,6 +828,17 @@ cores, so it gave no figure. The delay-chain fault moved to the
 sense bench (The delay-chain fault in the model), which shortens the faults at the end of the run from one read run
 to one sense run.
 
+The whole run with these changes, `.ci/run` in a clean clone of commit 7d3bb90 with shared/ beside it (on the
+slower machine, `/usr/bin/time -v` around it), ended SIGNOFF PASS for the core and for the macro, every row met and
+every fault caught, in 168.1 minutes of wall time and 1225.6 CPU minutes (user and system). The views and the
+layout took about 3 minutes before the macro's sign-off started. The 11 Gear checkerboard runs took 78.6 to 87.2
+minutes each (921.1 CPU minutes), the first eight ending between 14:32 and 14:36 after a start at 13:11, the last
+three at about 15:55; the 151 sense runs took 224.9 CPU minutes, and the faults at the end 69 s. So on this machine
+the checkerboard alone, eleven runs of about 80 minutes on 8 cores, needs more than CI's 120 minutes, whatever runs
+beside it. Only fewer time points at the same step control on the cells (the trapezoidal rule, which stops at the
+o21ai), fewer devices in the checkerboard deck, or a faster machine can bring the run within CI's time; on the
+machine of the run of 2026-12-25 the same deck took 49 to 53 minutes a run.
+
 ## Real-number model
 
 The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
