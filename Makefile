@@ -5,6 +5,9 @@ KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 REBUILT := build/rebuilt
 export TMPDIR := /tmp
+# The unit tests and the own rule check, run by their targets and beside the macro's sign-off in make test
+UNIT = $(PYTHON) -m pytest -q tests
+RULES = $(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
 .PHONY: all views tables drivers ctrl top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
 
@@ -38,7 +41,7 @@ layout:
 	$(PYTHON) layout/sram_core.py build/gds
 
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
+	$(RULES)
 
 # The layout picture in doc/, drawn by KLayout's Python module (not part of the checks)
 layout-png: layout
@@ -78,9 +81,9 @@ test:
 	mkdir -p build/logs
 	status=0; \
 	signoff run signoff/sram.toml & macro=$$!; \
-	$(PYTHON) -m pytest -q tests > build/logs/unit.log 2>&1 || status=1; \
+	$(UNIT) > build/logs/unit.log 2>&1 || status=1; \
 	cat build/logs/unit.log; \
-	$(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core > build/logs/rules.log 2>&1 || status=1; \
+	$(RULES) > build/logs/rules.log 2>&1 || status=1; \
 	cat build/logs/rules.log; \
 	signoff run signoff/sram_core.toml > build/logs/sram_core.log 2>&1 || status=1; \
 	cat build/logs/sram_core.log; \
@@ -88,7 +91,7 @@ test:
 	exit $$status
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(UNIT)
 
 signoff: layout
 	status=0; \
