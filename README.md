@@ -159,9 +159,11 @@ runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everyth
 the run of 2026-12-25 the same Gear checkerboard runs took 49 to 53 minutes each, and that run 740.5 CPU minutes in
 104.4 minutes. `make test` builds the views and the layout side by side and runs the unit tests, the rule check and
 the core's sign-off beside the macro's, so that only about 3 minutes pass before the macro's sign-off starts. The
-trapezoidal rule would cut the checkerboard by about a third, but it stopped runs at the o21ai that makes pre_n, with
-a 1 nS shunt and with the o21ai's inputs exchanged too (design notes, Sign-off cost). A machine with two cores cannot
-run the sign-off within CI's 120 minutes.
+trapezoidal rule would cut the checkerboard by about a third and Gear at a safety factor (trtol) of 30 by half, but
+both stopped runs with a time step too small, with a 1 nS or a 0.01 fF shunt on every node too. The node each stop
+names is only the first of sram_ctrl in ngspice's numbering; where watched, the Newton iterates had turned to NaN
+(design notes, Sign-off cost, Sixth attempt). So on an 8-core machine as slow as the one above the sign-off does not
+end within CI's 120 minutes, and a machine with two cores cannot run it within them either.
 
 ## Layout of the repository
 

@@ -218,9 +218,12 @@ allows on that machine. The open list holds:
   of reach. In the run above the 151 sense runs took 1.15 to 1.93 minutes each with every core busy.
 - **CPU budget.** With the checkerboard on Gear the sign-off took 1225.6 CPU minutes and 168.1 minutes on the 8
   cores of the run above, and 740.5 and 104.4 on a faster machine. The trapezoidal rule would cut the checkerboard by
-  about a third, but it stopped two runs at the inner node of the o21ai that makes pre_n, with a 1 nS shunt from
-  every node to ground it still stopped one (tt draw 2, at 1181 ns), and with the o21ai's inputs exchanged it stopped
-  sooner.
+  about a third, but it stopped two runs with a time step too small, with a 1 nS shunt from every node to ground it
+  still stopped one (tt draw 2, at 1181 ns), and with the o21ai's inputs exchanged it stopped sooner. Gear with the
+  truncation-error safety factor raised from 7 to 30 halved the Newton iterations but stopped three of eleven runs,
+  and with a 0.01 fF shunt on every node still one. The node each stop names is only the first of sram_ctrl in
+  ngspice's numbering; where watched, the Newton iterates had turned to NaN (design notes, Sign-off cost, Sixth
+  attempt).
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
   ff_hot without mismatch (row order_split_ready_sense_ff_hot), where the patched copy gave -0.015 ns in the run
   above against 0.126 ns without the fault, so it was caught. The architecture has it caught by a row of the model

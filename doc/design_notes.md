@@ -220,7 +220,9 @@ tried in the review's runs on the schematic, whose folders are not kept, and wer
 | cshunt 1e-15 | | | carried a stopped draw to the end, but it changes the circuit and slowed the ss_cold read from 2.06 to 2.39 ns |
 | chgtol 1e-15 | 512 of 512 bits, 38 min | 512 of 512 bits, 40 min | 1.6 and 1.35 times the wall time |
 
-A looser chgtol can bring the false flip back, so it is not a knob for run time.
+A looser chgtol can bring the false flip back, so it is not a knob for run time. Raising trtol, the check's safety
+factor, at the same chgtol kept the cells' disturbances over 300 ns of ff_hot draw 2 within 9 mV of trtol 7, but
+stopped runs, so the deck stays at trtol 7 (Sign-off cost, Sixth attempt).
 
 We ran the one draw that had not been run with chgtol=1e-15, ff_hot mismatch draw 1 (seed 1), in
 /tmp/helperA/cb_ff_hot_s1 with the deck that signoff writes, on one thread. It also carries the new output loads
@@ -649,6 +651,9 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
   checkerboard sooner; not taken. Taken in the same attempt: the views and the layout built side by side and the
   core's sign-off, unit tests and rule check run beside the macro's sign-off, and the delay-chain fault judged on
   one sense run in place of one read run.
+- Gear at trtol 30 on the checkerboard, alone and with a 0.01 fF shunt on every node (sixth attempt below): about
+  half the Newton iterations at the same 1 fC floor, but runs stopped, so not taken. The node named in every stop
+  turned out to be only the first node of sram_ctrl in ngspice's numbering.
 
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
@@ -838,6 +843,106 @@ the checkerboard alone, eleven runs of about 80 minutes on 8 cores, needs more t
 beside it. Only fewer time points at the same step control on the cells (the trapezoidal rule, which stops at the
 o21ai), fewer devices in the checkerboard deck, or a faster machine can bring the run within CI's time; on the
 machine of the run of 2026-12-25 the same deck took 49 to 53 minutes a run.
+
+### Sixth attempt: the truncation-error safety factor and a 0.01 fF shunt on the checkerboard
+
+On the slower machine the sign-off cannot end within CI's 120 minutes while a checkerboard run takes about 80
+minutes: eleven runs on 8 cores go in two waves, so the run lasts at least two checkerboard runs. This attempt looked
+at where a run spends its time, then at what stopped the cheaper settings. The runs were made in copies of the decks
+that `signoff sim` writes (/tmp/w, one thread each, five to eleven runs side by side on the 8 cores of the slower
+machine); none of these folders is kept.
+
+Where the time goes, on the first 60 ns of sf_cold draw 1 (ngspice's `rusage all`): 1703 time points, 455 of them
+rejected, and 6496 Newton iterations in 126.6 s of transient, of which the device load takes 117.2 s (93%); the
+operating point takes 34 s more. Of the 1248 accepted points, 515 lie in the 2 ns after a rising clock edge and 547
+in the 2 ns after a falling one, where the inputs change and the precharge starts as clk_late falls; the other 6 ns
+of each cycle take 186.
+
+| setting on the same 60 ns, beside chgtol 1 fC, reltol 1e-3, KLU, rshunt 1e12 | time points | rejected | Newton iterations | transient seconds |
+|---|---|---|---|---|
+| Gear, trtol 7 (the deck until now) | 1703 | 455 | 6496 | 126.6 |
+| trapezoidal, trtol 7 | 1079 | 242 | 4361 | 84.7 |
+| Gear, trtol 14 | 1207 | 294 | 4871 | 98.7 |
+| Gear, trtol 19 | 1027 | 241 | 4264 | 85.8 |
+| Gear, trtol 19, inputs changed 1.4 ns later in each cycle | 1055 | 229 | 4347 | 80.9 |
+| Gear, trtol 30 | 695 | 95 | 3127 | 55.0 |
+
+trtol multiplies the error that the check allows, so with the 1 fC floor the charge error allowed a step on a cell
+is trtol x reltol x chgtol: 0.007 fC at trtol 7, 0.019 fC at 19 and 0.03 fC at 30, against 0.07 fC at trtol 7
+and the default chgtol, where the false flip was seen. At trtol 19 second-order Gear takes about the steps that the
+trapezoidal rule takes at trtol 7, whose error constant is 1/12 against 2/9. Moving the input changes onto the
+precharge edge saved nothing. Huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1) changed
+nothing either: three read runs at tt with and three without, all six side by side, took 5:57 to 6:07 and 6:00 to
+6:07 minutes.
+
+The checkerboard judges bits and outputs that move. To see whether a looser factor still follows the cells we saved
+every cell's storage node over the first 300 ns (32 writes) of ff_hot draw 2 and compared, for each cell, how often
+it crossed mid-rail and its largest excursion from its rail outside a crossing:
+
+| setting, Gear | Newton iterations | transient seconds | crossings of mid-rail | cells crossing more than once | largest excursion | largest difference from trtol 7, any cell |
+|---|---|---|---|---|---|---|
+| trtol 7, chgtol 1 fC (reference) | 36522 | 714 | 112 | 0 | 161.7 mV | |
+| trtol 7, default chgtol | 19763 | 404 | 112 | 0 | 162.4 mV | 5.3 mV |
+| trtol 19, chgtol 1 fC | 24301 | 491 | 112 | 0 | 162.4 mV | 4.1 mV |
+| trtol 30, chgtol 1 fC | 17679 | 339 | 112 | 0 | 162.6 mV | 8.7 mV |
+
+On today's circuit even the default chgtol did not flip a cell in these 300 ns, so this window cannot show the false
+flip itself; it shows that the cells' disturbances come out within 9 mV at every setting tried. The timing benches
+do not take a looser factor: the read bench at tt with trtol 19 gave 1.302 ns of access against 1.288 ns, a stored-0
+split of 343.8 against 349.0 mV and a split-ready interval of 0.104 against 0.123 ns.
+
+Trtol 30 was then run on all eleven checkerboard decks, and three stopped with a time step too small at
+xctrl.x03.net14: ss_cold draw 1 at 341.786 ns, tt draw 2 at 351.141 ns and ff_hot draw 1 at 550.847 ns (the other
+eight were stopped by us at that point). The named node need not be where the failure starts. In a deck of sram_ctrl
+alone (tt, its inputs held by sources) the operating point's first Newton iterations turn to NaN, and ngdebug names
+x03.net14 as the NaN node; with x03 moved to the end of the subcircuit it names pre_ctl, and with x03 removed
+xctrl._01_. ngspice names the first node in its numbering that fails, and x03.net14 is the first node of sram_ctrl,
+so the node named in every stop so far, under Gear at the default chgtol, under the trapezoidal rule and here, says
+only that the failure lies in sram_ctrl or in a block numbered after it. What we found of the stops:
+
+| run, trtol 30 unless named | change | end |
+|---|---|---|
+| ss_cold draw 1 | itl4 3, 5 or 10 | stopped at 341.786 ns each time |
+| tt draw 2 | itl4 5 | stopped at 351.141 ns |
+| sf_cold draw 1, trapezoidal at trtol 7 | itl4 5 | stopped at 401.401 ns, as with 10 |
+| ss_cold draw 1 | operating point started from a .nodeset of its own solution | ran past 345 ns |
+| tt draw 2 | the same, with ngdebug | stopped at 351.141 ns; ngdebug printed NaN at x03.net14 |
+| ss_cold draw 1, tt draw 2 | rshunt 1e9 | both ran to 400 ns |
+| tt draw 2, in a run of all eleven with rshunt 1e9 (the other ten stopped by us after it) | rshunt 1e9 | stopped at 411.142 ns |
+| ff_hot draw 1 | cshunt 1e-17 | ran to 600 ns |
+| ss_cold draw 1 | cshunt 1e-17 | ran to 400 ns |
+| tt draw 2 | cshunt 1e-17 | ran to 420 ns |
+| tt draw 2 | cshunt 1e-17 and rshunt 1e9 | ran to 450 ns |
+| sf_cold draw 1, trapezoidal at trtol 7 | cshunt 1e-17 | ran to 450 ns |
+
+So in the one stop watched for it a Newton iterate had turned to NaN, and no smaller step recovered from it; the
+Newton limit does not move a stop, and a change in the last digits of the starting point can. Which device first
+gives the NaN we did not find. In the deck of sram_ctrl alone, no single kit cell kept on its own gave a NaN in the
+operating point except the delay gate whose input was then left floating, and removing any one cell did not remove
+it; that NaN is cleared by gmin stepping and may have nothing to do with the stops. The o21ai's PMOS pair gave none
+over a grid of DC biases from -20 to +20 V. cshunt=1e-17 puts 0.01 fF from each of the 1288 nodes to ground (ngspice
+counts them; the devices' inner nodes get none), against about 1 fF on a bitcell node. On the read bench at tt it
+moved access from 1.28805 to 1.28963 ns (0.12%), the splits from 379.18 and 349.02 to 379.94 and 349.15 mV, and the
+split-ready interval from 0.12336 to 0.12317 ns. The 1 fF shunt of the design review had moved an ss_cold access by
+16%.
+
+We committed the checkerboard deck at Gear, trtol 30 and cshunt 1e-17 (commit c1e3aa8) and started `.ci/run` in a
+clean clone of it. The core's configuration ended SIGNOFF PASS, but sf_cold draw 1 of the checkerboard stopped at
+341.429 ns, again naming xctrl.x03.net14, within ten minutes of its start. The shunt had only moved the stops, so
+we stopped the run (our own processes, by id) and put the deck back on Gear at trtol 7 with no cshunt, as it was
+in the last run that passed. A looser step makes the NaN stops likelier: none in the Gear runs at trtol 7 of the
+sign-off runs since chgtol was cut, two of eleven under the trapezoidal rule, and at least three of eleven at trtol
+30. Until the device or node that first turns to NaN is found, the checkerboard's cost stays where it is.
+
+That stop repeats: the same deck run again on its own with every node saved (/tmp/w/dump) stopped at 341.429 ns
+too. At its last accepted point no node is NaN and none lies outside -0.3 to 1.5 V. The last steps were 39 to 59
+ps long, and in the last two sae rose from 0.06 to 0.27 and then 0.62 V: the sense amplifiers' tails begin to
+conduct (slice 1's tail node went 0.74, 0.82, 0.69 V) and the gates of the output latches' sae devices move with
+it, while the last stage of clk_late's delay gate falls (1.18, 0.99, 0.56 V). It is 1.43 ns after the clock edge of
+the second read. Every other stop at trtol 30 also fell in a read cycle, 0.85 to 1.79 ns after its clock edge, and
+the trapezoidal stops of the earlier attempts 1.1 to 1.4 ns after one. So the step that fails is the next one, as
+the sense amplifiers go into regeneration with steps of about 50 ps; the next place to look is that firing, with
+the Newton iterates of one such step written out.
 
 ## Real-number model
 
