@@ -14,12 +14,20 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * o21ai that makes pre_n. With rshunt=1e9 as well it ran those two to the end but stopped tt draw 2 the same way.
 * ngspice names the first failing node in its numbering, and that node is the first of sram_ctrl, so the stops lie
 * in sram_ctrl or a block numbered after it; where watched, the Newton iterates had turned to NaN. trtol 30 at the
-* same chgtol halved the iterations but stopped three of eleven runs, and with cshunt=1e-17 still one. So the deck
-* stays on Gear at trtol 7.
-.option method=gear reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
+* same chgtol halved the iterations but stopped three of eleven runs, and with cshunt=1e-17 still one. Every stop
+* came as sae rose in a read, the sense amplifiers going into regeneration with steps of about 50 ps. So trtol is 30
+* here with step windows: a source on its own node puts a breakpoint every 0.1 ns from 0.7 to 2.0 ns after each
+* rising edge, where the amplifiers fire at every corner, and ngspice restarts its step small at each one. That
+* takes 40% fewer Newton iterations than trtol 7 and ran all eleven runs to the end. trtol 30 is for this deck only,
+* which judges bits and outputs that move: the charge error it allows a step on a cell is trtol x reltol x chgtol,
+* 0.03 fC, against 0.007 fC at trtol 7 and 0.07 fC at the default chgtol, and over 300 ns of ff_hot draw 2 every
+* cell crossed mid-rail as often as at trtol 7, its largest excursion from its rail within 9 mV. The timing decks
+* keep trtol 7.
+.option method=gear reltol=1e-3 chgtol=1e-15 trtol=30 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .tran 0.5n {t_stop}
 
+.include stimulus/checkerboard_steps.sp
 .control
 run
 set wr_singlescale

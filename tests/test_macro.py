@@ -168,6 +168,21 @@ def test_checkerboard_read_orders_move_every_bit():
         sequences.check_reads([sequences.Access("read", 0, 0x00), sequences.Access("read", 1, 0x0F)])
 
 
+def test_step_windows_follow_every_rising_edge():
+    accesses = sequences.checkerboard()
+    line = [l for l in sequences.step_windows(accesses).splitlines() if l.startswith("vbrk ")][0]
+    words = line[line.index("(") + 1:-1].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    levels = [float(word) for word in words[1::2]]
+    assert times[0] == 0 and len(times) == 1 + 14 * (len(accesses) + 1)
+    # 0.7 to 2.0 ns after the first and the last rising edge, in 0.1 ns steps
+    assert times[1:15] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(7, 21)])
+    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.0)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # every corner is a change of level, so each one is a breakpoint
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+
+
 # WRITE BENCH
 
 def test_write_time_known_answer(tmp_path):
