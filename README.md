@@ -161,9 +161,12 @@ the run of 2026-12-25 the same Gear checkerboard runs took 49 to 53 minutes each
 the core's sign-off beside the macro's, so that only about 3 minutes pass before the macro's sign-off starts. The
 trapezoidal rule would cut the checkerboard by about a third and Gear at a safety factor (trtol) of 30 by half, but
 both stopped runs with a time step too small, with a 1 nS or a 0.01 fF shunt on every node too. The node each stop
-names is only the first of sram_ctrl in ngspice's numbering; where watched, the Newton iterates had turned to NaN
-(design notes, Sign-off cost, Sixth attempt). So on an 8-core machine as slow as the one above the sign-off does not
-end within CI's 120 minutes, and a machine with two cores cannot run it within them either.
+names is only the first of sram_ctrl in ngspice's numbering; where watched, the Newton iterates had turned to NaN,
+and every stop came as the sense amplifiers fired. The checkerboard deck now runs Gear at trtol 30 with a breakpoint
+every 0.1 ns from 0.7 to 2.0 ns after each rising edge: its eleven runs, made outside CI on the machine above,
+read 512 bits each with no output moving, in 350 CPU minutes together against 921 (design notes, Sign-off cost,
+Sixth attempt). No whole `.ci/run` has been made with that deck yet, so the table above still shows the Gear runs at
+trtol 7. A machine with two cores cannot run the sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 

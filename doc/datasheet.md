@@ -222,8 +222,11 @@ allows on that machine. The open list holds:
   still stopped one (tt draw 2, at 1181 ns), and with the o21ai's inputs exchanged it stopped sooner. Gear with the
   truncation-error safety factor raised from 7 to 30 halved the Newton iterations but stopped three of eleven runs,
   and with a 0.01 fF shunt on every node still one. The node each stop names is only the first of sram_ctrl in
-  ngspice's numbering; where watched, the Newton iterates had turned to NaN (design notes, Sign-off cost, Sixth
-  attempt).
+  ngspice's numbering; where watched, the Newton iterates had turned to NaN, and every stop came as the sense
+  amplifiers fired. With a breakpoint every 0.1 ns across that firing, Gear at trtol 30 ran all eleven checkerboard
+  runs outside CI with every bit right and no output moving, in 350 CPU minutes against 921, and the checkerboard
+  deck now uses it; no whole sign-off run has been made with it yet, so the figures above come from the run of
+  commit 7d3bb90 (design notes, Sign-off cost, Sixth attempt).
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
   ff_hot without mismatch (row order_split_ready_sense_ff_hot), where the patched copy gave -0.015 ns in the run
   above against 0.126 ns without the fault, so it was caught. The architecture has it caught by a row of the model

@@ -222,7 +222,8 @@ tried in the review's runs on the schematic, whose folders are not kept, and wer
 
 A looser chgtol can bring the false flip back, so it is not a knob for run time. Raising trtol, the check's safety
 factor, at the same chgtol kept the cells' disturbances over 300 ns of ff_hot draw 2 within 9 mV of trtol 7, but
-stopped runs, so the deck stays at trtol 7 (Sign-off cost, Sixth attempt).
+stopped runs as the sense amplifiers fired; with a breakpoint every 0.1 ns across that firing it ran all eleven runs
+with every bit right, and the checkerboard deck now uses it (Sign-off cost, Sixth attempt).
 
 We ran the one draw that had not been run with chgtol=1e-15, ff_hot mismatch draw 1 (seed 1), in
 /tmp/helperA/cb_ff_hot_s1 with the deck that signoff writes, on one thread. It also carries the new output loads
@@ -654,6 +655,8 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 - Gear at trtol 30 on the checkerboard, alone and with a 0.01 fF shunt on every node (sixth attempt below): about
   half the Newton iterations at the same 1 fC floor, but runs stopped, so not taken. The node named in every stop
   turned out to be only the first node of sram_ctrl in ngspice's numbering.
+- Gear at trtol 30 with step windows, a breakpoint every 0.1 ns while the sense amplifiers fire (sixth attempt
+  below), taken: 40% fewer Newton iterations than trtol 7, and all eleven runs ended with every bit right.
 
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
@@ -931,8 +934,8 @@ clean clone of it. The core's configuration ended SIGNOFF PASS, but sf_cold draw
 341.429 ns, again naming xctrl.x03.net14, within ten minutes of its start. The shunt had only moved the stops, so
 we stopped the run (our own processes, by id) and put the deck back on Gear at trtol 7 with no cshunt, as it was
 in the last run that passed. A looser step makes the NaN stops likelier: none in the Gear runs at trtol 7 of the
-sign-off runs since chgtol was cut, two of eleven under the trapezoidal rule, and at least three of eleven at trtol
-30. Until the device or node that first turns to NaN is found, the checkerboard's cost stays where it is.
+sign-off runs since chgtol was cut, two of eleven under the trapezoidal rule, and at least three of eleven at
+trtol 30.
 
 That stop repeats: the same deck run again on its own with every node saved (/tmp/w/dump) stopped at 341.429 ns
 too. At its last accepted point no node is NaN and none lies outside -0.3 to 1.5 V. The last steps were 39 to 59
@@ -943,6 +946,40 @@ the second read. Every other stop at trtol 30 also fell in a read cycle, 0.85 to
 the trapezoidal stops of the earlier attempts 1.1 to 1.4 ns after one. So the step that fails is the next one, as
 the sense amplifiers go into regeneration with steps of about 50 ps; the next place to look is that firing, with
 the Newton iterates of one such step written out.
+
+Step windows. Since every stop came as the sense amplifiers fired, we kept trtol 30 and gave the step control
+tight steps there alone: a source on a node of its own (a PWL into 1 kOhm, tied to nothing else) with a corner every
+0.1 ns from 0.7 to 2.0 ns after each rising clock edge, where the amplifiers fire at every corner (sae 0.85 to 1.8
+ns after the edge). ngspice cuts its step at each breakpoint and lets it grow again step by step. benches/sequences.py
+writes the source into benches/stimulus/checkerboard_steps.sp, which only the checkerboard deck includes. On the
+first 60 ns of sf_cold draw 1 it took 960 time points (90 rejected) and 3866 Newton iterations, 40% fewer than at
+trtol 7 (6496) and 24% more than at trtol 30 without the windows (3127). The stops above passed: ss_cold draw 1 ran to
+400 ns, tt draw 2 to 420 ns, and sf_cold draw 1 with cshunt 1e-17 to 400 ns (ff_hot draw 1 was stopped by us before
+its stop point, to free the cores). Then all eleven decks as `signoff sim` writes them, with only the .option line
+and the windows changed (/tmp/w/allb, one thread each, all eleven side by side on 8 cores; the decks that the
+committed files give were checked to be the same, line for line, at tt and its two draws):
+
+| run | bits correct | outputs moved in writes | slowest access, trtol 30 with windows | same draw, trtol 7 (sign-off run of commit 4893a15) | Newton iterations | user CPU | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 512 | 0 | 1.3016 ns | 1.2916 ns | 100254 | 31.6 min | 43.3 min |
+| tt draw 1 | 512 | 0 | 1.2956 ns | 1.2832 ns | 103169 | 32.3 min | 44.4 min |
+| tt draw 2 | 512 | 0 | 1.3121 ns | | 100397 | 31.7 min | 43.1 min |
+| ss_cold draw 1 | 512 | 0 | 2.0349 ns | 2.0225 ns | 104368 | 33.0 min | 45.0 min |
+| ss_cold draw 2 | 512 | 0 | 2.0642 ns | 2.0496 ns | 104123 | 32.9 min | 45.2 min |
+| ff_hot draw 1 | 512 | 0 | 0.9446 ns | 0.9248 ns | 101356 | 32.3 min | 44.5 min |
+| ff_hot draw 2 | 512 | 0 | 0.9550 ns | 0.9361 ns | 99398 | 31.2 min | 42.2 min |
+| sf_cold draw 1 | 512 | 0 | 1.6298 ns | 1.6094 ns | 101033 | 31.7 min | 43.4 min |
+| sf_cold draw 2 | 512 | 0 | 1.6539 ns | | 100810 | 31.8 min | 43.6 min |
+| fs_hot draw 1 | 512 | 0 | 1.6626 ns | | 97105 | 30.3 min | 42.1 min |
+| fs_hot draw 2 | 512 | 0 | 1.6881 ns | | 98837 | 31.2 min | 43.2 min |
+
+All eleven ran to the end with every bit right and no output moving in a write. The checkerboard's slowest access
+comes out 0.8 to 2.1% above trtol 7's; it is printed, not judged, and the read bench, which judges access, keeps
+trtol 7. The eleven runs took 350 CPU minutes (user time) together on this machine, against 921 in the sign-off run of commit
+7d3bb90. The checkerboard deck now runs Gear at trtol 30 with the windows (commit 0109d26), with the reason beside
+its .option line. No whole `.ci/run` has been made with it: the one run this session allowed went to the shunt
+above, and a run on this machine with the deck before it would have outlasted the session. We estimate eight such
+runs at once at about 35 minutes each here, so the two waves of the checkerboard at about 70 minutes in place of 160.
 
 ## Real-number model
 
