@@ -138,8 +138,9 @@ def stimulus(name, accesses, stop):
 
 
 # Step windows: the checkerboard's stops at trtol 30 came 0.85 to 1.8 ns after a read's rising edge, as sae rose and
-# the sense amplifiers fired (design notes, Sign-off cost, Sixth attempt). A source that drives only its own resistor puts a time-step breakpoint every 0.1 ns from 0.7 to 2.0 ns after each rising edge,
-# so ngspice restarts its step small there whatever the truncation-error factor lets it take elsewhere.
+# the sense amplifiers fired (design notes, Sign-off cost, Sixth attempt). A source that drives only its own resistor
+# puts a time-step breakpoint every 0.1 ns from 0.7 to 2.0 ns after each rising edge, so ngspice restarts its step
+# small there whatever the truncation-error factor lets it take elsewhere.
 STEP_WINDOW = (7, 21)   # breakpoints at 0.7, 0.8, ... 2.0 ns after the edge, in tenths of a nanosecond
 STEP_MARK = 1e-3        # volts; the source alternates between this and 0 so that each corner is a change
 
