@@ -225,9 +225,9 @@ factor, at the same chgtol kept the cells' disturbances over 300 ns of ff_hot dr
 stopped runs as the sense amplifiers fired; with a breakpoint every 0.1 ns across that firing it ran all eleven runs
 with every bit right, and the checkerboard deck now uses it (Sign-off cost, Sixth attempt).
 
-We ran the one draw that had not been run with chgtol=1e-15, ff_hot mismatch draw 1 (seed 1), in
-/tmp/helperA/cb_ff_hot_s1 with the deck that signoff writes, on one thread. It also carries the new output loads
-(see Output loads below).
+We ran the one draw that had not been run with chgtol=1e-15, ff_hot mismatch draw 1 (seed 1), with the deck that
+signoff writes for it, on one thread. The run was made before commit 1cd4853, on the decks that it commits, so it
+also carries the new output loads (see Output loads below).
 
 | run | bits_correct | dout_moves | slowest access | stop | wall time |
 |---|---|---|---|---|---|
@@ -264,17 +264,21 @@ output loads.
 Every bench meets its bar at its present settings (read and write at reltol 1e-3 with chgtol 1e-15, sense at
 reltol 1e-4 with the default chgtol), so no bench was tightened.
 
-| run | folder under /tmp/helperA | wall time |
-|---|---|---|
-| read, tt and ss_cold, chosen | read_chosen | 256 s and 247 s |
-| read, tt, reference | read_ref_tt | 724 s |
-| read, ss_cold, reference | read_ref_ss_cold | 718 s |
-| write, tt and ss_cold, chosen | write_chosen | 178 s and 173 s |
-| write, tt, reference | write_ref_tt | 497 s |
-| write, ss_cold, reference | write_ref_ss_cold | 502 s |
-| sense, tt and ss_cold, chosen | sense_chosen | 52 s and 53 s |
-| sense, tt, reference | sense_ref_tt | 200 s |
-| sense, ss_cold, reference | sense_ref_ss_cold | 152 s |
+The chosen runs are `signoff sim signoff/sram.toml read --corner tt,ss_cold`, the same for write, and `signoff sim
+signoff/sram.toml sense --corner tt,ss_cold --samples 0`. Each reference run is the deck that one of them wrote at
+its corner, with the .option line changed. All were made before commit 1cd4853, on the tree that it commits.
+
+| run | wall time |
+|---|---|
+| read, tt and ss_cold, chosen | 256 s and 247 s |
+| read, tt, reference | 724 s |
+| read, ss_cold, reference | 718 s |
+| write, tt and ss_cold, chosen | 178 s and 173 s |
+| write, tt, reference | 497 s |
+| write, ss_cold, reference | 502 s |
+| sense, tt and ss_cold, chosen | 52 s and 53 s |
+| sense, tt, reference | 200 s |
+| sense, ss_cold, reference | 152 s |
 
 The two benches do not agree with each other on the split. Without mismatch the sense bench gives 279.5 mV for a
 stored 1 at ss_cold and the read bench 299.3 mV, 20 mV apart, where the architecture's Verification section asks
@@ -288,8 +292,8 @@ The sense bench holds 945 devices. The path takes 145 in sram_core, 118 in the p
 dec_final, 22 in col_select, 10 in the delay chain, 4 in the precharge driver, 24 in the input buffers and 24 in
 the output latch of slice 0. The loads take 99 in column 1, 84 in the row-15 cells of columns 2 to 15, 1 for the
 other columns' precharge gates, 77 in 7 colmux, 77 in 7 sense amplifiers, 168 in their 7 output latches and 68 in
-2 sg13g2_dfrbp_1. We profiled mismatch draw 1 at tt with ngspice's own counters
-(/tmp/helperA/sense_prof):
+2 sg13g2_dfrbp_1. We profiled mismatch draw 1 at tt with ngspice's own counters, before commit 1cd4853 and on the
+tree that it commits:
 
 | part | simulated time | time points | Newton iterations | seconds |
 |---|---|---|---|---|
@@ -315,7 +319,8 @@ We tried, on the same draw, with the offset unchanged at 15.227 mV unless stated
 | 50 ps print step in the search, and in the reads | 8373 and 8380 | | no gain |
 
 None of these reaches 25 s a run, so the bench is unchanged and the aim is not met. Today's run takes 47 to 54 s
-(/tmp/helperA/sense_base, 5 draws at tt, with other runs sharing the machine). The search has to be rebuilt to go
+(`signoff sim signoff/sram.toml sense --corner tt --samples 5`, 5 draws, before commit 1cd4853 and on the tree that
+it commits, with other runs sharing the machine). The search has to be rebuilt to go
 further. Two ways look open, and neither is tried yet:
 
 - One transient for the whole search. sense_start pulses once per decision, and the control script stops the run
@@ -326,7 +331,8 @@ further. Two ways look open, and neither is tried yet:
   search that uses it beside the sign needs fewer runs than ten halvings for the same 0.2 mV.
 
 A second attempt, on the sense bench in its present form (see Sense bench against the read bench), looked at the
-loads (runs in /tmp/cost, user CPU of single runs at a load of about 4 on 8 cores):
+loads (runs of the sense bench of commit 59a7025 and of copies of its deck with each change made, user CPU of single
+runs at a load of about 4 on 8 cores):
 
 | change | devices | CPU a run | figures |
 |---|---|---|---|
@@ -338,9 +344,10 @@ The change was not taken. m= on our own subcircuits gives every copy one mismatc
 silently, so the loads are kept as repeated instances; the m=14 cell also had to copy the bitcell's sizes by hand,
 since signoff's netlist defines bitcell twice and ngspice refuses m= on it. The two kit-cell swaps and the ninth
 halving alone save about a tenth of a run, which leaves the aim as far off. The aim stays open, at 46 to 48 s a run
-at tt on a lightly loaded machine (/tmp/v2/sense_tt_mm, 2 draws).
+at tt on a lightly loaded machine, from `signoff sim signoff/sram.toml sense --corner tt --samples 2` on commit 59a7025.
 
-Offsets of today's bench for that check, at tt (/tmp/helperA/sense_base):
+Offsets of today's bench for that check, at tt (`signoff sim signoff/sram.toml sense --corner tt --samples 5`, made
+before commit 1cd4853 on the tree that it commits):
 
 | draw | offset_mv | split_one_mv | split_zero_mv |
 |---|---|---|---|
@@ -354,8 +361,8 @@ A third attempt ran the ten decisions of the search in one transient, so that th
 once. sense_start rises, the run stops when either output of the amplifier passes half supply or 1.1 ns after sae,
 and the control loop sets the next levels, drops sense_start and raises it again 0.6 ns plus the sae delay later
 (ngspice's stop, alter and resume, with the PWL of sense_start altered in the stopped run). We ran it on draw 1 at
-tt, in a copy of the final sign-off run's folder with only the control block changed (/tmp/s3/one_1 against
-/tmp/s3/base_1, both beside three checkerboard runs):
+tt, in a copy of the final sign-off run's folder (the `.ci/run` of commit 9916d82) with only the control block
+changed, against an unchanged copy, both beside three checkerboard runs:
 
 | search | accepted points | Newton iterations | user CPU of the run | offset_mv |
 |---|---|---|---|---|
@@ -366,7 +373,8 @@ The reset between decisions costs most of what the settling from zero did, and e
 takes extra iterations, so the search saved 17% of its iterations. The offset moved by 0.59 mV, more than the
 0.5 mV the offsets must hold, because each decision now starts from the last one's latch state. Not taken.
 
-Trapezoidal integration in place of Gear on the same bench (draws 1 to 3 at tt, /tmp/s3/gear_* and /tmp/s3/trap_*)
+Trapezoidal integration in place of Gear on the same bench (draws 1 to 3 at tt, in copies of the same run's folders
+as they were and with the .option line changed)
 took 22% less CPU, kept the offsets within 0.2 mV and raised the splits by 1.3 to 2.3 mV. That would leave the run
 near 37 s and bring the split toward the 5 mV within which the sense and read benches must agree, so it was not
 taken either.
@@ -411,8 +419,10 @@ The first three keep each process with its own wire corner, as ss_cold and ff_ho
 | ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
 | ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
 
-We ran every case once, with the whole-macro settings above, in /tmp/helperA/cross_read, cross_write, cross_rnm and
-cross_sense. These are the target's commands split by bench, each on one core. All figures come from the schematic.
+We ran every case once, with the whole-macro settings above, before commit 1cd4853 and on the tree that it commits.
+The runs are the target's commands split by bench, each on one core: `signoff sim signoff/crossings.toml BENCH
+--corner ss_hot,ff_low_hot,ff_cold,ss_cold_bcs,ff_hot_wcs`, with `--samples 0` for read, write and rnm and
+`--samples 2` for sense. All figures come from the schematic.
 
 | figure | ss_hot | ff_low_hot | ff_cold | ss_cold_bcs | ff_hot_wcs | limit |
 |---|---|---|---|---|---|---|
@@ -470,25 +480,28 @@ schematic did not show (see Drawn core).
 ## CPU per bench
 
 Device counts are the sg13_lv transistors of each deck as signoff writes it. The times are wall times of single-thread
-runs in the folders named, while other jobs shared the machine (a load of 5 to 12 on 8 cores), so they read high.
+runs, while other jobs shared the machine (a load of 5 to 12 on 8 cores), so they read high. Every run was made
+before commit 1cd4853, on the tree that it commits. The last column gives the arguments of `signoff sim` after the
+configuration, which is signoff/sram.toml, or signoff/crossings.toml at the crossings, where CROSSINGS stands for
+ss_hot,ff_low_hot,ff_cold,ss_cold_bcs,ff_hot_wcs.
 
-| bench | devices | run | wall time | folder under /tmp/helperA |
+| bench | devices | run | wall time | command |
 |---|---|---|---|---|
-| checkerboard | 3094 | ff_hot draw 1 | 52.8 min | cb_ff_hot_s1 |
-| read | 3094 | tt, ss_cold | 4.3, 4.1 min | read_chosen |
-| read | 3094 | five crossings | 3.5 to 4.0 min | cross_read |
-| write | 3094 | tt, ss_cold | 3.0, 2.9 min | write_chosen |
-| write | 3094 | five crossings | 2.3 to 2.7 min | cross_write |
-| energy | 3094 | tt | 4.0 min | energy_standby |
-| standby | 3094 | tt | 1.1 min | energy_standby |
-| sense | 945 | tt, ss_cold, no mismatch | 52 s, 53 s | sense_chosen |
-| sense | 945 | 5 draws at tt | 47 to 54 s | sense_base |
-| sense | 945 | 10 draws at the crossings | 43 to 62 s | cross_sense |
-| rnm | 12 | five crossings | about 1 s | cross_rnm |
+| checkerboard | 3094 | ff_hot draw 1 | 52.8 min | the deck that signoff writes for the draw, run alone |
+| read | 3094 | tt, ss_cold | 4.3, 4.1 min | `read --corner tt,ss_cold` |
+| read | 3094 | five crossings | 3.5 to 4.0 min | `read --corner CROSSINGS --samples 0` |
+| write | 3094 | tt, ss_cold | 3.0, 2.9 min | `write --corner tt,ss_cold` |
+| write | 3094 | five crossings | 2.3 to 2.7 min | `write --corner CROSSINGS --samples 0` |
+| energy | 3094 | tt | 4.0 min | `energy standby --corner tt` |
+| standby | 3094 | tt | 1.1 min | `energy standby --corner tt` |
+| sense | 945 | tt, ss_cold, no mismatch | 52 s, 53 s | `sense --corner tt,ss_cold --samples 0` |
+| sense | 945 | 5 draws at tt | 47 to 54 s | `sense --corner tt --samples 5` |
+| sense | 945 | 10 draws at the crossings | 43 to 62 s | `sense --corner CROSSINGS --samples 2` |
+| rnm | 12 | five crossings | about 1 s | `rnm --corner CROSSINGS --samples 0` |
 
 A checkerboard run at tt was started beside these but its result was lost when the machine stopped; the CPU
-table of the README takes every bench's time from the run folders of the final sign-off run. The folders under
-/tmp/helperA were not kept.
+table of the README takes every bench's time from the run folders of the final sign-off run. The folders of the
+runs in this table were not kept.
 
 The reference settings cost 2.8 to 2.9 times the chosen ones on the read and write benches, and 2.9 to 3.8 times on the sense bench.
 
