@@ -570,16 +570,18 @@ A net that leaves the core keeps its undrawn run as cparasitic at the top, in th
 
 ### The macro on the extracted core
 
-Every figure in this table comes from `signoff sim signoff/sram.toml BENCH` on the macro with the extracted core,
-with the read and sense benches in their final form (see Sense bench against the read bench), without mismatch.
+Every figure in this table is on the extracted core, without mismatch. The read rows come from `signoff sim
+signoff/sram.toml read --corner tt` and the same at ss_cold on commit 8c66c34, on the macro with the read and sense
+benches in their final form (see Sense bench against the read bench). The core_write row comes from the run in
+build/signoff/sram_core.
 
-| bench | corner | figure | value | run |
-|---|---|---|---|---|
-| read | tt | access_ns | 1.288 | /tmp/v2/read_tt |
-| read | tt | split_a30_one_mv, split_a30_zero_mv | 379.2, 349.0 | /tmp/v2/read_tt |
-| read | ss_cold | access_ns | 2.023 | /tmp/v2/read_ss_cold |
-| read | ss_cold | split_a30_one_mv, split_a30_zero_mv | 292.6, 264.2 | /tmp/v2/read_ss_cold |
-| core_write | tt, ss_cold, ff_hot, sf_cold, fs_hot | write_ns | 0.073, 0.115, 0.056, 0.104, 0.076 | build/signoff/sram_core |
+| bench | corner | figure | value |
+|---|---|---|---|
+| read | tt | access_ns | 1.288 |
+| read | tt | split_a30_one_mv, split_a30_zero_mv | 379.2, 349.0 |
+| read | ss_cold | access_ns | 2.023 |
+| read | ss_cold | split_a30_one_mv, split_a30_zero_mv | 292.6, 264.2 |
+| core_write | tt, ss_cold, ff_hot, sf_cold, fs_hot | write_ns | 0.073, 0.115, 0.056, 0.104, 0.076 |
 
 core_write on the schematic core gave 0.064 ns at tt. The extracted core adds 9.5 fF on we_en and 8.3 fF on d.
 
@@ -597,17 +599,18 @@ a copy of the ss_cold run folder, and ngspice ran the same deck once more, outsi
 | sense, split_one_mv | 293.5 | 276.7 | -16.8 mV |
 | sense, split_zero_mv | 265.5 | 246.1 | -19.4 mV |
 
-The nominal runs are /tmp/v2/read_ss_cold and /tmp/v2/sense_ss_cold, and their scaled copies /tmp/d3/read_v2_x11
-and /tmp/d3/sense_v2_x11, with both benches in their final form. The split falls by about
-6%, nearly in proportion, because the extracted wire is more than half of the data-line load. The access time hardly
-moves, since sae is timed by the delay chain and not by the split.
+The nominal runs are `signoff sim signoff/sram.toml read --corner ss_cold` and `signoff sim signoff/sram.toml sense
+--corner ss_cold --samples 0` on commit 8c66c34, with both benches in their final form, and the scaled runs are
+copies of their folders. The split falls by about 6%, nearly in proportion, because the extracted wire is more than
+half of the data-line load. The access time hardly moves, since sae is timed by the delay chain and not by the split.
 
 ### Sense bench against the read bench
 
 On the extracted core the sense bench first gave 286.75 and 280.46 mV at ss_cold (stored 1 and 0), against the
 read bench's 301.69 and 264.15 mV. At sae the discharging side agreed within 1 mV in both benches (dl 0.851 V,
 bl0 0.76 V), and the side that should stay high was 17 mV lower in the read bench (dl_n 1.115 against 1.132 V).
-The runs are in /tmp/split, and every figure below is at ss_cold on the extracted core unless it says tt.
+The runs were made before the fix below, on the read and sense decks of commit 6086771 and on copies of them
+changed for each cause, and every figure below is at ss_cold on the extracted core unless it says tt.
 
 - **The other column of the pair.** Address 31 shares bit 0's data lines and, in the read bench, always holds the
   opposite of address 30. In the stored-0 read its blb1 falls to 0.37 V by sae, and the drawn core couples blb1 to
@@ -644,9 +647,11 @@ machine), and a read run 10 ns more of simulated time.
 | read bench after, schematic core | 421.05 / 421.16 | |
 | sense bench after, schematic core | 420.61 / 421.97 | |
 
-The runs after the fix are in /tmp/v2 (`signoff sim`, without mismatch). The benches now agree within 1.9 mV, and
-within 1.3 mV at ss_cold on both the extracted and the schematic core. The schematic core carries no wire inside it,
-since its wires now come only from the extraction, so its splits are about 130 mV larger.
+The runs after the fix are `signoff sim signoff/sram.toml read --corner tt` and `signoff sim signoff/sram.toml sense
+--corner tt --samples 0`, the same at ss_cold, on commit 8c66c34, and with `--schematic` at ss_cold for the
+schematic core, all without mismatch. The benches now agree within 1.9 mV, and within 1.3 mV at ss_cold on both the
+extracted and the schematic core. The schematic core carries no wire inside it, since its wires now come only from
+the extraction, so its splits are about 130 mV larger.
 
 ## Sign-off cost
 
