@@ -344,7 +344,8 @@ The change was not taken. m= on our own subcircuits gives every copy one mismatc
 silently, so the loads are kept as repeated instances; the m=14 cell also had to copy the bitcell's sizes by hand,
 since signoff's netlist defines bitcell twice and ngspice refuses m= on it. The two kit-cell swaps and the ninth
 halving alone save about a tenth of a run, which leaves the aim as far off. The aim stays open, at 46 to 48 s a run
-at tt on a lightly loaded machine, from `signoff sim signoff/sram.toml sense --corner tt --samples 2` on commit 59a7025.
+at tt on a lightly loaded machine, from `signoff sim signoff/sram.toml sense --corner tt --samples 2` on commit
+59a7025.
 
 Offsets of today's bench for that check, at tt (`signoff sim signoff/sram.toml sense --corner tt --samples 5`, made
 before commit 1cd4853 on the tree that it commits):
@@ -683,8 +684,8 @@ The 8 runs that start together set the first 50 minutes, and the last 3 the next
 
 A checkerboard run spends its points in the 2 ns after each clock edge, about 15 ps a step, while the rest of the
 cycle takes 0.5 ns steps. With chgtol at 1 fC every node of the macro, not only the cells, sits on the charge floor.
-We tried the integration method on the first 16 cycles at tt, in copies of the final sign-off run's folder with only
-the .option line changed (/tmp/cb3, one thread each, four runs side by side):
+We tried the integration method on the first 16 cycles at tt, in copies of the final sign-off run's folder (the
+`.ci/run` of commit 9916d82) with only the .option line changed, one thread each, four runs side by side:
 
 | setting | accepted points | rejected points | Newton iterations | seconds |
 |---|---|---|---|---|
@@ -695,8 +696,8 @@ the .option line changed (/tmp/cb3, one thread each, four runs side by side):
 
 maxord has no effect on Gear in this ngspice. The trapezoidal rule keeps the 1 fC floor, so it still sees a cell
 node, and its error constant (1/12 against 2/9 for second-order Gear) lets it take longer steps for the same
-error. It then carried the three draws that had stopped or flipped at the default chgtol through all 129 cycles
-(/tmp/cb3/trap_ff_hot_sample_1, trap_ff_hot_sample_2, trap_ss_cold_sample_1):
+error. It then carried the three draws that had stopped or flipped at the default chgtol through all 129 cycles, in
+copies of the same run's folders for those draws with the .option line that commit b057a1c brings in:
 
 | draw | bits | outputs moved in writes | slowest access, trapezoidal | same draw, Gear (final sign-off run) | user CPU |
 |---|---|---|---|---|---|
@@ -713,15 +714,16 @@ at which the Gear runs stopped at the default chgtol. The other nine read 512 bi
 The deck is back on Gear, which ran all eleven to the end in the sign-off run before, and the cost stays open after
 three attempts: the delay-gate output loads (a tenth of the devices), the sense bench (Sense bench cost) and this
 one. A fourth would have to find why the trapezoidal rule stalls at that node, which is left at a weak level by
-its series PMOS pair. Damping the trapezoidal rule (xmu=0.4, /tmp/xmu) carried sf_cold draw 1 past 401 ns but
-stopped the tt run at 581.1 ns at the same node, and moved the dout edges by about 23 ps, so it is no cure.
+its series PMOS pair. Damping the trapezoidal rule (xmu=0.4 added to the .option line of the checkerboard deck of
+commit b057a1c) carried sf_cold draw 1 past 401 ns but stopped the tt run at 581.1 ns at the same node, and moved
+the dout edges by about 23 ps, so it is no cure.
 
 ### Fourth attempt: a 1 nS shunt under the trapezoidal rule
 
 With the whole specification built, the checkerboard was tried once more on the trapezoidal rule. The decks are the
-ones that `signoff sim` writes for each run, with only the .option line changed and, in the first set, four nodes
-of the o21ai added to the saved ones (/tmp/w4/v and /tmp/w4/val, one thread each, six to eleven runs side by side
-on 8 cores, so the CPU times read about 1.5 times those of the sign-off run's folders).
+ones that `signoff sim signoff/sram.toml checkerboard` writes for each run on commit c62eb1c, with only the .option
+line changed and, in the first set, four nodes of the o21ai added to the saved ones (one thread each, six to eleven
+runs side by side on 8 cores, so the CPU times read about 1.5 times those of the sign-off run's folders).
 
 The trapezoidal deck of the last sign-off run stopped sf_cold draw 1 again at 401.401 ns, with "trouble with node
 xctrl.x03.net14" at a step of 6e-22 s, so the stop is repeatable. The saved waveform shows what leads to it. clk
@@ -743,7 +745,8 @@ Gear runs at the default chgtol stopped at the same node in step 1.
 | sf_cold draw 1 | rshunt 1e12, xmu 0.25 | stopped by us after 50 min, still running | | |
 
 rshunt=1e9 puts 1 nS from every node to ground, at most 1.3 nA, a time constant of 1 us on a 1 fF node; it cost
-no time points. It carried both runs that had stopped, so the other nine ran with it (/tmp/w4/val):
+no time points. It carried both runs that had stopped, so the other nine ran with it, in the decks of commit c62eb1c
+as above:
 
 | run | end | bits | outputs moved in writes | slowest access | user CPU |
 |---|---|---|---|---|---|
@@ -773,8 +776,10 @@ minutes in that run: this machine (8 cores of a 2.0 GHz AMD EPYC with 8 MiB of s
 1.6 times slower when every core is busy. By that ratio the whole run needs about 160 minutes, past CI's 120; it
 had not ended when this session stopped, so it gives no verdict for the macro (the core's configuration ended SIGNOFF PASS) and no CPU total.
 
-The same change was tried on the sense bench, where nothing stopped. Without mismatch (/tmp/w4/sv, user CPU with
-eleven runs sharing 8 cores):
+The same change was tried on the sense bench, where nothing stopped. Without mismatch (Gear from `signoff sim
+signoff/sram.toml sense --corner tt,ss_cold --samples 0` on commit c62eb1c, the other rows from the same bench with
+its .option line changed, the trapezoidal one as commit 4893a15 commits it, and user CPU with eleven runs sharing 8
+cores):
 
 | run | setting | split_one_mv | split_zero_mv | offset_mv | user CPU |
 |---|---|---|---|---|---|
@@ -797,8 +802,9 @@ and on two mismatch draws at each corner:
 The trapezoidal splits lie 1.1 to 2.3 mV above the reference (the bar is 5 mV), and 0.3 and 0.2 mV (tt) and 2.0
 and 1.6 mV (ss_cold) above the read bench's 379.18 / 349.02 and 292.55 / 264.15 mV (the bar is 5 mV). The offsets
 stay within one 0.2 mV step of the search. The sense bench moved to the trapezoidal rule, 21 to 29% less CPU a run.
-The run of all 150 sign-off sense runs with the trapezoidal deck (`signoff sim`, /tmp/w4/sense_all) was stopped by us
-after 43 of them (30 at tt, 13 at ss_cold) to free the cores for the sign-off run; none of the 43 stopped or failed.
+The run of all 150 sign-off sense runs with the trapezoidal deck (`signoff sim signoff/sram.toml sense` with the
+sense deck that commit 4893a15 commits, before it was committed) was stopped by us after 43 of them (30 at tt, 13 at
+ss_cold) to free the cores for the sign-off run; none of the 43 stopped or failed.
 In the sign-off run started after this change (commit 4893a15), all 150 sense runs at the five corners ended and printed every figure, with no stop, in 70 to 102 s each (median 82 s) with 8 runs at once on the slower machine named above. Those 43 took 70 to 113 s of wall time each with 8 at
 once on this machine, which runs the same decks about 1.5 times slower than the machine of the earlier sign-off
 runs, so the bench's best figure on a lightly loaded machine (46 to 48 s, Gear) has no trapezoidal counterpart yet.
@@ -810,8 +816,9 @@ the PMOS of clk (on the supply side, pin A1) and that of clk_late (next to the o
 clk is high. Written as `en_q & (clk_late | clk)`, the same function maps to the same cells with the two inputs
 exchanged (Yosys and ABC, checked on the netlist): clk_late then drives the supply-side PMOS, which holds the inner
 node at vdd while clk is high, so the node is never left at a PMOS threshold above ground. We ran the two draws that
-had stopped under the trapezoidal rule with that netlist, in copies of the last sign-off run's folders with only
-the o21ai line and the .option line changed (/tmp/sw, one thread each, four to eight runs side by side):
+had stopped under the trapezoidal rule with that netlist, in copies of the folders of the last sign-off run, that of
+commit 4893a15, with only the o21ai line and the .option line changed (one thread each, four to eight runs side by
+side):
 
 | run | setting beside trapezoidal, chgtol 1 fC, inputs exchanged | end |
 |---|---|---|
@@ -824,8 +831,8 @@ exchange makes the trapezoidal rule stop sooner, at the same node and again abou
 clk_late rises. The inputs stay as they were and the checkerboard on Gear. The node's level is not the cause: it
 stops both when the node sits at a weak low and when it sits at vdd.
 
-The other settings tried this time, on the first 60 ns of the tt checkerboard (/tmp/prof, one thread each, up to
-seven runs side by side), change nothing that counts:
+The other settings tried this time, on the first 60 ns of the tt checkerboard deck of commit 7d3bb90 (one thread
+each, up to seven runs side by side), change nothing that counts:
 
 | setting beside the deck's Gear, reltol 1e-3, chgtol 1 fC, KLU, rshunt 1e12 | accepted points | rejected points | Newton iterations |
 |---|---|---|---|
@@ -870,8 +877,8 @@ machine of the run of 2026-12-25 the same deck took 49 to 53 minutes a run.
 On the slower machine the sign-off cannot end within CI's 120 minutes while a checkerboard run takes about 80
 minutes: eleven runs on 8 cores go in two waves, so the run lasts at least two checkerboard runs. This attempt looked
 at where a run spends its time, then at what stopped the cheaper settings. The runs were made in copies of the decks
-that `signoff sim` writes (/tmp/w, one thread each, five to eleven runs side by side on the 8 cores of the slower
-machine); none of these folders is kept.
+that `signoff sim` writes on commit 59219cc (one thread each, five to eleven runs side by side on the 8 cores of the
+slower machine); none of these folders is kept.
 
 Where the time goes, on the first 60 ns of sf_cold draw 1 (ngspice's `rusage all`): 1703 time points, 455 of them
 rejected, and 6496 Newton iterations in 126.6 s of transient, of which the device load takes 117.2 s (93%); the
@@ -955,15 +962,15 @@ in the last run that passed. A looser step makes the NaN stops likelier: none in
 sign-off runs since chgtol was cut, two of eleven under the trapezoidal rule, and at least three of eleven at
 trtol 30.
 
-That stop repeats: the same deck run again on its own with every node saved (/tmp/w/dump) stopped at 341.429 ns
-too. At its last accepted point no node is NaN and none lies outside -0.3 to 1.5 V. The last steps were 39 to 59
-ps long, and in the last two sae rose from 0.06 to 0.27 and then 0.62 V: the sense amplifiers' tails begin to
-conduct (slice 1's tail node went 0.74, 0.82, 0.69 V) and the gates of the output latches' sae devices move with
-it, while the last stage of clk_late's delay gate falls (1.18, 0.99, 0.56 V). It is 1.43 ns after the clock edge of
-the second read. Every other stop at trtol 30 also fell in a read cycle, 0.85 to 1.79 ns after its clock edge, and
-the trapezoidal stops of the earlier attempts 1.1 to 1.4 ns after one. So the step that fails is the next one, as
-the sense amplifiers go into regeneration with steps of about 50 ps; the next place to look is that firing, with
-the Newton iterates of one such step written out.
+That stop repeats: the same deck of commit c1e3aa8, run again on its own with every node saved, stopped at 341.429 ns
+too. At its last accepted point no node is NaN and none lies outside -0.3 to 1.5 V. The last steps were 39 to 59 ps
+long, and in the last two sae rose from 0.06 to 0.27 and then 0.62 V: the sense amplifiers' tails begin to conduct
+(slice 1's tail node went 0.74, 0.82, 0.69 V) and the gates of the output latches' sae devices move with it, while the
+last stage of clk_late's delay gate falls (1.18, 0.99, 0.56 V). It is 1.43 ns after the clock edge of the second read.
+Every other stop at trtol 30 also fell in a read cycle, 0.85 to 1.79 ns after its clock edge, and the trapezoidal
+stops of the earlier attempts 1.1 to 1.4 ns after one. So the step that fails is the next one, as the sense amplifiers
+go into regeneration with steps of about 50 ps; the next place to look is that firing, with the Newton iterates of one
+such step written out.
 
 Step windows. Since every stop came as the sense amplifiers fired, we kept trtol 30 and gave the step control
 tight steps there alone: a source on a node of its own (a PWL into 1 kOhm, tied to nothing else) with a corner every
@@ -973,9 +980,9 @@ writes the source into benches/stimulus/checkerboard_steps.sp, which only the ch
 first 60 ns of sf_cold draw 1 it took 960 time points (90 rejected) and 3866 Newton iterations, 40% fewer than at
 trtol 7 (6496) and 24% more than at trtol 30 without the windows (3127). The stops above passed: ss_cold draw 1 ran to
 400 ns, tt draw 2 to 420 ns, and sf_cold draw 1 with cshunt 1e-17 to 400 ns (ff_hot draw 1 was stopped by us before
-its stop point, to free the cores). Then all eleven decks as `signoff sim` writes them, with only the .option line
-and the windows changed (/tmp/w/allb, one thread each, all eleven side by side on 8 cores; the decks that the
-committed files give were checked to be the same, line for line, at tt and its two draws):
+its stop point, to free the cores). Then all eleven decks as `signoff sim signoff/sram.toml checkerboard` writes them
+on commit 114b9a9, with only the .option line and the windows changed (one thread each, all eleven side by side on 8
+cores; the decks that commit 0109d26 gives were checked to be the same, line for line, at tt and its two draws):
 
 | run | bits correct | outputs moved in writes | slowest access, trtol 30 with windows | same draw, trtol 7 (sign-off run of commit 4893a15) | Newton iterations | user CPU | wall time |
 |---|---|---|---|---|---|---|---|
