@@ -1108,34 +1108,35 @@ read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
 
 ### The delay-chain fault in the model
 
-The planted fault that leaves out two stages of the delay chain (tests/faults/delay_chain_two_stages.patch) makes
-sae fire early. On a patched copy the read bench gives a split-ready interval of -0.052 ns at tt and -0.031 ns at
-ff_hot (/tmp/fault/read), so order_split_ready fails. The model
-bench stops on the patched copy, because the read-path deck's dout never falls once the split at sae is down to
-29 mV, so it gives no figure there.
+The planted fault that leaves out two stages of the delay chain (tests/faults/delay_chain_two_stages.patch) makes sae
+fire early. On a copy of commit b057a1c with the fault's patch applied, the read bench gives a split-ready
+interval of -0.052 ns at tt and -0.031 ns at ff_hot (`signoff sim signoff/sram.toml read --corner tt,ff_hot`), so
+order_split_ready fails. The model bench stops on the patched copy, because the read-path deck's dout never falls once
+the split at sae is down to 29 mV, so it gives no figure there.
 
-In the whole sign-off run of 2026-12-26 the fault was not caught. At ss_cold and sf_cold no output moved in one of
-the reads, the read post stopped before printing anything, and signoff counts a run with no value as an error, not
-as a failed row. The post now prints every figure it can measure and leaves out only the access times of such a
-read. On a patched copy with that post (`signoff sim ... read` at the five corners, /tmp/fault/c2_out), every corner
-printed its split-ready interval, from -0.031 ns at ff_hot to -0.099 ns at ss_cold, and order_split_ready missed at
-all five. read_access printed no value at ss_cold and sf_cold, which signoff reports as not measured.
+In the whole sign-off run of 2026-12-26 the fault was not caught. At ss_cold and sf_cold no output moved in one of the
+reads, the read post stopped before printing anything, and signoff counts a run with no value as an error, not as a
+failed row. The post now prints every figure it can measure and leaves out only the access times of such a read. On a
+copy of commit 5fe996d, which brings in that post, with the fault's patch applied (`signoff sim signoff/sram.toml
+read` at the five corners), every corner printed its split-ready interval, from -0.031 ns at ff_hot to -0.099 ns at
+ss_cold, and order_split_ready missed at all five. read_access printed no value at ss_cold and sf_cold, which signoff
+reports as not measured.
 
 In that run the fault's five read runs went two at a time after the rest of the sign-off, 10.5 minutes at the end of
 a run whose Gear checkerboard already takes about 104 minutes of CI's 120. The fault is now judged on a row of its
 own, order_split_ready_ff_hot, the same read-bench figure at ff_hot alone, where the interval is smallest, so the
 faulted copy needs one read run. We ran the model alone with the typical parameters and the faulted chain's
-sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (/tmp/fault/demo). Its split-ready interval
-went from 0.129 to -0.054 ns, two order-of-events violations were flagged, and the read of address 30 gave X. This
-run was made once outside CI.
+sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (on commit b057a1c, by a command that was not
+written down). Its split-ready interval went from 0.129 to -0.054 ns, two order-of-events violations were flagged,
+and the read of address 30 gave X. This run was made once outside CI.
 
 The sense bench measures the same interval on the read path of address 30, with the same delay chain, in a run of
 12.8 ns. Without mismatch at ff_hot it gave 0.127 ns, and on a copy with the fault's patch -0.015 ns (`signoff sim
-signoff/sram.toml sense --corner ff_hot --samples 0`, /tmp/fs_clean and /tmp/fs_fault, on the slower machine of
-Sign-off cost). The fault is now judged on a row over that figure, order_split_ready_sense_ff_hot, so the faulted
-copy needs one sense run, about a quarter of a read run's time, and the sign-off one sense run more. The read-bench
-row order_split_ready_ff_hot, kept only for the fault, is gone; order_split_ready still holds the interval in the
-whole macro at every corner.
+signoff/sram.toml sense --corner ff_hot --samples 0` on commit 7d3bb90 and on a copy of it with the patch, on the
+slower machine of Sign-off cost). The fault is now judged on a row over that figure, order_split_ready_sense_ff_hot,
+so the faulted copy needs one sense run, about a quarter of a read run's time, and the sign-off one sense run more.
+The read-bench row order_split_ready_ff_hot, kept only for the fault, is gone; order_split_ready still holds the
+interval in the whole macro at every corner.
 
 ### Failures met
 
