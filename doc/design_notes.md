@@ -482,13 +482,14 @@ schematic did not show (see Drawn core).
 
 Device counts are the sg13_lv transistors of each deck as signoff writes it. The times are wall times of single-thread
 runs, while other jobs shared the machine (a load of 5 to 12 on 8 cores), so they read high. Every run was made
-before commit 1cd4853, on the tree that it commits. The last column gives the arguments of `signoff sim` after the
-configuration, which is signoff/sram.toml, or signoff/crossings.toml at the crossings, where CROSSINGS stands for
+before commit 1cd4853, on the tree that it commits. The checkerboard draw is the deck that signoff writes for it, run
+alone. For the other rows the last column gives the arguments of `signoff sim` after the configuration, which is
+signoff/sram.toml, or signoff/crossings.toml at the crossings, where CROSSINGS stands for
 ss_hot,ff_low_hot,ff_cold,ss_cold_bcs,ff_hot_wcs.
 
 | bench | devices | run | wall time | command |
 |---|---|---|---|---|
-| checkerboard | 3094 | ff_hot draw 1 | 52.8 min | the deck that signoff writes for the draw, run alone |
+| checkerboard | 3094 | ff_hot draw 1 | 52.8 min | deck run alone |
 | read | 3094 | tt, ss_cold | 4.3, 4.1 min | `read --corner tt,ss_cold` |
 | read | 3094 | five crossings | 3.5 to 4.0 min | `read --corner CROSSINGS --samples 0` |
 | write | 3094 | tt, ss_cold | 3.0, 2.9 min | `write --corner tt,ss_cold` |
@@ -776,10 +777,10 @@ minutes in that run: this machine (8 cores of a 2.0 GHz AMD EPYC with 8 MiB of s
 1.6 times slower when every core is busy. By that ratio the whole run needs about 160 minutes, past CI's 120; it
 had not ended when this session stopped, so it gives no verdict for the macro (the core's configuration ended SIGNOFF PASS) and no CPU total.
 
-The same change was tried on the sense bench, where nothing stopped. Without mismatch (Gear from `signoff sim
-signoff/sram.toml sense --corner tt,ss_cold --samples 0` on commit c62eb1c, the other rows from the same bench with
-its .option line changed, the trapezoidal one as commit 4893a15 commits it, and user CPU with eleven runs sharing 8
-cores):
+The same change was tried on the sense bench, where nothing stopped. Without mismatch (user CPU with eleven runs
+sharing 8 cores, the Gear rows from `signoff sim signoff/sram.toml sense --corner tt,ss_cold --samples 0` on commit
+c62eb1c, the other rows from the same bench with the settings changed as the table gives, the trapezoidal one to
+the .option line that commit 4893a15 commits):
 
 | run | setting | split_one_mv | split_zero_mv | offset_mv | user CPU |
 |---|---|---|---|---|---|
