@@ -1124,10 +1124,10 @@ ss_cold, and order_split_ready missed at all five. read_access printed no value 
 reports as not measured.
 
 In that run the fault's five read runs went two at a time after the rest of the sign-off, 10.5 minutes at the end of
-a run whose Gear checkerboard already takes about 104 minutes of CI's 120. The fault is now judged on a row of its
-own, order_split_ready_ff_hot, the same read-bench figure at ff_hot alone, where the interval is smallest, so the
-faulted copy needs one read run. We ran the model alone with the typical parameters and the faulted chain's
-sense_start-to-sae delay from that deck, 0.301 ns in place of 0.485 ns (on commit b057a1c, by a command that was not
+a run whose Gear checkerboard already takes about 104 minutes of CI's 120. The fault was then judged on a row of
+its own, order_split_ready_ff_hot, the same read-bench figure at ff_hot alone, where the interval is smallest, so the
+faulted copy needed one read run. We ran the model alone with the typical parameters and the faulted chain's
+sense_start-to-sae delay from the model bench's read-path deck, 0.301 ns in place of 0.485 ns (on commit b057a1c, by a command that was not
 written down). Its split-ready interval went from 0.129 to -0.054 ns, two order-of-events violations were flagged,
 and the read of address 30 gave X. This run was made once outside CI.
 
