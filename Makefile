@@ -9,13 +9,21 @@ export TMPDIR := /tmp
 UNIT = $(PYTHON) -m pytest -q tests
 RULES = $(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
-.PHONY: all views tables drivers ctrl top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
+.PHONY: all setup views tables drivers ctrl top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
 
-all: views read
+all: setup views read
+
+# SET-UP
+# The Python packages that the scripts import, installed from PyPI on a machine that lacks them
+setup:
+	@$(PYTHON) -c "import numpy, gdstk, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # VIEWS
 # Each generated file is rebuilt under build/rebuilt, and signoff compares it with the committed one.
 views: tables drivers ctrl top stimulus
+
+tables drivers ctrl top stimulus: | setup
 
 tables:
 	$(PYTHON) tables/gmid.py $(REBUILT)/tables
@@ -36,15 +44,21 @@ stimulus:
 	$(PYTHON) benches/sequences.py $(REBUILT)/benches/stimulus
 
 # LAYOUT
-# The drawn core, and the project's own LU.b and wide-metal measurement on it.
-layout:
+# The drawn core, redrawn when a script, a table or a netlist it sizes from changes, and the project's own LU.b
+# and wide-metal measurement on it.
+GDS := build/gds/sram_core.gds
+LAYOUT_SOURCES := $(wildcard layout/*.py generator/*.py generator/*.sp tables/*.csv circuits/*.sp)
+
+layout: $(GDS)
+
+$(GDS): $(LAYOUT_SOURCES) | setup
 	$(PYTHON) layout/sram_core.py build/gds
 
-rules: layout
+rules: $(GDS)
 	$(RULES)
 
 # The layout picture in doc/, drawn by KLayout's Python module (not part of the checks)
-layout-png: layout
+layout-png: $(GDS)
 	$(PYTHON_EXE) layout/plot.py build/gds/sram_core.gds doc/sram_core_layout.png
 
 # SEQUENCER
@@ -56,7 +70,7 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # MAIN JOB
-read:
+read: $(GDS)
 	signoff sim signoff/sram.toml read --corner tt
 
 # PLOTS
@@ -76,7 +90,7 @@ plots:
 # views and the layout are built side by side, the macro's sign-off starts once they are built, and the unit
 # tests, the own rule check and the core's sign-off run beside it. Their logs go to build/logs and are printed as
 # each ends; the macro's prints as it runs. The target fails if any of them fails.
-test:
+test: setup
 	$(MAKE) -j 4 views layout
 	mkdir -p build/logs
 	status=0; \
