@@ -1,4 +1,4 @@
-sram32x8 read energy over steady 100 MHz reads that toggle every output
+sram32x8 read and write energy over steady 100 MHz reads that toggle every output and writes that flip every cell written
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -22,4 +22,13 @@ sram32x8 read energy over steady 100 MHz reads that toggle every output
 .meas tran array_pj param='-vdd*charge_array/4*1e12'
 .meas tran periphery_pj param='-vdd*charge_periphery/4*1e12'
 .meas tran ctrl_pj param='-vdd*charge_ctrl/4*1e12'
+
+* Writes of cycles 10 to 13, after two writes that follow the reads
+.meas tran write_charge_array integ i(vsup_array) from=110n to=150n
+.meas tran write_charge_periphery integ i(vsup_periphery) from=110n to=150n
+.meas tran write_charge_ctrl integ i(vsup_ctrl) from=110n to=150n
+.meas tran write_pj param='-vdd*(write_charge_array+write_charge_periphery+write_charge_ctrl)/4*1e12'
+.meas tran write_array_pj param='-vdd*write_charge_array/4*1e12'
+.meas tran write_periphery_pj param='-vdd*write_charge_periphery/4*1e12'
+.meas tran write_ctrl_pj param='-vdd*write_charge_ctrl/4*1e12'
 .end

@@ -72,8 +72,15 @@ def write_bench():
 
 
 def energy_bench():
-    return [Access("write", 30, 0xA5), Access("write", 31, 0x5A)] + [Access("read", 30 + cycle % 2, (0xA5, 0x5A)[cycle % 2])
-                                                                    for cycle in range(6)]
+    words = {30: 0xA5, 31: 0x5A}
+    accesses = [Access("write", address, data) for address, data in words.items()]
+    accesses += [Access("read", 30 + cycle % 2, words[30 + cycle % 2]) for cycle in range(6)]
+    # Six writes, each inverting its word, so that every cell written flips
+    for cycle in range(6):
+        address = 30 + cycle % 2
+        words[address] ^= 0xFF
+        accesses.append(Access("write", address, words[address]))
+    return accesses
 
 
 def standby_bench():

@@ -183,6 +183,24 @@ def test_step_windows_follow_every_rising_edge():
     assert all(a != b for a, b in zip(levels, levels[1:]))
 
 
+
+def test_energy_writes_flip_every_cell_they_write():
+    accesses = sequences.energy_bench()
+    reads = [cycle for cycle, access in enumerate(accesses) if access.kind == "read"]
+    writes = [cycle for cycle, access in enumerate(accesses) if access.kind == "write"]
+    # reads in cycles 2 to 7 and writes in 10 to 13 fill the measured windows (40 to 80 ns, 110 to 150 ns)
+    assert reads == list(range(2, 8)) and writes[-4:] == list(range(10, 14))
+    assert edge(len(accesses)) == pytest.approx(150e-9)
+    held = {}
+    for access in accesses:
+        if access.kind == "write" and access.address in held:
+            assert access.data == held[access.address] ^ 0xFF
+        if access.kind == "write":
+            held[access.address] = access.data
+        else:
+            assert access.data == held[access.address]
+
+
 # WRITE BENCH
 
 def test_write_time_known_answer(tmp_path):
