@@ -13,6 +13,7 @@ from waves import WaveError, crossing, print_figures, read_wrdata, signal, value
 
 SPLIT_READY_MV = 110
 SAMPLE_BEFORE_EDGE = 0.2e-9
+SAE_LEVEL_V = 0.25  # below the sense tail's threshold at every corner (0.27 V at ff_hot), so the latch is still off
 
 
 def dout_word(waves, time, vdd):
@@ -73,8 +74,14 @@ def need(value, what):
 
 
 def sae_rise(waves, cycle, vdd):
-    """The one sae edge of a read cycle, shared by the stages, the split and the split-ready interval."""
+    """The one sae edge of a read cycle at 50%, which times the stages."""
     return need(first_cross(waves, "sae", vdd, True, edge(cycle), edge(cycle + 1)), f"sae rising in cycle {cycle}")
+
+
+def sae_level(waves, cycle):
+    """The same edge at SAE_LEVEL_V, where the split and the split-ready interval are taken."""
+    found = crossing(signal(waves, "sae"), SAE_LEVEL_V, True, edge(cycle), edge(cycle + 1))
+    return need(found, f"sae rising through {SAE_LEVEL_V} V in cycle {cycle}")
 
 
 def order_of_events(accesses, waves, vdd, intervals, senses=None):
@@ -127,7 +134,7 @@ def split_time(waves, start, until, split, cycle):
 
 
 def split_at_sae(waves, sense):
-    """|dl0 - dl_n0| when sae crosses 50%, in mV."""
+    """|dl0 - dl_n0| at the time sense, in mV."""
     return abs(value_at(signal(waves, "dl0"), sense) - value_at(signal(waves, "dl_n0"), sense)) * 1e3
 
 
@@ -158,19 +165,20 @@ def read(waves, vdd):
               "time is printed", file=sys.stderr)
     else:
         figures["access_ns"] = max(time for _, _, time in times) * 1e9
-    senses = {cycle: sae_rise(waves, cycle, vdd) for cycle, access in enumerate(accesses) if access.kind == "read"}
+    levels = {cycle: sae_level(waves, cycle) for cycle, access in enumerate(accesses) if access.kind == "read"}
+    senses = {cycle: sae_rise(waves, cycle, vdd) for cycle in levels}
     for cycle, access in enumerate(accesses):
         if access.kind == "read" and access.address == 30:
             polarity = "one" if access.data & 1 else "zero"
             bit_zero = [time for number, bit, time in times if number == cycle and bit == 0]
             if bit_zero and bit_zero[0] is not None:
                 figures[f"access_a30_{polarity}_ns"] = bit_zero[0] * 1e9
-            figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, senses[cycle])
+            figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, levels[cycle])
             if polarity == "one":
                 figures |= stages(waves, cycle, vdd, senses[cycle])
     figures |= {"bits_correct": correct, "dout_moves": moves}
     figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"),
-                               senses)
+                               levels)
     return figures
 
 

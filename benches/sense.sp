@@ -7,6 +7,8 @@ sram32x8 sense margin, address 30 read path with the offset of the core's own se
 .param vdd=1.2
 .param ramp=50p
 .csparam vsupply={vdd}
+* The split is taken where sae reaches 0.25 V, below the tail's threshold at every corner (0.27 V at ff_hot).
+.csparam sae_level=0.25
 * Trapezoidal integration takes about a quarter less CPU than Gear here. Without mismatch it gave splits 1.1 to
 * 2.3 mV above a run at reltol 1e-4 with chgtol 1e-16 (Gear) at tt and ss_cold, and offsets within one 0.2 mV
 * step of Gear's on two draws at each.
@@ -49,14 +51,14 @@ xbd d d_src vdd vss sg13g2_buf_2
 xbrst rst_n rst_src vdd vss sg13g2_buf_2
 
 * OFFSET SEARCH DRIVE
-* Open during the reads; the search sets 1 kohm and the levels by alter.
-vsp search_p 0 {vdd}
-vsn search_n 0 {vdd}
-rsp search_p dl 1e12
-rsn search_n dl_n 1e12
+* Row 15's a1 input and two current sinks that stand in for the cell. Both sinks are off in the reads; the search
+* deselects the row and sets the sinks by alter.
+vrow row_a1 0 {vdd}
+isink dl 0 pwl(0 0 1n 0)
+isink_n dl_n 0 pwl(0 0 1n 0)
 
 * ROW 15 DECODE AND COLUMN SELECT
-xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
+xpre row_a1 vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
 xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
@@ -153,6 +155,9 @@ xw_blb1 blb1 vss cparasitic c=0.68f $ as xw_bl1
 .ic v(xrow8.q)={vdd} v(xrow8.qb)=0 v(xrow9.q)=0 v(xrow9.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
 .ic v(xrow11.q)=0 v(xrow11.qb)={vdd} v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
 .ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
+* Bitlines and data lines precharged. The search starts from this state rather than an operating point, and a line
+* still charging from zero would couple into the floating data lines.
+.ic v(dl)={vdd} v(dl_n)={vdd} v(xcore.bl0)={vdd} v(xcore.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 
 .control
 save v(dl) v(dl_n) v(sae) v(sa_out) v(sa_out_n) v(dout) v(wl_en) v(wl15) v(sense_start) v(sense_track_n)
@@ -161,18 +166,22 @@ tran 10p 12.8n 0 50p
 * READS
 let vdd = vsupply
 let half = vdd/2
+let level = sae_level
 let split = v(dl) - v(dl_n)
 let common = (v(dl) + v(dl_n))/2
-meas tran split_one find split when v(sae)=$&half rise=2
-meas tran split_zero_neg find split when v(sae)=$&half rise=3
-meas tran common_one find common when v(sae)=$&half rise=2
-meas tran common_zero find common when v(sae)=$&half rise=3
+meas tran split_one find split when v(sae)=$&level rise=2
+meas tran split_zero_neg find split when v(sae)=$&level rise=3
+meas tran common_one find common when v(sae)=$&level rise=2
+meas tran common_zero find common when v(sae)=$&level rise=3
 meas tran t_sae when v(sae)=$&half rise=2
+meas tran t_level when v(sae)=$&level rise=2
+meas tran t_row when v(wl15)=$&half rise=2
 meas tran t_start when v(sense_start)=$&half rise=2
 meas tran t_wordline trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
 meas tran t_dummy trig v(sense_start) val=$&half rise=2 targ v(sense_track_n) val=$&half fall=2
 meas tran t_chain trig v(sense_track_n) val=$&half fall=2 targ v(sae) val=$&half rise=2
 meas tran t_wl_en_sae trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&half rise=2
+meas tran t_wl_en_level trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&level rise=2
 meas tran t_ready trig v(wl_en) val=$&half rise=2 targ split val=0.11 rise=1
 meas tran t_sa trig v(sae) val=$&half rise=2 targ v(sa_out) val=$&half rise=1
 meas tran t_dout_one trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1
@@ -182,7 +191,7 @@ let wordline_ns = 1e9*t_wordline
 let dummy_ns = 1e9*t_dummy
 let chain_ns = 1e9*t_chain
 let wl_en_to_sae_ns = 1e9*t_wl_en_sae
-let split_ready_ns = 1e9*(t_wl_en_sae - t_ready)
+let split_ready_ns = 1e9*(t_wl_en_level - t_ready)
 let sa_ns = 1e9*t_sa
 let latch_one_ns = 1e9*t_dout_one
 let latch_zero_ns = 1e9*t_dout_zero
@@ -192,77 +201,192 @@ let common_mode = (common_one + common_zero)/2
 let split_one_mv = 1000*split_one
 let split_zero_mv = -1000*split_zero_neg
 let search_stop = t_sae - t_start + 1.4n
-set vcm = "$&common_mode"
 set splitone = "$&split_one_mv"
 set splitzero = "$&split_zero_mv"
+set vddv = "$&vdd"
 set halfv = "$&half"
+set levelv = "$&level"
+set readcommonv = "$&common_mode"
 set stopv = "$&search_stop"
 
 * OFFSET SEARCH
-* Mux closed, precharge off, 1 kohm sources hold the data lines about the reads'
-* common mode, and sense_start fires with the reads' edge at 0.3 ns; each run stops
-* about 1 ns after its sae.
-* Ten halvings of +-100 mV leave a 0.2 mV bracket. alter keeps this sample's
-* mismatch, since nothing is reloaded.
-alter @vwlen[pwl] = [ 0 0 10n 0 ]
-alter @vween[pwl] = [ 0 0 10n 0 ]
-alter @vpre[pwl] = [ 0 0 0.1n 0 0.15n $&vdd ]
+* Each run repeats the stored-1 read's timing from 0.3 ns with row 15 deselected, so the lines float on their own
+* capacitance with column 0 selected, and the two sinks discharge them from the reads' wordline time until 0.2 ns
+* after sae. The sinks' mean sets the common mode at sae_level to the reads', and their difference the split.
+* The offset is the split at sae_level at which the decision flips, measured in the runs on either side of it, so
+* the sinks' own scale and any imbalance of the two lines do not enter it.
+* alter keeps this sample's mismatch, since nothing is reloaded.
+let shift = 2.6n
+let sink_on = t_row - shift
+let sink_off = t_sae - shift + 0.2n
+let sink_up = sink_on + 50p
+let sink_down = sink_off + 50p
+let drop = vdd - common_mode
+* First guess from 25 fF on each line (the model bench's data-line figure is 24 to 26.5 fF). Later runs correct
+* the sink and the split per unit of sink difference by secant from the runs before them, since the edges of
+* pre_n and the column select also move the floating lines.
+let gain = (t_level - t_row)/25f
+let sink = drop/gain
+set onv = "$&sink_on"
+set upv = "$&sink_up"
+set offv = "$&sink_off"
+set downv = "$&sink_down"
+set dropv = "$&drop"
+set sinkv = "$&sink"
+set gainv = "$&gain"
+alter @vwlen[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
 alter @vstart[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
-alter rsp 1k
-alter rsn 1k
+alter @vpre[pwl] = [ 0 0 0.1n 0 0.15n $&vdd ]
+alter @vween[pwl] = [ 0 0 10n 0 ]
+alter @vaddr[pwl] = [ 0 0 10n 0 ]
+alter vrow dc = 0
 * reltol 3e-4 gave the same offset as 1e-4 at ss_cold in 30% less time.
 option reltol=3e-4
-* The bracket is shifted by 0.3 mV so that no step lands on zero, where a
-* mismatch-free amplifier never resolves.
-set lo = -0.1003
-set hi = 0.0997
+
+* The bracket spans 180 mV and starts 0.3 mV off centre so that no step lands on zero, where a mismatch-free
+* amplifier never resolves. 180 mV rather than 200 mV leaves room for the first run, which lands up to about
+* 10 mV from its aim, within ten runs.
+set lo = -0.0903
+set hi = 0.0897
+set lo_known = 0
+set hi_known = 0
+set lo_diff = 0
+set hi_diff = 0
+set last_diff = 0
+set last_split = 0
+set last_sink = 0
+set last_drop = 0
 set unresolved = 0
-repeat 10
-  let mid = ($lo + $hi)/2
-  let top = $vcm + mid/2
-  let bottom = $vcm - mid/2
-  alter vsp dc = $&top
-  alter vsn dc = $&bottom
-  set midv = "$&mid"
-  * uic skips an operating point with gmin stepping. The circuit settles from
-  * zero long before sense_start, and the cells keep their .ic values.
+set runs = 0
+set failed = 0
+let bracket = ($hi) - ($lo)
+while bracket > 0.2m
+  let count = $runs + 1
+  set runs = "$&count"
+  if count > 12
+    break
+  end
+
+  * Sink difference for the middle of the bracket
+  let target = (($lo) + ($hi))/2
+  let diff = ($last_diff) + (target - ($last_split))/$gainv
+  if ($lo_known + $hi_known) = 2
+    let diff = ($lo_diff) + (target - ($lo))*(($hi_diff) - ($lo_diff))/(($hi) - ($lo))
+  end
+  let sink_dl = $sinkv - diff/2
+  let sink_dl_n = $sinkv + diff/2
+  set diffv = "$&diff"
+  set dlv = "$&sink_dl"
+  set dlnv = "$&sink_dl_n"
+  alter @isink[pwl] = [ 0 0 $onv 0 $upv $dlv $offv $dlv $downv 0 ]
+  alter @isink_n[pwl] = [ 0 0 $onv 0 $upv $dlnv $offv $dlnv $downv 0 ]
+
+  * uic skips an operating point with gmin stepping. The circuit settles from the .ic state long before
+  * sense_start, and the cells keep their values.
   tran 10p $stopv 0 50p uic
+  let searched = v(dl) - v(dl_n)
+  let centre = (v(dl) + v(dl_n))/2
+  let reached = 10
+  let centred = 10
+  meas tran reached find searched when v(sae)=$levelv rise=1
+  meas tran centred find centre when v(sae)=$levelv rise=1
+  let measured = $vddv - centred
+  if reached > 9
+    set failed = 1
+    break
+  end
+  if measured < 1m
+    set failed = 1
+    break
+  end
   let last = length(v(sa_out)) - 1
   let decision = v(sa_out)[last] - v(sa_out_n)[last]
-  let bracket = $hi - $lo
-  * An input within about a millivolt of the offset leaves the latch short of a full swing by the end
-  * of the run. Its lean still gives the side, so the halving goes on; more than two such steps while
-  * the bracket is wider than 2 mV mean an amplifier that does not resolve.
+
+  * An input within about a millivolt of the offset leaves the latch short of a full swing by the end of the run.
+  * Its lean still gives the side, so the search goes on; more than two such runs while the bracket is wider
+  * than 2 mV mean an amplifier that does not resolve.
+  let bracket = ($hi) - ($lo)
   if abs(decision) < $halfv
     if bracket > 2m
-      let count = $unresolved + 1
-      set unresolved = "$&count"
+      let slow = $unresolved + 1
+      set unresolved = "$&slow"
     end
   end
+
+  * A run whose split falls outside the bracket narrows nothing.
+  set reachedv = "$&reached"
   if decision > 0
-    set hi = "$midv"
+    if reached < ($hi)
+      set hi = "$reachedv"
+      set hi_diff = "$diffv"
+      set hi_known = 1
+    end
   else
-    set lo = "$midv"
+    if reached > ($lo)
+      set lo = "$reachedv"
+      set lo_diff = "$diffv"
+      set lo_known = 1
+    end
   end
+
+  * Secant corrections from this run and the one before
+  let sink = $sinkv*$dropv/measured
+  let slope = measured/$sinkv
+  set gainv = "$&slope"
+  if $runs > 1
+    let step = $sinkv - ($last_sink)
+    if abs(step) > 1n
+      let slope = (measured - ($last_drop))/step
+      if slope > 0
+        let sink = $sinkv + ($dropv - measured)/slope
+      end
+    end
+    let step = $diffv - ($last_diff)
+    if abs(step) > 1n
+      let slope = (reached - ($last_split))/step
+      if slope > 0
+        set gainv = "$&slope"
+      end
+    end
+  end
+  set last_sink = "$sinkv"
+  set last_drop = "$&measured"
+  set last_diff = "$diffv"
+  set last_split = "$reachedv"
+  set sinkv = "$&sink"
+  set commonv = "$&centred"
+  let bracket = ($hi) - ($lo)
 end
 
 * FIGURES
-* offset_mv is the dl - dl_n at which the amplifier flips. A stored 1 reads
-* right while its split exceeds the offset, a stored 0 while its split exceeds
-* minus the offset, so both margins are positive when the read is safe.
-let offset = ($lo + $hi)/2
-if $unresolved > 2
-  echo "error: the sense amplifier did not resolve in the offset search"
+* offset_mv is the dl - dl_n at sae_level at which the amplifier flips. A stored 1 reads right while its split
+* exceeds the offset, a stored 0 while its split exceeds minus the offset, so both margins are positive when the
+* read is safe.
+if $failed = 1
+  echo "error: an offset-search run did not reach sae_level or did not discharge the data lines"
 else
-  if abs(offset) > 99m
-    echo "error: the offset lies outside the search range"
+  if $unresolved > 2
+    echo "error: the sense amplifier did not resolve in the offset search"
   else
-    let offset_mv = 1000*offset
-    let margin_mv = $splitone - offset_mv
-    let margin_zero_mv = $splitzero + offset_mv
-    let split_one_mv = $splitone
-    let split_zero_mv = $splitzero
-    print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
+    if ($lo_known + $hi_known) < 2
+      echo "error: the offset lies outside the search range"
+    else
+      let bracket = ($hi) - ($lo)
+      if bracket > 0.2m
+        echo "error: the offset search did not close its bracket in 12 runs"
+      else
+        let offset_mv = 1000*(($lo) + ($hi))/2
+        let margin_mv = $splitone - offset_mv
+        let margin_zero_mv = $splitzero + offset_mv
+        let split_one_mv = $splitone
+        let split_zero_mv = $splitzero
+        let search_runs = $runs
+        let read_common_mv = 1000*$readcommonv
+        let search_common_mv = 1000*$commonv
+        print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
+        print search_runs read_common_mv search_common_mv
+      end
+    end
   end
 end
 .endc

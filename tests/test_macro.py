@@ -73,7 +73,7 @@ def douts(accesses, access_times):
 
 # READ BENCH
 
-def read_waves(tmp_path, access_times, split_delay=0.2e-9):
+def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1):
     accesses = sequences.read_bench()
     waves = {"clk": clock(len(accesses))} | douts(accesses, access_times)
     signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
@@ -97,7 +97,16 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9):
                 return VDD - min(0.5e9 * (time - start + 0.22e-9), 0.4)
         return VDD
 
-    waves |= signals | {"dl0": split_line, "dl_n0": lambda time: VDD}
+    def sae(time):
+        # sae with its own edge and top, rising 0.85 ns after each read's clock edge at 50% of sae_top * VDD
+        for cycle in (cycle for cycle, access in enumerate(accesses) if access.kind == "read"):
+            rise, fall = edge(cycle) + 0.85e-9, edge(cycle) + PERIOD / 2 + 0.4e-9
+            if rise - sae_edge / 2 < time < fall + sae_edge / 2:
+                up = min(1.0, (time - rise + sae_edge / 2) / sae_edge, (fall + sae_edge / 2 - time) / sae_edge)
+                return sae_top * VDD * up
+        return 0.0
+
+    waves |= signals | {"dl0": split_line, "dl_n0": lambda time: VDD, "sae": sae}
     return write_file(tmp_path / "read.txt", waves, edge(len(accesses)))
 
 
@@ -115,6 +124,24 @@ def test_read_known_answer(tmp_path):
     assert figures["split_ready_ns"] == pytest.approx(0.0, abs=0.03)
     assert figures["split_a30_one_mv"] == pytest.approx(110, abs=8)
     assert figures["bits_correct"] == 40
+
+
+# With a 200 ps sae edge, sae passes 0.25 V 58 ps before its 50% point, where the split is 110 mV and grows at
+# 0.5 mV/ps: 80.8 mV at the level. The 110 mV point is found on the file's 10 ps grid, so the split-ready interval
+# reads up to 10 ps low. The stages stay at 50%.
+
+def test_split_and_split_ready_at_sae_level(tmp_path):
+    assert macro.SAE_LEVEL_V == 0.25
+    figures = macro.read(read_waves(tmp_path, {}, sae_edge=200e-12), VDD)
+    assert figures["split_a30_one_mv"] == pytest.approx(80.8, abs=1)
+    assert figures["split_a30_zero_mv"] == pytest.approx(80.8, abs=1)
+    assert -0.0683 - 0.002 < figures["split_ready_ns"] < -0.0583 + 0.002
+    assert figures["wordline_to_sae_ns"] == pytest.approx(0.20, abs=0.01)
+
+
+def test_sae_short_of_the_level_fails(tmp_path):
+    with pytest.raises(WaveError, match="0.25 V"):
+        macro.read(read_waves(tmp_path, {}, sae_top=0.19), VDD)
 
 
 def test_read_picks_the_slowest_in_either_order(tmp_path):

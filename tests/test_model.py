@@ -62,6 +62,39 @@ def test_truncated_log_fails():
 
 # PARAMETERS
 
+# READ-PATH DECK
+
+def run_read_path_control(tmp_path, params=""):
+    """The read-path deck's control block on a behavioural read path, with the deck's sae_level."""
+    deck = (ROOT / "benches" / "model" / "read_path.sp").read_text()
+    level = re.search(r"^\.csparam sae_level=(\S+)$", deck, re.MULTILINE)[1]
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    text = f"read path control on a behavioural path\n.csparam sae_level={level}\n"
+    text += (CASES / "model_read_path_behaviour.sp").read_text() + (f".param {params}\n" if params else "")
+    path = tmp_path / "read_path.sp"
+    path.write_text(text + control + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    return float(level), done.stdout + done.stderr
+
+
+# dl_n falls at 1 mV/ps from 3.575 ns and sae's 100 ps edge starts at 3.8 ns, so at 0.25 V the split is 245.8 mV
+# (275 mV at 50%), and sae passes 0.25 V 0.496 ns after wl_en's 50% point, 0.136 ns after the 110 mV point.
+
+def test_read_path_split_at_sae_level(tmp_path):
+    level, text = run_read_path_control(tmp_path)
+    found = model.figures(text, model.NAMES["read_path"], "read_path")
+    crossing = 3.8 + 0.1 * level / 1.2
+    assert found["split_one_mv"] == pytest.approx((crossing - 3.575) * 1000, abs=1)
+    assert found["split_ready_ns"] == pytest.approx(crossing - 3.325 - 0.36, abs=0.003)
+    assert found["sae_rise_ns"] == pytest.approx(0.525, abs=0.003)
+
+
+def test_read_path_sae_short_of_the_level_fails(tmp_path):
+    _, text = run_read_path_control(tmp_path, "sae_top=0.19")
+    with pytest.raises(BenchError):
+        model.figures(text, model.NAMES["read_path"], "read_path")
+
+
 def test_capacitance_known_answer():
     # 20 uA for 0.5 ns is 10 fC, over 400 mV 25 fF
     assert model.capacitance_ff(20, 0.5, 400) == pytest.approx(25.0)

@@ -8,13 +8,16 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense.sp"
 CASE = ROOT / "tests" / "cases" / "sense_read_path.sp"
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.MULTILINE)
+LEVEL = float(re.search(r"^\.csparam sae_level=(\S+)$", BENCH.read_text(), re.MULTILINE)[1])
 
 
 def run_control(tmp_path, params=""):
-    """Run the bench's control block on the behavioural read path and return its figures and output."""
+    """Run the bench's control block, at the bench's sae_level, on the behavioural read path and return its
+    figures and output."""
     bench = BENCH.read_text()
     control = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
-    deck = "sense control block on a behavioural read path\n" + CASE.read_text()
+    deck = "sense control block on a behavioural read path\n"
+    deck += f".param sae_level={LEVEL}\n.csparam sae_level={LEVEL}\n" + CASE.read_text()
     if params:
         deck += f".param {params}\n"
     deck += control + "\n.end\n"
@@ -26,24 +29,49 @@ def run_control(tmp_path, params=""):
     return {name: float(value) for name, value in FIGURE.findall(output)}, output
 
 
-# Each read discharges 20 fF for 0.5 ns: 10 uA gives 250 mV, 8 uA gives 200 mV.
+def discharge_mv(current, capacitance=20e-15):
+    """A read's split at sae_level: the cell current over the 0.475 ns from the wordline's 50% point to the start
+    of sae's 50 ps edge, and over the part of that edge below LEVEL."""
+    return current * (0.475e-9 + 50e-12 * LEVEL / 1.2) / capacitance * 1e3
+
+
+# At sae_level a read has discharged its line for a little less than the 0.5 ns to sae's 50% point: 242.7 mV
+# from 10 uA and 194.2 mV from 8 uA at 0.25 V, against 250 and 200 mV at 50%. The behavioural cell switches on
+# within a time step of the wordline, so the splits hold to 2 mV.
 
 def test_positive_offset(tmp_path):
     figures, _ = run_control(tmp_path, "offset=7m ione=10u izero=8u")
-    assert figures["split_one_mv"] == pytest.approx(250, abs=2)
-    assert figures["split_zero_mv"] == pytest.approx(200, abs=2)
-    assert figures["offset_mv"] == pytest.approx(7, abs=0.3)
-    assert figures["margin_mv"] == pytest.approx(243, abs=2)
-    assert figures["margin_zero_mv"] == pytest.approx(207, abs=2)
+    assert figures["split_one_mv"] == pytest.approx(discharge_mv(10e-6), abs=2)
+    assert figures["split_zero_mv"] == pytest.approx(discharge_mv(8e-6), abs=2)
+    assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
+    assert figures["margin_mv"] == pytest.approx(discharge_mv(10e-6) - 7, abs=2)
+    assert figures["margin_zero_mv"] == pytest.approx(discharge_mv(8e-6) + 7, abs=2)
 
 
 def test_negative_offset_larger_split_on_zero(tmp_path):
     figures, _ = run_control(tmp_path, "offset=-12m ione=8u izero=10u")
-    assert figures["split_one_mv"] == pytest.approx(200, abs=2)
-    assert figures["split_zero_mv"] == pytest.approx(250, abs=2)
-    assert figures["offset_mv"] == pytest.approx(-12, abs=0.3)
-    assert figures["margin_mv"] == pytest.approx(212, abs=2)
-    assert figures["margin_zero_mv"] == pytest.approx(238, abs=2)
+    assert figures["split_one_mv"] == pytest.approx(discharge_mv(8e-6), abs=2)
+    assert figures["split_zero_mv"] == pytest.approx(discharge_mv(10e-6), abs=2)
+    assert figures["offset_mv"] == pytest.approx(-12, abs=0.2)
+    assert figures["margin_mv"] == pytest.approx(discharge_mv(8e-6) + 12, abs=2)
+    assert figures["margin_zero_mv"] == pytest.approx(discharge_mv(10e-6) - 12, abs=2)
+
+
+# Unequal lines (20 and 24 fF) make equal sinks give a split of their own, about 17 mV at the reads' common mode.
+# The offset is still the split at which the decision flips, in either order of the two lines.
+
+@pytest.mark.parametrize("lines", ["cline=20f cline_n=24f", "cline=24f cline_n=20f"])
+def test_offset_is_the_split_with_unequal_lines(tmp_path, lines):
+    figures, _ = run_control(tmp_path, f"offset=7m {lines}")
+    assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
+
+
+def test_search_common_mode_follows_the_reads(tmp_path):
+    figures, _ = run_control(tmp_path, "offset=7m ione=10u izero=8u")
+    read_common = 1200 - (discharge_mv(10e-6) + discharge_mv(8e-6)) / 4
+    assert figures["read_common_mv"] == pytest.approx(read_common, abs=2)
+    assert figures["search_common_mv"] == pytest.approx(read_common, abs=3)
+    assert figures["search_runs"] <= 11
 
 
 def test_unresolved_amplifier_prints_no_margin(tmp_path):
@@ -64,14 +92,23 @@ def test_missing_sense_enable_prints_no_margin(tmp_path):
     assert "margin_zero_mv" not in figures
 
 
-# With a 7 mV offset the halving tries 5.95, 9.075 and 7.512 mV while the bracket is still wider than
-# 2 mV, at 1.05, 2.075 and 0.512 mV from the offset. A band of 0.8, 1.5 and 2.5 mV makes one, two and
+# sae stops at 0.18 V, above nothing that a 50% measure would miss but short of sae_level.
+
+def test_sense_enable_short_of_the_level_prints_no_margin(tmp_path):
+    figures, output = run_control(tmp_path, "fire=0.15")
+    assert "split_one_mv" not in figures
+    assert "margin_mv" not in figures
+    assert "did not reach sae_level" in output
+
+
+# With a 7 mV offset the halving of the 180 mV bracket tries 5.325, 8.138 and 6.731 mV while the bracket is still
+# wider than 2 mV, at 1.675, 1.138 and 0.269 mV from the offset. A band of 0.8, 1.5 and 2.5 mV makes one, two and
 # three of those decisions slow.
 
 @pytest.mark.parametrize("band, slow", [("0.8m", 1), ("1.5m", 2)])
 def test_search_goes_on_through_two_slow_decisions(tmp_path, band, slow):
     figures, output = run_control(tmp_path, f"offset=7m band={band}")
-    assert figures["offset_mv"] == pytest.approx(7, abs=0.3)
+    assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
     assert "margin_mv" in figures
     assert "did not resolve" not in output
 

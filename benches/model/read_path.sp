@@ -5,6 +5,8 @@ sram32x8 model parameters: address 30 read path from wl_en and sense_start to do
 
 .param ramp=50p
 .csparam vsupply={vdd}
+* The split is taken where sae reaches 0.25 V, as in the sense and read benches, below the tail's threshold.
+.csparam sae_level=0.25
 .option method=gear reltol=1e-4 klu
 
 * SUPPLIES
@@ -110,6 +112,7 @@ xw_blb1 blb1 vss cparasitic c=0.68f
 save v(dl) v(dl_n) v(sae) v(dout) v(wl_en) v(wl15) v(cs0) v(cs0_n) v(sense_start) v(pre_ctl) v(pre_n)
 tran 5p 9n
 let half = vsupply/2
+let level = sae_level
 let split = v(dl) - v(dl_n)
 
 * DECODE AND SELECT
@@ -125,9 +128,9 @@ meas tran sae_rise trig v(sense_start) val=$&half rise=2 targ v(sae) val=$&half 
 meas tran sae_fall trig v(sense_start) val=$&half fall=2 targ v(sae) val=$&half fall=2
 meas tran dout_rise trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1
 meas tran dout_fall trig v(sae) val=$&half rise=3 targ v(dout) val=$&half fall=1
-meas tran split_one find split when v(sae)=$&half rise=2
+meas tran split_one find split when v(sae)=$&level rise=2
 meas tran ready trig v(wl_en) val=$&half rise=2 targ split val=0.11 rise=1
-meas tran wl_en_sae trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&half rise=2
+meas tran wl_en_level trig v(wl_en) val=$&half rise=2 targ v(sae) val=$&level rise=2
 
 * PRECHARGE DRIVER
 meas tran precharge_rise trig v(pre_ctl) val=$&half rise=2 targ v(pre_n) val=$&half rise=2
@@ -145,7 +148,7 @@ let sae_fall_ns = 1e9*sae_fall
 let dout_rise_ns = 1e9*dout_rise
 let dout_fall_ns = 1e9*dout_fall
 let split_one_mv = 1e3*split_one
-let split_ready_ns = 1e9*(wl_en_sae - ready)
+let split_ready_ns = 1e9*(wl_en_level - ready)
 let precharge_rise_ns = 1e9*precharge_rise
 let precharge_fall_ns = 1e9*precharge_fall
 print wordline_rise_ns wordline_fall_ns select_rise_ns select_fall_ns select_n_rise_ns select_n_fall_ns
