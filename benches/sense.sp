@@ -173,6 +173,8 @@ meas tran split_one find split when v(sae)=$&level rise=2
 meas tran split_zero_neg find split when v(sae)=$&level rise=3
 meas tran common_one find common when v(sae)=$&level rise=2
 meas tran common_zero find common when v(sae)=$&level rise=3
+meas tran high_one find v(dl) when v(sae)=$&level rise=2
+meas tran high_zero find v(dl_n) when v(sae)=$&level rise=3
 meas tran t_sae when v(sae)=$&half rise=2
 meas tran t_level when v(sae)=$&level rise=2
 meas tran t_row when v(wl15)=$&half rise=2
@@ -222,11 +224,14 @@ let sink_off = t_sae - shift + 0.2n
 let sink_up = sink_on + 50p
 let sink_down = sink_off + 50p
 let drop = vdd - common_mode
-* First guess from 25 fF on each line (the model bench's data-line figure is 24 to 26.5 fF). Later runs correct
-* the sink and the split per unit of sink difference by secant from the runs before them, since the edges of
-* pre_n and the column select also move the floating lines.
+* The edges of pre_n and the column select lift the floating lines (about 40 mV at ss_cold), which the line
+* that stays high in each read shows. The first sink is guessed from 25 fF on each line (the model bench's
+* data-line figure is 24 to 26.5 fF) and that lift; the first run then gives the discharge per unit of sink, and
+* later runs correct both by secant from the run before.
+let lift = (high_one + high_zero)/2 - vdd
 let gain = (t_level - t_row)/25f
-let sink = drop/gain
+let sink = (drop + lift)/gain
+set liftv = "$&lift"
 set onv = "$&sink_on"
 set upv = "$&sink_up"
 set offv = "$&sink_off"
@@ -330,9 +335,11 @@ while bracket > 0.2m
   end
 
   * Secant corrections from this run and the one before
-  let sink = $sinkv*$dropv/measured
-  let slope = measured/$sinkv
-  set gainv = "$&slope"
+  let slope = (measured + $liftv)/$sinkv
+  if slope > 0
+    set gainv = "$&slope"
+  end
+  let sink = $sinkv + ($dropv - measured)/$gainv
   if $runs > 1
     let step = $sinkv - ($last_sink)
     if abs(step) > 1n

@@ -74,6 +74,18 @@ def test_search_common_mode_follows_the_reads(tmp_path):
     assert figures["search_runs"] <= 11
 
 
+# A lift of both lines at the end of the precharge (about 36 mV of the 40 mV asked, since the precharge holds
+# the lines through the first half of pre_n's edge), which the reads see on their high line, leaves the offset
+# where it was, the search's common mode on the reads' and the search within ten runs.
+
+def test_lifted_lines_keep_the_offset_and_the_run_count(tmp_path):
+    figures, _ = run_control(tmp_path, "offset=-5m lift=40m")
+    assert figures["offset_mv"] == pytest.approx(-5, abs=0.2)
+    assert figures["read_common_mv"] > 1200 - (discharge_mv(10e-6) + discharge_mv(8e-6)) / 4 + 30
+    assert figures["search_common_mv"] == pytest.approx(figures["read_common_mv"], abs=3)
+    assert figures["search_runs"] <= 10
+
+
 def test_unresolved_amplifier_prints_no_margin(tmp_path):
     figures, output = run_control(tmp_path, "resolve=0")
     assert "margin_mv" not in figures

@@ -1,6 +1,6 @@
 * Behavioural read path for the sense bench's control block, with the bench's own
 * source and net names. Test input only: every element here is ideal.
-.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0 cline=20f cline_n=20f
+.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0 cline=20f cline_n=20f lift=0
 .csparam vsupply={vdd}
 
 vsup vdd 0 {vdd}
@@ -32,6 +32,9 @@ bpre vdd dl i=(v(pre_n) < {vdd/2})*(v(vdd) - v(dl))/1k
 bpre_n vdd dl_n i=(v(pre_n) < {vdd/2})*(v(vdd) - v(dl_n))/1k
 bone dl_n 0 i={ione}*(v(wl15) > {vdd/2})*(time > 2.5n)*(time < 5n)
 bzero dl 0 i={izero}*(v(wl15) > {vdd/2})*((time < 2n) + (time > 10n))
+* pre_n's rising edge lifts both floating lines by lift, as the precharge and column-select edges do in the macro.
+blift 0 dl i={lift*cline/vdd}*ddt(v(pre_n))*(ddt(v(pre_n)) > 0)
+blift_n 0 dl_n i={lift*cline_n/vdd}*ddt(v(pre_n))*(ddt(v(pre_n)) > 0)
 
 * SEARCH DRIVE
 isink dl 0 pwl(0 0 1n 0)
