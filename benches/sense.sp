@@ -248,11 +248,11 @@ alter vrow dc = 0
 * reltol 3e-4 gave the same offset as 1e-4 at ss_cold in 30% less time.
 option reltol=3e-4
 
-* The bracket spans 180 mV and starts 0.3 mV off centre so that no step lands on zero, where a mismatch-free
-* amplifier never resolves. 180 mV rather than 200 mV leaves room for the first run, which lands up to about
-* 10 mV from its aim, within ten runs.
-set lo = -0.0903
-set hi = 0.0897
+* The first run aims 0.3 mV off zero, so that it never lands on zero, where a mismatch-free amplifier never
+* resolves. It lands where the sinks' split at that difference puts it, up to about 10 mV away, so the bracket is
+* set from it: 85 mV to the side its decision leaves open, which ten runs close to 0.2 mV.
+set lo = -0.0853
+set hi = 0.0847
 set lo_known = 0
 set hi_known = 0
 set lo_diff = 0
@@ -320,6 +320,14 @@ while bracket > 0.2m
 
   * A run whose split falls outside the bracket narrows nothing.
   set reachedv = "$&reached"
+  if $runs = 1
+    let far = reached - 85m
+    set lo = "$&far"
+    if decision <= 0
+      let far = reached + 85m
+      set hi = "$&far"
+    end
+  end
   if decision > 0
     if reached < ($hi)
       set hi = "$reachedv"

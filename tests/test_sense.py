@@ -58,12 +58,14 @@ def test_negative_offset_larger_split_on_zero(tmp_path):
 
 
 # Unequal lines (20 and 24 fF) make equal sinks give a split of their own, about 17 mV at the reads' common mode.
-# The offset is still the split at which the decision flips, in either order of the two lines.
+# The offset is still the split at which the decision flips, in either order of the two lines, and the bracket
+# set from where the first run lands still closes in ten runs.
 
 @pytest.mark.parametrize("lines", ["cline=20f cline_n=24f", "cline=24f cline_n=20f"])
 def test_offset_is_the_split_with_unequal_lines(tmp_path, lines):
     figures, _ = run_control(tmp_path, f"offset=7m {lines}")
     assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
+    assert figures["search_runs"] <= 10
 
 
 def test_search_common_mode_follows_the_reads(tmp_path):
@@ -113,11 +115,11 @@ def test_sense_enable_short_of_the_level_prints_no_margin(tmp_path):
     assert "did not reach sae_level" in output
 
 
-# With a 7 mV offset the halving of the 180 mV bracket tries 5.325, 8.138 and 6.731 mV while the bracket is still
-# wider than 2 mV, at 1.675, 1.138 and 0.269 mV from the offset. A band of 0.8, 1.5 and 2.5 mV makes one, two and
-# three of those decisions slow.
+# With a 7 mV offset and equal lines the search tries -0.36, 41.8, 20.7, 10.2, 4.91, 7.55 and 6.23 mV while the
+# bracket is still wider than 2 mV; the last three lie 2.09, 0.55 and 0.77 mV from the offset. A band of 0.65, 1.5
+# and 2.5 mV makes one, two and three of those decisions slow.
 
-@pytest.mark.parametrize("band, slow", [("0.8m", 1), ("1.5m", 2)])
+@pytest.mark.parametrize("band, slow", [("0.65m", 1), ("1.5m", 2)])
 def test_search_goes_on_through_two_slow_decisions(tmp_path, band, slow):
     figures, output = run_control(tmp_path, f"offset=7m band={band}")
     assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
