@@ -51,7 +51,7 @@ xbd d d_src vdd vss sg13g2_buf_2
 xbrst rst_n rst_src vdd vss sg13g2_buf_2
 
 * OFFSET SEARCH DRIVE
-* Row 15's a1 input and two current sinks that stand in for the cell. Both sinks are off in the reads; the search
+* Row 15's a1 input and two current sinks that stand in for the cell. Both sinks are off in the reads. The search
 * deselects the row and sets the sinks by alter.
 vrow row_a1 0 {vdd}
 isink dl 0 pwl(0 0 1n 0)
@@ -218,6 +218,7 @@ set stopv = "$&search_stop"
 * The offset is the split at sae_level at which the decision flips, measured in the runs on either side of it, so
 * the sinks' own scale and any imbalance of the two lines do not enter it.
 * alter keeps this sample's mismatch, since nothing is reloaded.
+* The stored-1 read's wl_en and sense_start edges start at 2.9 ns, the search's at 0.3 ns.
 let shift = 2.6n
 let sink_on = t_row - shift
 let sink_off = t_sae - shift + 0.2n

@@ -136,6 +136,173 @@ left floating gives 3 (tests/cases/ctrl_floating_we_en.sv), and the bench with r
   write_data_settled_ns = +0.011 ns at ss_cold. A sg13g2_dlygate4sd1_1 was added, which gave +0.235 ns at ss_cold
   and +0.219 ns at tt. The write time grew to 0.64 ns at ss_cold, against 2.0 ns.
 
+### Split level and offset search
+
+The split is taken where sae reaches 0.25 V. The amplifier starts to decide when its tail (xtail, 2.0/0.13 um,
+gate on sae) conducts, and before that the latch only follows the data lines through the isolation devices. At
+sae's 50% point the tail already conducts and the isolation devices still pass the lines, so the split held what
+the latch itself had pulled, and a slower sae edge gave a larger split while the latch decided earlier.
+
+The level comes from the tail's threshold at the five corners. We swept the tail alone (sg13_lv_nmos 2.0/0.13 um,
+source and bulk at vss, gate from 0 to vdd in 1 mV steps) at each corner's process and temperature, and took the
+gate voltage at which the drain current reaches 0.1 uA per square (1.54 uA), the constant-current threshold of
+tables/gmid.py. Before sae rises the tail's drain sits between vss and vdd, so the sweep was made at three drain
+voltages. These were ngspice 45 runs of a throwaway deck, outside the benches and not kept in the project.
+
+| corner | drain at 0.3 V | drain at 0.6 V | drain at vdd |
+|---|---|---|---|
+| tt (1.2 V, 25 C) | 0.411 V | 0.391 V | 0.369 V |
+| ss_cold (1.08 V, 0 C) | 0.490 V | 0.473 V | 0.456 V |
+| ff_hot (1.32 V, 70 C) | 0.316 V | 0.295 V | 0.269 V |
+| sf_cold (1.08 V, 0 C) | 0.460 V | 0.442 V | 0.424 V |
+| fs_hot (1.08 V, 70 C) | 0.346 V | 0.325 V | 0.305 V |
+
+The lowest is 0.269 V, at ff_hot with the full supply on the drain. A threshold does not scale with the supply, so
+the level is a voltage and not a fraction of vdd, and 0.25 V lies below the tail's threshold at every corner. It is
+pessimistic where the tail starts later. The read bench's stored-1 read of address 30 gives 238.3 mV at 0.25 V and
+277.1 mV at ss_cold's own 0.456 V, and 301.8 against 327.2 mV at tt's 0.369 V.
+
+The level is written once in each bench that measures at it: SAE_LEVEL_V in benches/macro.py (split_a30_one_mv,
+split_a30_zero_mv and split_ready_ns), sae_level in benches/sense.sp (split_one_mv, split_zero_mv, split_ready_ns
+and the offset) and sae_level in benches/model/read_path.sp (split_one_mv and split_ready_ns). Stage timings stay at
+50%, among them wordline_to_sae_ns, sae_to_dout_ns and the model's t_sae_rise_ns.
+
+The split-ready interval (rows order_split_ready and order_split_ready_sense_ff_hot) is taken at the same level. The
+110 mV design point has to be on the lines when the amplifier starts to decide, which is when the tail conducts, so
+the interval ends at the instant of the split that the margin uses. It loses the part of sae's edge between 0.25 V
+and half supply: 36 ps at tt, 43 ps at ss_cold and 31 ps at ff_hot. Without mismatch at ff_hot the sense bench gives
+0.0953 ns, against 0.1265 ns at 50% in the same run. The delay-chain fault, caught on that row at -0.015 ns at 50%,
+should read about 30 ps lower at 0.25 V. The faulted copy was not run.
+
+#### Offset search
+
+The search used to hold dl and dl_n with 1 kOhm sources and the mux closed. A read never has that: the amplifier's
+inputs saw a stiff source in place of the lines' own capacitance, and the latch's kickback through the isolation
+devices moved nothing. Each search run now repeats the stored-1 read from 0.3 ns:
+
+- a1 of the predecoder is low (source vrow), so row 15 is not selected and no cell discharges the lines, while
+  wl_en, sense_start, col_select and the precharge driver run as in the read. Column 0 is connected through the mux,
+  and after the precharge ends dl and dl_n float on the bitline, mux and data-line capacitance of the extracted core.
+- Two bench current sinks (isink on dl, isink_n on dl_n) stand in for the cell. They rise over 50 ps at the read's
+  wordline 50% time and end 0.2 ns after the read's sae. Their mean sets the common mode at sae 0.25 V to the mean of
+  the stored-1 and stored-0 reads, and their difference sets the split.
+- sae comes from sense_start through the dummy NAND3 and the delay chain, as in the reads, and the decision is
+  sa_out - sa_out_n at the end of the run, as before.
+- Each run measures the split and the common mode at sae's 0.25 V crossing. The bracket's ends are those measured
+  splits and the offset is their mean. The next run's sink difference is interpolated between the two ends, or,
+  while one end is still open, stepped from the last run by the split per unit of sink difference found so far.
+
+The method adds no offset of its own. No switch opens or closes on the lines during the search, so nothing injects
+charge. The sinks are ideal bench sources with no conductance and no mismatch, alike on both lines except for the
+difference that the search sets. The offset is the split that each run measured, not the sinks' difference, so a
+wrong scale of the sinks, the unequal capacitance of dl and dl_n, or the coupling of the pre_n and column-select
+edges into the lines changes which difference is tried, never the split that is reported. The sample's mismatch is
+kept by alter, with nothing reloaded.
+
+The search keeps its rules. The bracket closes to 0.2 mV or less in measured split, up to two slow decisions are
+tolerated while the bracket is wider than 2 mV, and the first run aims 0.3 mV off zero. The first run lands where
+the sinks' split at that difference puts it (about 9 mV off its aim at tt, ss_cold and ff_hot), so the bracket is
+set from it, 85 mV to the side that its decision leaves open, and ten runs close it. An error line is printed, and no
+margin, when the amplifier does not resolve, when the offset lies outside that range, when a run's sae never reaches
+0.25 V or its lines do not discharge, or when 12 runs leave the bracket open. Bitlines and data lines start the
+search's uic runs at vdd by .ic, since a line still charging from zero would couple into the floating lines. The
+bench prints search_runs, read_common_mv and search_common_mv beside the margins.
+
+Two failures were met on the way:
+
+- **Common mode overshot.** The first search scaled the common sink in proportion to the drop it measured. The
+  pre_n and column-select edges lift the floating lines by about 40 mV at ss_cold (the line that stays high in the
+  read is at 1.122 V on a 1.08 V supply at sae 0.25 V), so the drop does not scale with the sink. The common mode
+  came out 28 mV above and 22 mV below the reads' in the first two runs of ss_cold draw 1, and the second run landed
+  at -62.6 mV when aimed at -40.7 mV, so a search took 11 runs (commit 9c5734d). Fix: the first sink and gain allow
+  for the lift that the reads' high line shows, and later runs correct both by secant (commit 0fe10f7).
+- **The first run off its aim.** With a fixed range of 180 mV the bracket left after the first run was up to 10 mV
+  wider than half of it, and ff_hot took 11 runs. Fix: the bracket is set from where the first run lands (commit
+  180b1fc). The offsets of the three versions of the search agree within 0.13 mV on each of the six runs made with
+  all three.
+
+#### Figures before and after
+
+Every figure here comes from the macro or the sense bench with sram_core extracted from its layout (capacitance
+only) and every other block from its schematic, at the commits named in the list of runs below. Sense figures
+after the change come from commit 180b1fc. The read deck did not change, and benches/macro.py has not changed since
+commit 9c5734d. The read bench at tt was rerun at commit 0fe10f7 and gave the same figures as that post on the
+waveforms of the run before. At ss_cold the figures after are that post on the waveforms of the run before, which
+was not rerun.
+
+| bench | corner | figure | before (sae 50%) | after (sae 0.25 V) |
+|---|---|---|---|---|
+| read | tt | split_a30_one_mv | 379.18 | 301.78 |
+| read | tt | split_a30_zero_mv | 349.02 | 271.75 |
+| read | tt | split_ready_ns | 0.1234 | 0.0875 |
+| read | ss_cold | split_a30_one_mv | 292.55 | 238.30 |
+| read | ss_cold | split_a30_zero_mv | 264.15 | 210.58 |
+| read | ss_cold | split_ready_ns | 0.1271 | 0.0846 |
+| sense, no mismatch | tt | split_one_mv | 379.44 | 303.75 |
+| sense, no mismatch | tt | split_zero_mv | 349.24 | 273.71 |
+| sense, no mismatch | tt | offset_mv | -2.155 | -3.006 |
+| sense, no mismatch | ss_cold | split_one_mv | 294.54 | 240.17 |
+| sense, no mismatch | ss_cold | split_zero_mv | 265.79 | 212.01 |
+| sense, no mismatch | ss_cold | offset_mv | -1.570 | -2.521 |
+| sense, no mismatch | ss_cold | split_ready_ns | 0.1752 | 0.1327 |
+| sense, no mismatch | ff_hot | split_ready_ns | 0.1265 | 0.0953 |
+| sense, no mismatch | ff_hot | offset_mv | | -2.269 |
+
+Without mismatch at ss_cold the sense bench's splits lie 1.87 mV (stored 1) and 1.43 mV (stored 0) above the read
+bench's, within the 5 mV that the architecture asks for, and 1.97 and 1.96 mV at tt. The ff_hot figure before is
+the 50% interval that the run of commit 180b1fc measures beside the new one, since no run of f84898e was made there.
+
+Mismatch draws 1 and 2 (signoff's fixed seeds):
+
+| corner | draw | offset_mv before / after | margin_mv before / after | margin_zero_mv before / after |
+|---|---|---|---|---|
+| tt | 1 | 6.438 / 6.833 | 357.66 / 281.97 | 344.28 / 269.02 |
+| tt | 2 | 1.751 / 1.201 | 365.45 / 291.61 | 338.80 / 264.48 |
+| ss_cold | 1 | 6.243 / 6.429 | 270.95 / 218.12 | 254.98 / 201.66 |
+| ss_cold | 2 | 1.360 / 0.859 | 279.55 / 226.95 | 260.52 / 207.17 |
+
+Mean minus three sigma of the two draws, as signoff states the rows (limit 50 mV):
+
+| corner | sense_margin before / after | sense_margin_zero before / after |
+|---|---|---|
+| tt | 345.0 / 266.3 | 329.9 / 257.1 |
+| ss_cold | 257.0 / 203.8 | 246.0 / 192.7 |
+
+The offsets moved by 0.2 to 1.0 mV with the new search. The margins fell by 53 to 76 mV, nearly all of it the
+split read earlier on sae's edge. Two draws say little of three sigma over 30 draws, and sf_cold and fs_hot were not
+run.
+
+Runs, each `signoff sim signoff/sram.toml BENCH --corner CORNER -j 1 --out build/runs/NAME` with `--samples 2`
+for the sense draws (which also makes the run without mismatch) and `--samples 0` for ff_hot alone:
+
+| commit | bench and corner | NAME |
+|---|---|---|
+| f84898e | read, tt | /tmp/base_read_tt (the same command from the main checkout) |
+| f84898e | read, ss_cold | base_read_ss |
+| f84898e | sense, tt and ss_cold | base_sense_tt2, base_sense_ss2 |
+| 0fe10f7 | read, tt | new_read_tt |
+| 180b1fc | sense, tt, ss_cold and ff_hot | fin_sense_tt2, fin_sense_ss2, fin_sense_ff0 |
+| 180b1fc | model, tt | fin_model_tt |
+
+The model bench at tt (commit 180b1fc) gives split_block_mv = 301.92 mV from the read-path deck, against 377.2 mV at
+50% in the Real-number model section's table, and split_ready_ns = 0.1116 ns in that deck. Its timing parameters and
+error_pct (0.977%) did not move, since they stay at 50%. The model's own split_mv (366.89 mV) still runs from the
+wordline to sae's 50% point in rtl/sram32x8_core_model.sv, so it now lies 65 mV above the block's. No row holds the
+two together. The model's X below 110 mV is judged on that split too.
+
+#### Cost
+
+CPU seconds of single sense runs, read from /proc every 2 s while they ran, on the same 8-core machine with 8 to 11
+other ngspice runs beside them throughout:
+
+| deck | tt, 3 runs | ss_cold, 3 runs | ff_hot, 1 run |
+|---|---|---|---|
+| f84898e, ten decisions on 1 kOhm sources | 68.1 to 71.6 s | 58 to 64 s of wall time, not sampled | |
+| 180b1fc, ten decisions on floating lines | 62.1 to 74.6 s | 57.2 to 69.6 s | 73.5 s |
+
+A run costs what it did, within the spread of a loaded machine. Each search run still simulates about 2 ns from the
+.ic state, and the search still makes ten decisions.
+
 ## Benches
 
 - **First read after reset.** The sequence check first demanded that every read move every output bit. The first
@@ -1026,8 +1193,9 @@ capacitance), which narrows the order-of-events margins and leaves the access pa
 
 The data-line figure is the capacitance seen from dl over 0.5 ns, so it includes the effect of the mux resistance
 between dl and the bitline. It falls from 26.5 fF at tt to 23.8 fF at ss_cold for that reason, while the extracted
-capacitors do not follow the wire corner. The model's split agrees with the read-path deck's within 11 mV at tt and
-1 mV at ss_cold (table below).
+capacitors do not follow the wire corner. With both taken at sae's 50% point, the model's split agreed with the
+read-path deck's within 11 mV at tt and 1 mV at ss_cold (table below). The deck now takes its split at sae 0.25 V
+and the model does not (Sense path, Split level and offset search).
 
 Parameters from `signoff sim signoff/sram.toml model --corner tt --out build/m_tt` and the same at ss_cold
 (build/m_ss_cold). sram_core comes from its extracted layout in every deck, every other block from its schematic,
@@ -1064,7 +1232,7 @@ March C- bench.
 | access_ns | 1.2733 ns | 1.9986 ns | model |
 | transistor_access_ns | 1.2859 ns | 2.0175 ns | whole macro, sram_core extracted |
 | error_pct | 0.98% | 0.94% | model against the macro (limit 10%) |
-| split at sae, read path deck | 377.2 mV | 293.8 mV | sram_core extracted |
+| split at sae 50%, read path deck | 377.2 mV | 293.8 mV | sram_core extracted |
 | split at sae, model | 366.9 mV | 294.6 mV | model |
 | model_order_violations | 0 | 0 | model |
 
