@@ -283,6 +283,18 @@ for the sense draws (which also makes the run without mismatch) and `--samples 0
 | 0fe10f7 | read, tt | new_read_tt |
 | 180b1fc | sense, tt, ss_cold and ff_hot | fin_sense_tt2, fin_sense_ss2, fin_sense_ff0 |
 | 180b1fc | model, tt | fin_model_tt |
+| 0cc3949 | sense, sf_cold and fs_hot, no mismatch | fin_sense_sf0, fin_sense_fs0 |
+| 0cc3949 with the search at reltol 1e-4 | sense, ss_cold, no mismatch | tol_sense_ss0 |
+
+Without mismatch the search closed in ten runs at all five corners, with the common mode at sae 0.25 V within
+0.001 mV of the reads'. At sf_cold it gave splits of 242.00 and 214.69 mV, an offset of -2.516 mV and a split-ready
+interval of 0.109 ns, and at fs_hot 312.52 and 287.22 mV, -3.589 mV and 0.153 ns.
+
+The search runs at reltol 3e-4, which the old search had shown to give the same offset as 1e-4. The new search at
+1e-4 gave -2.862 mV at ss_cold against -2.521 mV, 0.34 mV apart and more than the 0.2 mV bracket, at 79 against
+61 s of CPU. The two runs agree down to a bracket of 1.1 mV and then part on a decision about 0.3 mV from the
+offset, where the latch resolves so slowly that the time step tips it, so the offset holds to about 0.4 mV whatever
+the bracket. That is small beside margins of about 200 mV, and 3e-4 was kept.
 
 The model bench at tt (commit 180b1fc) gives split_block_mv = 301.92 mV from the read-path deck, against 377.2 mV at
 50% in the Real-number model section's table, and split_ready_ns = 0.1116 ns in that deck. Its timing parameters and
