@@ -22,6 +22,7 @@ module sram32x8_core_model (
     real t_wordline_rise_ns, t_wordline_fall_ns;      // wl_en to wordline 15
     real t_select_rise_ns, t_select_fall_ns;          // wl_en to the later of cs0 and cs0_n
     real t_sae_rise_ns, t_sae_fall_ns;                // sense_start through the dummy NAND3 and delay chain
+    real t_sae_lead_ns;                               // sae at the tail's level (0.25 V) before its 50% point
     real t_dout_rise_ns, t_dout_fall_ns;              // sae to dout
     real i_read_ua;                                   // cell read current, bitline at vdd
     real c_dl_ff;                                     // bitline and data line that the cell discharges
@@ -45,6 +46,7 @@ module sram32x8_core_model (
         t_select_fall_ns    = required("t_select_fall_ns");
         t_sae_rise_ns       = required("t_sae_rise_ns");
         t_sae_fall_ns       = required("t_sae_fall_ns");
+        t_sae_lead_ns       = required("t_sae_lead_ns");
         t_dout_rise_ns      = required("t_dout_rise_ns");
         t_dout_fall_ns      = required("t_dout_fall_ns");
         i_read_ua           = required("i_read_ua");
@@ -105,7 +107,8 @@ module sram32x8_core_model (
         if (we_en === 1'b1 && wordline === 1'b1 && select === 1'b1) memory[word] = data;
 
     // SENSE AND OUTPUT
-    // The cell discharges the bitline and data line from the later of wordline and select until sae:
+    // The cell discharges the bitline and data line from the later of wordline and select until the sense
+    // tail starts to conduct, t_sae_lead_ns before sae's 50% point, as the transistor benches take the split:
     // split_mv = i_read_ua * t_on_ns / c_dl_ff * 1000, since 1 uA over 1 ns into 1 fF is 1 V.
     real t_wordline_up, t_wordline_down, t_select_up, t_select_down;
     real t_on_ns, split_mv;
@@ -118,7 +121,8 @@ module sram32x8_core_model (
     always @(posedge sae) begin : sense
         logic [7:0] value;
         t_on_ns = (wordline === 1'b1 && select === 1'b1)
-                  ? $realtime - (t_wordline_up > t_select_up ? t_wordline_up : t_select_up) : 0.0;
+                  ? $realtime - t_sae_lead_ns - (t_wordline_up > t_select_up ? t_wordline_up : t_select_up) : 0.0;
+        if (t_on_ns < 0.0) t_on_ns = 0.0;
         split_mv = i_read_ua * t_on_ns / c_dl_ff * 1000.0;
         check(SPLIT_READY, t_on_ns - SPLIT_READY_MV / 1000.0 * c_dl_ff / i_read_ua);
         value = split_mv < SPLIT_READY_MV ? 8'bx : memory[word];

@@ -87,6 +87,7 @@ def test_read_path_split_at_sae_level(tmp_path):
     assert found["split_one_mv"] == pytest.approx((crossing - 3.575) * 1000, abs=1)
     assert found["split_ready_ns"] == pytest.approx(crossing - 3.325 - 0.36, abs=0.003)
     assert found["sae_rise_ns"] == pytest.approx(0.525, abs=0.003)
+    assert found["sae_lead_ns"] == pytest.approx(0.1 * (0.5 - level / 1.2), abs=0.002)
 
 
 def test_read_path_sae_short_of_the_level_fails(tmp_path):
@@ -113,10 +114,11 @@ def test_parameters_from_typed_logs():
     assert values["t_clk_q_ns"] == pytest.approx(0.25207, abs=1e-4)
     assert values["t_select_rise_ns"] == pytest.approx(0.29846, abs=1e-4)
     assert values["t_sae_rise_ns"] == pytest.approx(0.48460, abs=1e-4)
+    assert values["t_sae_lead_ns"] == pytest.approx(0.03305, abs=1e-4)
     assert values["t_dout_fall_ns"] == pytest.approx(0.27357, abs=1e-4)
     assert values["i_read_ua"] == pytest.approx(52.648, abs=0.01)
     assert values["c_dl_ff"] == pytest.approx(20 * 0.5 / 377.8416 * 1000, abs=0.01)
-    assert len(values) == 32
+    assert len(values) == 33
 
 
 @pytest.mark.parametrize("deck, first, second, parameter, pick", [
@@ -270,18 +272,18 @@ def test_model_stores_holds_and_resets(tmp_path):
     assert checks(done.stdout) == {name: "pass" for name in ("reset", "read_30", "read_3", "hold_write", "hold_idle",
                                                               "read_rewritten", "reset_after_read")}
     assert "order_violations = 0" in done.stdout
-    # 52.65 uA for the wordline's time before sae into 26.47 fF
+    # 52.65 uA into 26.47 fF for the wordline's time before sae's 50% point less sae's 0.0330 ns lead
     split = float(re.search(r"model_split_mv = (\S+)", done.stdout)[1])
-    assert split == pytest.approx(52.65 * 0.1844 / 26.47 * 1000, rel=0.01)
+    assert split == pytest.approx(52.65 * (0.1844 - 0.0330) / 26.47 * 1000, rel=0.01)
 
 
 def test_small_split_gives_unknown_output(tmp_path):
-    # 15 uA gives about 104 mV, below the 110 mV design point; 17 uA gives about 118 mV
+    # 18 uA gives about 103 mV, below the 110 mV design point; 20.5 uA gives about 117 mV
     arguments = [argument for argument in (CASES / "model_tt.args").read_text().split() if not argument.startswith("+i_read_ua=")]
-    low = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments + ["+i_read_ua=15"])
+    low = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments + ["+i_read_ua=18"])
     assert checks(low.stdout)["read_30"] == "fail" and "dout xx" in low.stdout
     assert "split_ready interval" in low.stdout
-    high = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments + ["+i_read_ua=17"])
+    high = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments + ["+i_read_ua=20.5"])
     assert checks(high.stdout)["read_30"] == "pass" and "split_ready interval" not in high.stdout
 
 
@@ -290,8 +292,8 @@ def test_model_read_bench_access(tmp_path):
     found = model.figures(done.stdout, ["access_ns", "t_on_ns"], "model")
     # clk_word 0.2367 + sense_start 0.2544 + sae 0.4846 + dout rise 0.2977
     assert found["access_ns"] == pytest.approx(0.2367 + 0.2544 + 0.4846 + 0.2977, abs=0.002)
-    # sae less the later of wordline and select: 0.2544 + 0.4846 - 0.2561 - 0.2985
-    assert found["t_on_ns"] == pytest.approx(0.2544 + 0.4846 - 0.2561 - 0.2985, abs=0.002)
+    # sae at the tail's level less the later of wordline and select: 0.2544 + 0.4846 - 0.0330 - 0.2561 - 0.2985
+    assert found["t_on_ns"] == pytest.approx(0.2544 + 0.4846 - 0.0330 - 0.2561 - 0.2985, abs=0.002)
 
 
 def test_missing_parameter_stops_the_model(tmp_path):

@@ -126,6 +126,7 @@ meas tran select_n_fall trig v(wl_en) val=$&half fall=2 targ v(cs0_n) val=$&half
 * SENSE AND OUTPUT
 meas tran sae_rise trig v(sense_start) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran sae_fall trig v(sense_start) val=$&half fall=2 targ v(sae) val=$&half fall=2
+meas tran sae_lead trig v(sae) val=$&level rise=2 targ v(sae) val=$&half rise=2
 meas tran dout_rise trig v(sae) val=$&half rise=2 targ v(dout) val=$&half rise=1
 meas tran dout_fall trig v(sae) val=$&half rise=3 targ v(dout) val=$&half fall=1
 meas tran split_one find split when v(sae)=$&level rise=2
@@ -145,6 +146,7 @@ let select_n_rise_ns = 1e9*select_n_rise
 let select_n_fall_ns = 1e9*select_n_fall
 let sae_rise_ns = 1e9*sae_rise
 let sae_fall_ns = 1e9*sae_fall
+let sae_lead_ns = 1e9*sae_lead
 let dout_rise_ns = 1e9*dout_rise
 let dout_fall_ns = 1e9*dout_fall
 let split_one_mv = 1e3*split_one
@@ -152,7 +154,7 @@ let split_ready_ns = 1e9*(wl_en_level - ready)
 let precharge_rise_ns = 1e9*precharge_rise
 let precharge_fall_ns = 1e9*precharge_fall
 print wordline_rise_ns wordline_fall_ns select_rise_ns select_fall_ns select_n_rise_ns select_n_fall_ns
-print sae_rise_ns sae_fall_ns dout_rise_ns dout_fall_ns split_one_mv split_ready_ns
+print sae_rise_ns sae_fall_ns sae_lead_ns dout_rise_ns dout_fall_ns split_one_mv split_ready_ns
 print precharge_rise_ns precharge_fall_ns
 .endc
 
