@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from chart import COLOURS, ChartError, Figure  # noqa: E402
-from macro import clock_edge, first_cross, need, sae_rise, split_at_sae  # noqa: E402
+from macro import SAE_LEVEL_V, clock_edge, first_cross, need, sae_level, split_at_sae  # noqa: E402
 from run_data import RunError, supply  # noqa: E402
 from sequences import PERIOD, SEQUENCES  # noqa: E402
 from waves import WaveError, read_wrdata, signal  # noqa: E402
@@ -25,11 +25,11 @@ def first_read(address=30):
 
 
 def read_marks(waves, vdd):
-    """Clock edge, sae and dout0 crossings (s) and the data-line split at sae (mV) of that read."""
+    """Clock edge, sae at the tail's level and dout0 crossings (s), and the data-line split there (mV), of that read."""
     cycle, data = first_read()
     clock = clock_edge(waves, cycle, vdd)
     end = clock + PERIOD
-    sense = sae_rise(waves, cycle, vdd)
+    sense = sae_level(waves, cycle)
     out = need(first_cross(waves, "dout0", vdd, bool(data & 1), clock, end), f"dout0 moving to {data & 1} in cycle {cycle}")
     return {"cycle": cycle, "data": data, "clock": clock, "sae": sense, "dout": out,
             "split_mv": split_at_sae(waves, sense)}
@@ -86,7 +86,7 @@ def main(argv):
     top.legend_place = "lower right"
     bottom.y_title = "data lines (V)"
     bottom.x_title = "time after the rising clock edge (ns)"
-    bottom.text(sense - 0.04, vdd * 0.4, f"split at sae {marks['split_mv']:.0f} mV", anchor="end")
+    bottom.text(sense - 0.04, vdd * 0.4, f"split at sae {SAE_LEVEL_V:g} V {marks['split_mv']:.0f} mV", anchor="end")
     bottom.legend_place = "lower right"
     try:
         figure.save(target)

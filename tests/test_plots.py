@@ -192,9 +192,11 @@ def test_read_marks_of_a_known_read(tmp_path):
     marks = plot_read.read_marks(read_file(tmp_path / "read.txt"), VDD)
     assert (marks["cycle"], marks["data"]) == (3, 0xA5)
     assert marks["clock"] == pytest.approx(edge(3), abs=1e-13)
-    assert marks["sae"] - marks["clock"] == pytest.approx(1.0e-9, abs=1e-13)
+    # sae's 40 ps edge passes 0.25 V 11.7 ps before its 50% point, where dl_n0 is 488.3 mV below dl0
+    lead = 40e-12 * (0.5 - 0.25 / VDD)
+    assert marks["sae"] - marks["clock"] == pytest.approx(1.0e-9 - lead, abs=1e-13)
     assert marks["dout"] - marks["clock"] == pytest.approx(1.3e-9, abs=1e-13)
-    assert marks["split_mv"] == pytest.approx(500.0, abs=0.5)
+    assert marks["split_mv"] == pytest.approx(500.0 - lead * 1e12, abs=0.5)
 
 
 def test_read_marks_refuse_a_wrong_edge_or_a_missing_signal(tmp_path):
