@@ -344,6 +344,18 @@ A run costs what it did, within the spread of a loaded machine. Each search run 
   a node at vdd, so the standby deck, a single write, is left without it. The section on the false flip below
   shows that the time step was the cause after all.
 
+- **`make` stopped on a fresh clone.** The read target simulates sram_core from its layout, but `all` never drew
+  it, so a fresh clone stopped with "layout of sram_core: there is no file build/gds/sram_core.gds", and a fresh
+  machine had no gdstk, which only the CI script installed. `make` now first installs the Python packages of
+  requirements.txt when one of them is missing, and the read target depends on the GDS, which is a file target
+  redrawn when a layout or generator script, a table or a netlist changes.
+- **Write energy.** The energy bench ends with six writes to addresses 30 and 31, each inverting its word, so every
+  cell written flips. The last four (110 to 150 ns) are integrated like the reads, per supply. At tt on commit
+  b1c6a95 (`signoff sim signoff/sram.toml energy --corner tt`, macro with the extracted core) a write takes
+  2.42 pJ: 0.07 pJ from the array supply, 1.43 pJ from the periphery and 0.92 pJ from the control logic. The read
+  in the same run takes 2.34 pJ: under 0.001 pJ from the array, 1.47 pJ from the periphery and 0.87 pJ from the
+  control logic. The run grew from 80 to 150 ns, and took 8.5 minutes beside eleven other simulations.
+
 ## Simulation time
 
 The whole macro holds about 3,000 PSP devices and 11,000 equations. An operating point with the .ic of every cell
@@ -1286,6 +1298,13 @@ transistors. The precharge-off figure uses the first access after an idle cycle,
 
 One model run took 3.6 to 3.7 CPU minutes (user time of `signoff sim`, one thread): the control deck 46 to 62 s, the
 read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
+
+The split is taken where sae reaches 0.25 V, as in the read and sense benches (Split level and offset search). The
+read-path deck measures sae's lead from that level to its 50% point (t_sae_lead_ns, 0.0330 ns at tt), and the model
+ends the cell's discharge that much before its own sae edge. At tt on commit f111a04 (`signoff sim signoff/sram.toml
+model --corner tt`) the read-path deck gives 301.9 mV at 0.25 V and the model 301.2 mV, where the model had given
+366.9 mV against the deck's 377.2 mV at 50%. Access time and model_access (0.977%) are unchanged, since the split
+only decides whether the model drives X. The ss_cold run was not repeated.
 
 ### The delay-chain fault in the model
 
