@@ -1301,7 +1301,7 @@ read path 24 to 36 s, the macro read 126 to 150 s, the rest under 5 s.
 
 The split is taken where sae reaches 0.25 V, as in the read and sense benches (Split level and offset search). The
 read-path deck measures sae's lead from that level to its 50% point (t_sae_lead_ns, 0.0330 ns at tt), and the model
-ends the cell's discharge that much before its own sae edge. At tt on commit f111a04 (`signoff sim signoff/sram.toml
+ends the cell's discharge that much before its own sae edge. At tt on commit 88034b8 (`signoff sim signoff/sram.toml
 model --corner tt`) the read-path deck gives 301.9 mV at 0.25 V and the model 301.2 mV, where the model had given
 366.9 mV against the deck's 377.2 mV at 50%. Access time and model_access (0.977%) are unchanged, since the split
 only decides whether the model drives X. The ss_cold run was not repeated.
