@@ -255,8 +255,8 @@ read of address 0, so both polarities come after the same access and a change of
 idle_dout_moves counts output bits that move in the idle cycle after a read, and the checkerboard's post prints the
 address-settled interval over every access. That needs a1 to a4 and wl_en saved by benches/checkerboard.sp, which
 does not save them yet, so the checkerboard's post fails until the deck does. On the routed view at tt
-(`signoff sim signoff/sram.toml read --corner tt --out build/runs/read_tt_routed_seq`, the sram_ctrl cell on the
-routed view as at 966b9db) the new sequence read 48 of 48 bits with no move in the idle cycle, an address-settled
+(`signoff sim signoff/sram.toml read --corner tt --out build/runs/read_tt_routed_seq` at 5b2e03c, where the
+sram_ctrl cell was still on the routed view) the new sequence read 48 of 48 bits with no move in the idle cycle, an address-settled
 interval of 0.354 ns, access 1.574 ns and splits at address 30 of 403.6 mV (stored 1) and 374.0 mV (stored 0),
 against 378.6 and 346.8 mV when the stored 1 followed a write and the stored 0 a read of address 31. The run took
 570 s against 476 s for the 9-cycle sequence. The Yosys view has not been run with the new sequence.
