@@ -263,6 +263,9 @@ set last_split = 0
 set last_sink = 0
 set last_drop = 0
 set unresolved = 0
+set side = 0
+set last_side = 0
+set same_side = 0
 set runs = 0
 set failed = 0
 let bracket = ($hi) - ($lo)
@@ -273,11 +276,15 @@ while bracket > 0.2m
     break
   end
 
-  * Sink difference for the middle of the bracket
+  * Sink difference for the middle of the bracket. Between two ends found after the first run it is interpolated,
+  * unless the last two runs moved the same end: an end left behind that way lets the interpolation fall short of
+  * the middle run after run, so the step is then taken from the last run.
   let target = (($lo) + ($hi))/2
   let diff = ($last_diff) + (target - ($last_split))/$gainv
   if ($lo_known + $hi_known) = 2
-    let diff = ($lo_diff) + (target - ($lo))*(($hi_diff) - ($lo_diff))/(($hi) - ($lo))
+    if $same_side < 2
+      let diff = ($lo_diff) + (target - ($lo))*(($hi_diff) - ($lo_diff))/(($hi) - ($lo))
+    end
   end
   let sink_dl = $sinkv - diff/2
   let sink_dl_n = $sinkv + diff/2
@@ -329,19 +336,34 @@ while bracket > 0.2m
       set hi = "$&far"
     end
   end
+  * The first run's sinks do not yet give the reads' common mode, so its end of the bracket narrows the search
+  * but is not used to interpolate.
   if decision > 0
     if reached < ($hi)
       set hi = "$reachedv"
       set hi_diff = "$diffv"
-      set hi_known = 1
+      if $runs > 1
+        set hi_known = 1
+      end
     end
+    set side = 1
   else
     if reached > ($lo)
       set lo = "$reachedv"
       set lo_diff = "$diffv"
-      set lo_known = 1
+      if $runs > 1
+        set lo_known = 1
+      end
     end
+    set side = -1
   end
+  if $side = $last_side
+    let repeated = $same_side + 1
+    set same_side = "$&repeated"
+  else
+    set same_side = 1
+  end
+  set last_side = "$side"
 
   * Secant corrections from this run and the one before
   let slope = (measured + $liftv)/$sinkv

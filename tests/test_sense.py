@@ -88,6 +88,29 @@ def test_lifted_lines_keep_the_offset_and_the_run_count(tmp_path):
     assert figures["search_runs"] <= 10
 
 
+
+# The first run's sinks give 1088 mV of common mode where the later ones give the reads' 1122 mV or more, and with
+# unequal lines and a lift that shifts the split they give. An offset just below where the first run lands makes
+# that run an end of the bracket that no later run matches; interpolating towards it stalled short of the middle
+# and ran out of runs. The search now closes as usual.
+
+@pytest.mark.parametrize("params, offset", [("offset=-17m cline=20f cline_n=24f lift=40m", -17.0),
+                                            ("offset=-31.9m cline=14f cline_n=16f lift=40m", -31.9)])
+def test_first_run_end_does_not_stall_the_search(tmp_path, params, offset):
+    figures, output = run_control(tmp_path, params)
+    assert "error" not in output
+    assert figures["offset_mv"] == pytest.approx(offset, abs=0.2)
+    assert figures["search_runs"] <= 10
+
+
+# An offset that moves by 50 mV a volt of the inputs' drop below vdd is found at the reads' common mode (1090.2 mV
+# here), 12.49 mV, not at that of the first run.
+
+def test_offset_is_taken_at_the_reads_common_mode(tmp_path):
+    figures, _ = run_control(tmp_path, "offset=7m offset_cm=0.05")
+    assert figures["search_common_mv"] == pytest.approx(figures["read_common_mv"], abs=3)
+    assert figures["offset_mv"] == pytest.approx(7 + 0.05 * (1200 - figures["search_common_mv"]), abs=0.2)
+
 def test_unresolved_amplifier_prints_no_margin(tmp_path):
     figures, output = run_control(tmp_path, "resolve=0")
     assert "margin_mv" not in figures

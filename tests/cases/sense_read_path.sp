@@ -1,6 +1,6 @@
 * Behavioural read path for the sense bench's control block, with the bench's own
 * source and net names. Test input only: every element here is ideal.
-.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0 cline=20f cline_n=20f lift=0
+.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0 cline=20f cline_n=20f lift=0 offset_cm=0
 .csparam vsupply={vdd}
 
 vsup vdd 0 {vdd}
@@ -48,5 +48,11 @@ btrackhold tracking 0 v=(v(sae) < {sae_level})
 shold split_now held tracking 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 chold held 0 1p
-bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) > {offset})*(1 - 0.7*(abs(v(held) - {offset}) < {band}))
-bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) <= {offset})*(1 - 0.7*(abs(v(held) - {offset}) < {band}))
+* offset_cm moves the offset with the held common mode's drop below vdd, as a latch's offset moves with its inputs'
+* level.
+bcommon common_now 0 v=(v(dl) + v(dl_n))/2
+scommon common_now common_held tracking 0 hold
+ccommon common_held 0 1p
+bflip flip 0 v={offset} + {offset_cm}*({vdd} - v(common_held))
+bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) > v(flip))*(1 - 0.7*(abs(v(held) - v(flip)) < {band}))
+bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) <= v(flip))*(1 - 0.7*(abs(v(held) - v(flip)) < {band}))
