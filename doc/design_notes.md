@@ -53,6 +53,47 @@ with idle inputs, and reset again with en, we, addr, din and sae unknown. Its fi
 clock edge, so only the reset can set the registers. The same run gave reset_unknowns = 0. A stand-in with we_en
 left floating gives 3 (tests/cases/ctrl_floating_we_en.sv), and the bench with rst_n never asserted gives 30.
 
+### The controller as the flow delivers it (not yet in the benches)
+
+The flow's routed netlist is not the one the transistor benches simulate. Clock-tree synthesis took clk_word and
+the strobe NAND2 as clock roots and built trees on them, six buffers between clk and wl_en, and the repair added
+output and hold buffers. OpenSTA on the flow's own netlists puts clk to wl_en rising at 0.941 ns against 0.569 ns
+on the Yosys netlist at typical (1.491 against 0.890 ns slow, 0.628 against 0.378 ns fast, derate 1.0).
+
+Commits 9951cc2 to b3feef5, which main holds in its history through the merge c51d61b without their changes, mend
+this:
+
+- clock_tree_synthesis -clk_nets clk, so clk is the only root and word_delay and late_delay_1 take leaves of the
+  registers' tree; the tree, the kept cells and the strobe gates are dont_touch during the repair.
+- Data checks in the SDC for en_q, we_q and a against clk_word, and for the order-of-events intervals that the
+  controller sets, with false paths for transitions the logic never makes.
+- word_delay becomes a sg13g2_dlygate4sd3_1. With the registers and word_delay on one tree, the sg13g2_dlygate4sd2_1
+  lost the check of en_q and we_q against clk_word by 0.07 and 0.04 ns at the slow Liberty corner.
+- `make routed` types 6_final.v out as circuits/sram_ctrl_routed.sp (86 cells and 878 transistors against 31 and
+  600), and two flow runs gave the same SPICE byte for byte.
+
+On that line the flow gave 0 route violations and 0.142 ns of slack at slow and 0.071 ns at fast (both done's
+recovery against sae), and OpenSTA put clk to wl_en at 0.881, 1.391 and 0.590 ns (typical, slow, fast, no derate).
+The read bench (`signoff sim signoff/sram.toml read`, macro with the extracted core) gave:
+
+| figure | Yosys netlist, f84898e | Yosys netlist with sd3, f67209f | routed netlist, f67209f |
+|---|---|---|---|
+| access, tt | 1.288 ns | 1.485 ns | 1.571 ns |
+| clk to wl_en, tt | 0.499 ns | 0.696 ns | 0.781 ns |
+| access, ss_cold | 2.023 ns | | 2.384 ns |
+| clk to wl_en, ss_cold | 0.785 ns | | 1.147 ns |
+
+ngspice on the routed netlist thus puts clk to wl_en 0.10 ns below OpenSTA's typical figure and 0.24 ns below its
+slow one, whose Liberty corner (1.08 V, 125 C) is hotter than ss_cold. At ff_hot the routed netlist gave 0.602 ns
+against OpenSTA's 0.590 ns at fast. The write time at ss_cold went from 0.688 to 0.815 ns, since we_en now passes an
+output buffer.
+
+The transistor benches still simulate the Yosys netlist of main's RTL (sg13g2_dlygate4sd2_1). Taking that line in
+moves every whole-macro figure, the word_delay change even on the Yosys netlist, and puts sae at ss_cold about
+1.89 ns after clk, near the end of the checkerboard's step windows (0.7 to 2.0 ns). The whole-macro settings and
+the windows must first be shown on stop-rate runs of the checkerboard with that controller (review E6 and G5), and
+the time for those runs and a whole sign-off after them was not there, so the controller as delivered stays open.
+
 ### Settings that are not stock
 
 - CORNERS = slow fast, with the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty. The platform carries an older
@@ -272,19 +313,16 @@ The offsets moved by 0.2 to 1.0 mV with the new search. The margins fell by 53 t
 split read earlier on sae's edge. Two draws say little of three sigma over 30 draws, and sf_cold and fs_hot were not
 run.
 
-Runs, each `signoff sim signoff/sram.toml BENCH --corner CORNER -j 1 --out build/runs/NAME` with `--samples 2`
-for the sense draws (which also makes the run without mismatch) and `--samples 0` for ff_hot alone:
+Runs, each `signoff sim signoff/sram.toml BENCH --corner CORNER -j 1` with `--samples 2` for the sense draws
+(which also makes the run without mismatch) and `--samples 0` for one corner alone:
 
-| commit | bench and corner | NAME |
-|---|---|---|
-| f84898e | read, tt | /tmp/base_read_tt (the same command from the main checkout) |
-| f84898e | read, ss_cold | base_read_ss |
-| f84898e | sense, tt and ss_cold | base_sense_tt2, base_sense_ss2 |
-| 0fe10f7 | read, tt | new_read_tt |
-| 180b1fc | sense, tt, ss_cold and ff_hot | fin_sense_tt2, fin_sense_ss2, fin_sense_ff0 |
-| 180b1fc | model, tt | fin_model_tt |
-| 0cc3949 | sense, sf_cold and fs_hot, no mismatch | fin_sense_sf0, fin_sense_fs0 |
-| 0cc3949 with the search at reltol 1e-4 | sense, ss_cold, no mismatch | tol_sense_ss0 |
+| commit | bench and corner |
+|---|---|
+| f84898e | read, tt and ss_cold; sense, tt and ss_cold |
+| 0fe10f7 | read, tt |
+| 180b1fc | sense, tt, ss_cold and ff_hot; model, tt |
+| 0cc3949 | sense, sf_cold and fs_hot, no mismatch |
+| 0cc3949 with the search at reltol 1e-4 | sense, ss_cold, no mismatch |
 
 Without mismatch the search closed in ten runs at all five corners, with the common mode at sae 0.25 V within
 0.001 mV of the reads'. At sf_cold it gave splits of 242.00 and 214.69 mV, an offset of -2.516 mV and a split-ready
@@ -298,9 +336,8 @@ the bracket. That is small beside margins of about 200 mV, and 3e-4 was kept.
 
 The model bench at tt (commit 180b1fc) gives split_block_mv = 301.92 mV from the read-path deck, against 377.2 mV at
 50% in the Real-number model section's table, and split_ready_ns = 0.1116 ns in that deck. Its timing parameters and
-error_pct (0.977%) did not move, since they stay at 50%. The model's own split_mv (366.89 mV) still runs from the
-wordline to sae's 50% point in rtl/sram32x8_core_model.sv, so it now lies 65 mV above the block's. No row holds the
-two together. The model's X below 110 mV is judged on that split too.
+error_pct (0.977%) did not move, since they stay at 50%. The model's own split then still ran to sae's 50% point
+(366.89 mV); it now ends at the same level (Real-number model, Comparison).
 
 #### Cost
 
@@ -314,6 +351,20 @@ other ngspice runs beside them throughout:
 
 A run costs what it did, within the spread of a loaded machine. Each search run still simulates about 2 ns from the
 .ic state, and the search still makes ten decisions.
+
+#### A stalled search
+
+The first whole set of sense runs with this search (`signoff sim signoff/sram.toml sense -j 5` on commit 88034b8)
+stopped one of the 90 draws it finished, ff_hot draw 4, with "the offset search did not close its bracket in 12
+runs". Its first run landed at 8.07 mV with a common mode of 1224 mV, where every later run had 1180 mV, and decided
+high. The later runs all decided low and crept up on it (7.10, 7.28, 7.37, 7.41 mV), because each was interpolated
+towards the first run's sink difference, which had given 8.07 mV only at the first run's common mode. With unequal
+lines the split that a sink difference gives moves with the sinks' mean, so the interpolation fell short of the
+middle run after run. The first run's end now narrows the bracket but is never interpolated towards, and when two
+runs in a row move the same end the next step is taken from the last run's gain. The behavioural read path with
+unequal lines and a lift reproduces the stall at an offset just below the first run's split, and the unit tests
+keep two such cases. The whole set was rerun with the fix (see Sign-off cost, Stop rate of the checkerboard
+settings, for the run).
 
 ## Benches
 
