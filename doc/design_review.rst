@@ -4,7 +4,10 @@ Design review of sram32x8
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 specification, the architecture and the locked limits. They ran no simulation. Each finding below
 was worked into the design, and the last column names the bench, row or later step that covers it.
-A second reading of the plan gave the cases S1 and S2, which are kept in the same form.
+A second reading of the plan gave the cases S1 and S2, which are kept in the same form. The rows
+from E1 on come from a reading of the read path as built and of its plan; where the fix is not
+built yet, the last column says so. E3, E5 and G2 to G4 belong to the core's layout and are not
+listed until that work is done.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +184,55 @@ The last column names the runs made since, all from the commit that drew the cor
      - Rows function and dout_hold in all 10 draws; the timing benches against reference runs at
        reltol 1e-4 and chgtol 1e-16 (design notes, sections False flip in a mismatch draw and
        Accuracy of the timing benches).
+   * - E1
+     - Every read: sae reaches the wordline through the done register, wl_en, the predecoder and
+       the driver, so wl15 falls 0.55 ns after sae at tt, the selected data line reaches 0 V and
+       every bitline of the row swings rail to rail.
+     - Serious
+     - The sense timing ends the wordline and closes the mux directly, the done register only
+       holds state; write energy measured beside read energy.
+     - Open except the energy: the energy bench prints write energy with its three supplies
+       (design notes, Benches). The wordline's end at sense is not built (open list,
+       wordline_end_at_sense).
+   * - E2
+     - The transistor benches simulate the Yosys netlist, while the flow delivers clock trees on
+       clk_word and the strobe NAND2 and 30 added buffers, clk to wl_en 0.37 ns later at typical.
+     - Serious
+     - One clock root, data checks in the SDC, the routed netlist typed out to SPICE and simulated.
+     - Built in commits 9951cc2 to b3feef5, kept in the history without their changes; not in the
+       benches until stop-rate runs cover it (design notes, The controller as the flow delivers
+       it; open list, routed_controller).
+   * - E4
+     - The split is read at sae's 50% point, after the tail conducts, and the offset is searched
+       on stiff 1 kOhm sources with the mux closed.
+     - Serious
+     - The split taken where sae reaches 0.25 V, below the tail's threshold at every corner, in
+       the read, sense and model benches; the offset found on the floating lines with the same
+       sae edge, as the split at that level where the decision flips.
+     - Rows sense_margin and sense_margin_zero, order_split_ready and the sense bench's agreement
+       with the read bench at ss_cold (design notes, Split level and offset search).
+   * - E6
+     - A held-out sequence at fs_hot stopped under the checkerboard settings that carried the
+       eleven sign-off runs, so those runs do not show the settings sound.
+     - Serious
+     - Settings chosen by a stop rate measured outside CI on draws the sign-off does not use.
+     - Ten checkerboard draws with seed 11 over the five corners on the present settings
+       (design notes, Sign-off cost, Stop rate of the checkerboard settings). A change of
+       controller or sae needs the same runs again.
+   * - G1
+     - A clock tree on the registers alone, with the delay gates straight from clk, makes en_q,
+       we_q and a change after clk_word, so a write after a read pulses sae.
+     - Serious
+     - The delay gates take a leaf of the registers' tree, and data checks in the SDC hold en_q,
+       we_q and a before clk_word at both Liberty corners.
+     - The same commits as E2, where the check found word_delay 0.07 ns short at the slow
+       corner and it became a sg13g2_dlygate4sd3_1; open with E2.
+   * - G5
+     - Step 4 moves sae, while the delay-chain fault's patch and the checkerboard's step windows
+       are tuned to today's sae.
+     - Serious
+     - The fault re-aimed with tens of picoseconds to spare; the windows generated from the read
+       bench's sae times at each corner.
+     - Open: sae has not moved yet. The split-ready interval is now taken at sae 0.25 V, which
+       leaves the fault's row 0.095 ns clean at ff_hot (design notes, Split level and offset
+       search); the windows are still 0.7 to 2.0 ns (open list, step_windows_from_sae).
