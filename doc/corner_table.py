@@ -30,7 +30,7 @@ def over_draws(run, bench, log, name, pick):
 def rows(run):
     read = nominal(run, "read", "post.log", ["access_ns", "split_a30_one_mv", "split_a30_zero_mv"])
     write = nominal(run, "write", "post.log", ["write_ns"])
-    energy = nominal(run, "energy", "run.log", ["read_pj"])
+    energy = nominal(run, "energy", "run.log", ["read_pj", "write_pj"])
     standby = nominal(run, "standby", "post.log", ["leakage_ua"])
     bits = over_draws(run, "checkerboard", "post.log", "bits_correct", min)
     slowest = over_draws(run, "checkerboard", "post.log", "slowest_access_ns", max)
@@ -50,6 +50,7 @@ def rows(run):
         ("split minus offset, 3 sigma, stored 1 / 0 (mV)",
          [cell(sense, c, "{}", lambda pair: f"{pair[0]:.1f} / {pair[1]:.1f}") for c in CORNERS]),
         ("read energy per access (pJ)", [cell(energy, c, "{:.2f}", lambda f: f["read_pj"]) for c in CORNERS]),
+        ("write energy per access (pJ)", [cell(energy, c, "{:.2f}", lambda f: f["write_pj"]) for c in CORNERS]),
         ("standby current (uA)", [cell(standby, c, "{:.2f}", lambda f: f["leakage_ua"]) for c in CORNERS]),
         ("checkerboard bits correct, least of 2 draws", [cell(bits, c, "{:.0f}") for c in CORNERS]),
         ("checkerboard slowest access, 2 draws (ns)", [cell(slowest, c, "{:.2f}") for c in CORNERS]),
