@@ -250,8 +250,9 @@ alter vrow dc = 0
 option reltol=3e-4
 
 * The first run aims 0.3 mV off zero, so that it never lands on zero, where a mismatch-free amplifier never
-* resolves. It lands where the sinks' split at that difference puts it, up to about 10 mV away, so the bracket is
-* set from it: 85 mV to the side its decision leaves open, which ten runs close to 0.2 mV.
+* resolves. Its sinks do not yet give the reads' common mode, and the offset moves with the common mode, so its
+* decision is not used: the bracket is set 85 mV either side of where it landed, which ten more runs close to
+* 0.2 mV.
 set lo = -0.0853
 set hi = 0.0847
 set lo_known = 0
@@ -263,6 +264,7 @@ set last_split = 0
 set last_sink = 0
 set last_drop = 0
 set unresolved = 0
+set retried = 0
 set side = 0
 set last_side = 0
 set same_side = 0
@@ -272,7 +274,7 @@ let bracket = ($hi) - ($lo)
 while bracket > 0.2m
   let count = $runs + 1
   set runs = "$&count"
-  if count > 12
+  if count > 14
     break
   end
 
@@ -303,6 +305,21 @@ while bracket > 0.2m
   let centred = 10
   meas tran reached find searched when v(sae)=$levelv rise=1
   meas tran centred find centre when v(sae)=$levelv rise=1
+
+  * One search run in about 1500 of the sign-off stopped with a time step too small under the trapezoidal rule.
+  * Such a run is made once more under Gear, and the search goes on with it.
+  if reached > 9
+    set retried = 1
+    option method=gear
+    tran 10p $stopv 0 50p uic
+    let searched = v(dl) - v(dl_n)
+    let centre = (v(dl) + v(dl_n))/2
+    let reached = 10
+    let centred = 10
+    meas tran reached find searched when v(sae)=$levelv rise=1
+    meas tran centred find centre when v(sae)=$levelv rise=1
+    option method=trap
+  end
   let measured = $vddv - centred
   if reached > 9
     set failed = 1
@@ -331,39 +348,32 @@ while bracket > 0.2m
   if $runs = 1
     let far = reached - 85m
     set lo = "$&far"
-    if decision <= 0
-      let far = reached + 85m
-      set hi = "$&far"
-    end
-  end
-  * The first run's sinks do not yet give the reads' common mode, so its end of the bracket narrows the search
-  * but is not used to interpolate.
-  if decision > 0
-    if reached < ($hi)
-      set hi = "$reachedv"
-      set hi_diff = "$diffv"
-      if $runs > 1
+    let far = reached + 85m
+    set hi = "$&far"
+  else
+    if decision > 0
+      if reached < ($hi)
+        set hi = "$reachedv"
+        set hi_diff = "$diffv"
         set hi_known = 1
       end
-    end
-    set side = 1
-  else
-    if reached > ($lo)
-      set lo = "$reachedv"
-      set lo_diff = "$diffv"
-      if $runs > 1
+      set side = 1
+    else
+      if reached > ($lo)
+        set lo = "$reachedv"
+        set lo_diff = "$diffv"
         set lo_known = 1
       end
+      set side = -1
     end
-    set side = -1
+    if $side = $last_side
+      let repeated = $same_side + 1
+      set same_side = "$&repeated"
+    else
+      set same_side = 1
+    end
+    set last_side = "$side"
   end
-  if $side = $last_side
-    let repeated = $same_side + 1
-    set same_side = "$&repeated"
-  else
-    set same_side = 1
-  end
-  set last_side = "$side"
 
   * Secant corrections from this run and the one before
   let slope = (measured + $liftv)/$sinkv
@@ -411,7 +421,7 @@ else
     else
       let bracket = ($hi) - ($lo)
       if bracket > 0.2m
-        echo "error: the offset search did not close its bracket in 12 runs"
+        echo "error: the offset search did not close its bracket in 14 runs"
       else
         let offset_mv = 1000*(($lo) + ($hi))/2
         let margin_mv = $splitone - offset_mv
@@ -419,10 +429,11 @@ else
         let split_one_mv = $splitone
         let split_zero_mv = $splitzero
         let search_runs = $runs
+        let search_retried = $retried
         let read_common_mv = 1000*$readcommonv
         let search_common_mv = 1000*$commonv
         print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
-        print search_runs read_common_mv search_common_mv
+        print search_runs search_retried read_common_mv search_common_mv
       end
     end
   end

@@ -59,13 +59,13 @@ def test_negative_offset_larger_split_on_zero(tmp_path):
 
 # Unequal lines (20 and 24 fF) make equal sinks give a split of their own, about 17 mV at the reads' common mode.
 # The offset is still the split at which the decision flips, in either order of the two lines, and the bracket
-# set from where the first run lands still closes in ten runs.
+# set from where the first run lands closes in ten runs after it.
 
 @pytest.mark.parametrize("lines", ["cline=20f cline_n=24f", "cline=24f cline_n=20f"])
 def test_offset_is_the_split_with_unequal_lines(tmp_path, lines):
     figures, _ = run_control(tmp_path, f"offset=7m {lines}")
     assert figures["offset_mv"] == pytest.approx(7, abs=0.2)
-    assert figures["search_runs"] <= 10
+    assert figures["search_runs"] <= 11
 
 
 def test_search_common_mode_follows_the_reads(tmp_path):
@@ -78,21 +78,21 @@ def test_search_common_mode_follows_the_reads(tmp_path):
 
 # A lift of both lines at the end of the precharge (about 36 mV of the 40 mV asked, since the precharge holds
 # the lines through the first half of pre_n's edge), which the reads see on their high line, leaves the offset
-# where it was, the search's common mode on the reads' and the search within ten runs.
+# where it was, the search's common mode on the reads' and the search within ten runs after the first.
 
 def test_lifted_lines_keep_the_offset_and_the_run_count(tmp_path):
     figures, _ = run_control(tmp_path, "offset=-5m lift=40m")
     assert figures["offset_mv"] == pytest.approx(-5, abs=0.2)
     assert figures["read_common_mv"] > 1200 - (discharge_mv(10e-6) + discharge_mv(8e-6)) / 4 + 30
     assert figures["search_common_mv"] == pytest.approx(figures["read_common_mv"], abs=3)
-    assert figures["search_runs"] <= 10
+    assert figures["search_runs"] <= 11
 
 
 
 # The first run's sinks give 1088 mV of common mode where the later ones give the reads' 1122 mV or more, and with
 # unequal lines and a lift that shifts the split they give. An offset just below where the first run lands makes
 # that run an end of the bracket that no later run matches; interpolating towards it stalled short of the middle
-# and ran out of runs. The search now closes as usual.
+# and ran out of runs. The first run now only places the bracket, and ten runs after it close it.
 
 @pytest.mark.parametrize("params, offset", [("offset=-17m cline=20f cline_n=24f lift=40m", -17.0),
                                             ("offset=-31.9m cline=14f cline_n=16f lift=40m", -31.9)])
@@ -100,7 +100,7 @@ def test_first_run_end_does_not_stall_the_search(tmp_path, params, offset):
     figures, output = run_control(tmp_path, params)
     assert "error" not in output
     assert figures["offset_mv"] == pytest.approx(offset, abs=0.2)
-    assert figures["search_runs"] <= 10
+    assert figures["search_runs"] <= 11
 
 
 # An offset that moves by 50 mV a volt of the inputs' drop below vdd is found at the reads' common mode (1090.2 mV
