@@ -352,19 +352,31 @@ other ngspice runs beside them throughout:
 A run costs what it did, within the spread of a loaded machine. Each search run still simulates about 2 ns from the
 .ic state, and the search still makes ten decisions.
 
-#### A stalled search
+#### Failures of the search in the whole set
 
 The first whole set of sense runs with this search (`signoff sim signoff/sram.toml sense -j 5` on commit 88034b8)
 stopped one of the 90 draws it finished, ff_hot draw 4, with "the offset search did not close its bracket in 12
 runs". Its first run landed at 8.07 mV with a common mode of 1224 mV, where every later run had 1180 mV, and decided
 high. The later runs all decided low and crept up on it (7.10, 7.28, 7.37, 7.41 mV), because each was interpolated
 towards the first run's sink difference, which had given 8.07 mV only at the first run's common mode. With unequal
-lines the split that a sink difference gives moves with the sinks' mean, so the interpolation fell short of the
-middle run after run. The first run's end now narrows the bracket but is never interpolated towards, and when two
-runs in a row move the same end the next step is taken from the last run's gain. The behavioural read path with
-unequal lines and a lift reproduces the stall at an offset just below the first run's split, and the unit tests
-keep two such cases. The whole set was rerun with the fix (see Sign-off cost, Stop rate of the checkerboard
-settings, for the run).
+lines the split that a sink difference gives moves with the sinks' mean.
+
+The first fix (commit d2b5a47) kept the first run's end out of the interpolation and stepped from the last run when
+two runs in a row moved the same end. Its whole set (`signoff sim signoff/sram.toml sense -j 8`) then failed two
+draws at tt that the first set had passed:
+
+- tt draw 14: the first run landed at 7.16 mV and decided low, and every later run decided high down to 7.31 mV.
+  At the later runs' common mode (1080 against 1100 mV) the offset lay below 7.16 mV, so the first run's decision
+  was wrong for them and no later run could land below it.
+- tt draw 15: the sixth search run stopped at 0.67 ns with a time step too small under the trapezoidal rule
+  (node xbpre.net1, the first of the pre_n input buffer), so it measured nothing.
+
+So the first run now only places the bracket, 85 mV either side of where it landed, and its decision is not used;
+ten runs after it close the bracket, eleven in all, and the limit is fourteen. A search run that stops is made once
+more under Gear, and the bench prints search_retried. The behavioural read path with unequal lines and a lift
+reproduces the first stall at an offset just below the first run's split, and the unit tests keep two such cases.
+No behavioural case makes the trapezoidal rule stop, so the retry has no unit test; the whole set below is its
+check.
 
 ## Benches
 
