@@ -51,14 +51,14 @@ xbd d d_src vdd vss sg13g2_buf_2
 xbrst rst_n rst_src vdd vss sg13g2_buf_2
 
 * OFFSET SEARCH DRIVE
-* Row 15's a1 input and two current sinks that stand in for the cell. Both sinks are off in the reads. The search
-* deselects the row and sets the sinks by alter.
-vrow row_a1 0 {vdd}
-isink dl 0 pwl(0 0 1n 0)
-isink_n dl_n 0 pwl(0 0 1n 0)
+* Open during the reads; the search sets 1 kohm and the levels by alter.
+vsp search_p 0 {vdd}
+vsn search_n 0 {vdd}
+rsp search_p dl 1e12
+rsn search_n dl_n 1e12
 
 * ROW 15 DECODE AND COLUMN SELECT
-xpre row_a1 vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
+xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
 xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
@@ -155,9 +155,6 @@ xw_blb1 blb1 vss cparasitic c=0.68f $ as xw_bl1
 .ic v(xrow8.q)={vdd} v(xrow8.qb)=0 v(xrow9.q)=0 v(xrow9.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
 .ic v(xrow11.q)=0 v(xrow11.qb)={vdd} v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
 .ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
-* Bitlines and data lines precharged. The search starts from this state rather than an operating point, and a line
-* still charging from zero would couple into the floating data lines.
-.ic v(dl)={vdd} v(dl_n)={vdd} v(xcore.bl0)={vdd} v(xcore.blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 
 .control
 save v(dl) v(dl_n) v(sae) v(sa_out) v(sa_out_n) v(dout) v(wl_en) v(wl15) v(sense_start) v(sense_track_n)
@@ -173,11 +170,7 @@ meas tran split_one find split when v(sae)=$&level rise=2
 meas tran split_zero_neg find split when v(sae)=$&level rise=3
 meas tran common_one find common when v(sae)=$&level rise=2
 meas tran common_zero find common when v(sae)=$&level rise=3
-meas tran high_one find v(dl) when v(sae)=$&level rise=2
-meas tran high_zero find v(dl_n) when v(sae)=$&level rise=3
 meas tran t_sae when v(sae)=$&half rise=2
-meas tran t_level when v(sae)=$&level rise=2
-meas tran t_row when v(wl15)=$&half rise=2
 meas tran t_start when v(sense_start)=$&half rise=2
 meas tran t_wordline trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
 meas tran t_dummy trig v(sense_start) val=$&half rise=2 targ v(sense_track_n) val=$&half fall=2
@@ -203,239 +196,77 @@ let common_mode = (common_one + common_zero)/2
 let split_one_mv = 1000*split_one
 let split_zero_mv = -1000*split_zero_neg
 let search_stop = t_sae - t_start + 1.4n
+set vcm = "$&common_mode"
 set splitone = "$&split_one_mv"
 set splitzero = "$&split_zero_mv"
-set vddv = "$&vdd"
 set halfv = "$&half"
-set levelv = "$&level"
-set readcommonv = "$&common_mode"
 set stopv = "$&search_stop"
 
 * OFFSET SEARCH
-* Each run repeats the stored-1 read's timing from 0.3 ns with row 15 deselected, so the lines float on their own
-* capacitance with column 0 selected, and the two sinks discharge them from the reads' wordline time until 0.2 ns
-* after sae. The sinks' mean sets the common mode at sae_level to the reads', and their difference the split.
-* The offset is the split at sae_level at which the decision flips, measured in the runs on either side of it, so
-* the sinks' own scale and any imbalance of the two lines do not enter it.
-* alter keeps this sample's mismatch, since nothing is reloaded.
-* The stored-1 read's wl_en and sense_start edges start at 2.9 ns, the search's at 0.3 ns.
-let shift = 2.6n
-let sink_on = t_row - shift
-let sink_off = t_sae - shift + 0.2n
-let sink_up = sink_on + 50p
-let sink_down = sink_off + 50p
-let drop = vdd - common_mode
-* The edges of pre_n and the column select lift the floating lines (about 40 mV at ss_cold), which the line
-* that stays high in each read shows. The first sink is guessed from 25 fF on each line (the model bench's
-* data-line figure is 24 to 26.5 fF) and that lift; the first run then gives the discharge per unit of sink, and
-* later runs correct both by secant from the run before.
-let lift = (high_one + high_zero)/2 - vdd
-let gain = (t_level - t_row)/25f
-let sink = (drop + lift)/gain
-set liftv = "$&lift"
-set onv = "$&sink_on"
-set upv = "$&sink_up"
-set offv = "$&sink_off"
-set downv = "$&sink_down"
-set dropv = "$&drop"
-set sinkv = "$&sink"
-set gainv = "$&gain"
-alter @vwlen[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
-alter @vstart[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
-alter @vpre[pwl] = [ 0 0 0.1n 0 0.15n $&vdd ]
+* Mux closed, precharge off, 1 kohm sources hold the data lines about the reads'
+* common mode, and sense_start fires with the reads' edge at 0.3 ns; each run stops
+* about 1 ns after its sae.
+* Ten halvings of +-100 mV leave a 0.2 mV bracket. alter keeps this sample's
+* mismatch, since nothing is reloaded.
+alter @vwlen[pwl] = [ 0 0 10n 0 ]
 alter @vween[pwl] = [ 0 0 10n 0 ]
-alter @vaddr[pwl] = [ 0 0 10n 0 ]
-alter vrow dc = 0
+alter @vpre[pwl] = [ 0 0 0.1n 0 0.15n $&vdd ]
+alter @vstart[pwl] = [ 0 0 0.3n 0 0.35n $&vdd ]
+alter rsp 1k
+alter rsn 1k
 * reltol 3e-4 gave the same offset as 1e-4 at ss_cold in 30% less time.
 option reltol=3e-4
-
-* The first run aims 0.3 mV off zero, so that it never lands on zero, where a mismatch-free amplifier never
-* resolves. Its sinks do not yet give the reads' common mode, and the offset moves with the common mode, so its
-* decision is not used: the bracket is set 85 mV either side of where it landed, which ten more runs close to
-* 0.2 mV.
-set lo = -0.0853
-set hi = 0.0847
-set lo_known = 0
-set hi_known = 0
-set lo_diff = 0
-set hi_diff = 0
-set last_diff = 0
-set last_split = 0
-set last_sink = 0
-set last_drop = 0
+* The bracket is shifted by 0.3 mV so that no step lands on zero, where a
+* mismatch-free amplifier never resolves.
+set lo = -0.1003
+set hi = 0.0997
 set unresolved = 0
-set retried = 0
-set side = 0
-set last_side = 0
-set same_side = 0
-set runs = 0
-set failed = 0
-let bracket = ($hi) - ($lo)
-while bracket > 0.2m
-  let count = $runs + 1
-  set runs = "$&count"
-  if count > 14
-    break
-  end
-
-  * Sink difference for the middle of the bracket. Between two ends found after the first run it is interpolated,
-  * unless the last two runs moved the same end: an end left behind that way lets the interpolation fall short of
-  * the middle run after run, so the step is then taken from the last run.
-  let target = (($lo) + ($hi))/2
-  let diff = ($last_diff) + (target - ($last_split))/$gainv
-  if ($lo_known + $hi_known) = 2
-    if $same_side < 2
-      let diff = ($lo_diff) + (target - ($lo))*(($hi_diff) - ($lo_diff))/(($hi) - ($lo))
-    end
-  end
-  let sink_dl = $sinkv - diff/2
-  let sink_dl_n = $sinkv + diff/2
-  set diffv = "$&diff"
-  set dlv = "$&sink_dl"
-  set dlnv = "$&sink_dl_n"
-  alter @isink[pwl] = [ 0 0 $onv 0 $upv $dlv $offv $dlv $downv 0 ]
-  alter @isink_n[pwl] = [ 0 0 $onv 0 $upv $dlnv $offv $dlnv $downv 0 ]
-
-  * uic skips an operating point with gmin stepping. The circuit settles from the .ic state long before
-  * sense_start, and the cells keep their values.
+repeat 10
+  let mid = ($lo + $hi)/2
+  let top = $vcm + mid/2
+  let bottom = $vcm - mid/2
+  alter vsp dc = $&top
+  alter vsn dc = $&bottom
+  set midv = "$&mid"
+  * uic skips an operating point with gmin stepping. The circuit settles from
+  * zero long before sense_start, and the cells keep their .ic values.
   tran 10p $stopv 0 50p uic
-  let searched = v(dl) - v(dl_n)
-  let centre = (v(dl) + v(dl_n))/2
-  let reached = 10
-  let centred = 10
-  meas tran reached find searched when v(sae)=$levelv rise=1
-  meas tran centred find centre when v(sae)=$levelv rise=1
-
-  * One search run in about 1500 of the sign-off stopped with a time step too small under the trapezoidal rule.
-  * Such a run is made once more under Gear, and the search goes on with it.
-  if reached > 9
-    set retried = 1
-    option method=gear
-    tran 10p $stopv 0 50p uic
-    let searched = v(dl) - v(dl_n)
-    let centre = (v(dl) + v(dl_n))/2
-    let reached = 10
-    let centred = 10
-    meas tran reached find searched when v(sae)=$levelv rise=1
-    meas tran centred find centre when v(sae)=$levelv rise=1
-    option method=trap
-  end
-  let measured = $vddv - centred
-  if reached > 9
-    set failed = 1
-    break
-  end
-  if measured < 1m
-    set failed = 1
-    break
-  end
   let last = length(v(sa_out)) - 1
   let decision = v(sa_out)[last] - v(sa_out_n)[last]
-
-  * An input within about a millivolt of the offset leaves the latch short of a full swing by the end of the run.
-  * Its lean still gives the side, so the search goes on; more than two such runs while the bracket is wider
-  * than 2 mV mean an amplifier that does not resolve.
-  let bracket = ($hi) - ($lo)
+  let bracket = $hi - $lo
+  * An input within about a millivolt of the offset leaves the latch short of a full swing by the end
+  * of the run. Its lean still gives the side, so the halving goes on; more than two such steps while
+  * the bracket is wider than 2 mV mean an amplifier that does not resolve.
   if abs(decision) < $halfv
     if bracket > 2m
-      let slow = $unresolved + 1
-      set unresolved = "$&slow"
+      let count = $unresolved + 1
+      set unresolved = "$&count"
     end
   end
-
-  * A run whose split falls outside the bracket narrows nothing.
-  set reachedv = "$&reached"
-  if $runs = 1
-    let far = reached - 85m
-    set lo = "$&far"
-    let far = reached + 85m
-    set hi = "$&far"
+  if decision > 0
+    set hi = "$midv"
   else
-    if decision > 0
-      if reached < ($hi)
-        set hi = "$reachedv"
-        set hi_diff = "$diffv"
-        set hi_known = 1
-      end
-      set side = 1
-    else
-      if reached > ($lo)
-        set lo = "$reachedv"
-        set lo_diff = "$diffv"
-        set lo_known = 1
-      end
-      set side = -1
-    end
-    if $side = $last_side
-      let repeated = $same_side + 1
-      set same_side = "$&repeated"
-    else
-      set same_side = 1
-    end
-    set last_side = "$side"
+    set lo = "$midv"
   end
-
-  * Secant corrections from this run and the one before
-  let slope = (measured + $liftv)/$sinkv
-  if slope > 0
-    set gainv = "$&slope"
-  end
-  let sink = $sinkv + ($dropv - measured)/$gainv
-  if $runs > 1
-    let step = $sinkv - ($last_sink)
-    if abs(step) > 1n
-      let slope = (measured - ($last_drop))/step
-      if slope > 0
-        let sink = $sinkv + ($dropv - measured)/slope
-      end
-    end
-    let step = $diffv - ($last_diff)
-    if abs(step) > 1n
-      let slope = (reached - ($last_split))/step
-      if slope > 0
-        set gainv = "$&slope"
-      end
-    end
-  end
-  set last_sink = "$sinkv"
-  set last_drop = "$&measured"
-  set last_diff = "$diffv"
-  set last_split = "$reachedv"
-  set sinkv = "$&sink"
-  set commonv = "$&centred"
-  let bracket = ($hi) - ($lo)
 end
 
 * FIGURES
-* offset_mv is the dl - dl_n at sae_level at which the amplifier flips. A stored 1 reads right while its split
-* exceeds the offset, a stored 0 while its split exceeds minus the offset, so both margins are positive when the
-* read is safe.
-if $failed = 1
-  echo "error: an offset-search run did not reach sae_level or did not discharge the data lines"
+* offset_mv is the dl - dl_n at which the amplifier flips. A stored 1 reads
+* right while its split exceeds the offset, a stored 0 while its split exceeds
+* minus the offset, so both margins are positive when the read is safe.
+let offset = ($lo + $hi)/2
+if $unresolved > 2
+  echo "error: the sense amplifier did not resolve in the offset search"
 else
-  if $unresolved > 2
-    echo "error: the sense amplifier did not resolve in the offset search"
+  if abs(offset) > 99m
+    echo "error: the offset lies outside the search range"
   else
-    if ($lo_known + $hi_known) < 2
-      echo "error: the offset lies outside the search range"
-    else
-      let bracket = ($hi) - ($lo)
-      if bracket > 0.2m
-        echo "error: the offset search did not close its bracket in 14 runs"
-      else
-        let offset_mv = 1000*(($lo) + ($hi))/2
-        let margin_mv = $splitone - offset_mv
-        let margin_zero_mv = $splitzero + offset_mv
-        let split_one_mv = $splitone
-        let split_zero_mv = $splitzero
-        let search_runs = $runs
-        let search_retried = $retried
-        let read_common_mv = 1000*$readcommonv
-        let search_common_mv = 1000*$commonv
-        print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
-        print search_runs search_retried read_common_mv search_common_mv
-      end
-    end
+    let offset_mv = 1000*offset
+    let margin_mv = $splitone - offset_mv
+    let margin_zero_mv = $splitzero + offset_mv
+    let split_one_mv = $splitone
+    let split_zero_mv = $splitzero
+    print split_one_mv split_zero_mv offset_mv margin_mv margin_zero_mv
   end
 end
 .endc

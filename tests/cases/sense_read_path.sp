@@ -1,6 +1,6 @@
 * Behavioural read path for the sense bench's control block, with the bench's own
 * source and net names. Test input only: every element here is ideal.
-.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0 cline=20f cline_n=20f lift=0 offset_cm=0
+.param vdd=1.2 offset=7m ione=10u izero=8u resolve=1 fire=1 band=0
 .csparam vsupply={vdd}
 
 vsup vdd 0 {vdd}
@@ -11,48 +11,34 @@ vpre pre_n 0 pwl(0 0 0.1n 0 0.15n {vdd} 1.7n {vdd} 1.75n 0 2.7n 0 2.75n {vdd} 4.
 vwlen wl_en 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.5n {vdd} 1.55n 0 2.9n 0 2.95n {vdd} 4.6n {vdd} 4.65n 0 11.0n 0 11.05n {vdd})
 vstart sense_start 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.5n {vdd} 1.55n 0 2.9n 0 2.95n {vdd} 4.6n {vdd} 4.65n 0 11.0n 0 11.05n {vdd})
 vween we_en 0 0
-vaddr a0 0 pwl(0 0 1n 0)
-vrow row_a1 0 {vdd}
 vdout dout 0 pwl(0 0 3.8n 0 3.85n {vdd} 12.0n {vdd} 12.05n 0)
 
 * TIMING
-* sae rises 0.5 ns after wl_en, so at half supply a read has discharged for 0.5 ns, and at sae_level for
-* sae_level/vdd of the 50 ps edge less. The first sae stays high past the end of each offset-search run.
+* sae rises 0.5 ns after wl_en, so a read discharges for exactly 0.5 ns. The first sae stays high
+* past the end of each offset-search run.
 vsae sae 0 pwl(0 0 0.8n 0 0.85n {vdd*fire} 2.0n {vdd*fire} 2.05n 0 3.4n 0 3.45n {vdd*fire} 4.6n {vdd*fire} 4.65n 0
 + 11.5n 0 11.55n {vdd*fire})
 btrack sense_track_n 0 v={vdd}-v(sense_start)
-bwl wl15 0 v=v(wl_en)*(v(row_a1) > {vdd/2})
+bwl wl15 0 v=v(wl_en)
 
 * DATA LINES
-* cline and cline_n, precharged through 1 kohm while pre_n is low. The stored 1 discharges dl_n, and both
-* stored 0 reads discharge dl, from the wordline's 50% point.
-cdl dl 0 {cline}
-cdl_n dl_n 0 {cline_n}
+* 20 fF each, precharged through 1 kohm while pre_n is low. The stored 1 discharges
+* dl_n, and both stored 0 reads discharge dl.
+cdl dl 0 20f
+cdl_n dl_n 0 20f
 bpre vdd dl i=(v(pre_n) < {vdd/2})*(v(vdd) - v(dl))/1k
 bpre_n vdd dl_n i=(v(pre_n) < {vdd/2})*(v(vdd) - v(dl_n))/1k
 bone dl_n 0 i={ione}*(v(wl15) > {vdd/2})*(time > 2.5n)*(time < 5n)
 bzero dl 0 i={izero}*(v(wl15) > {vdd/2})*((time < 2n) + (time > 10n))
-* pre_n's rising edge lifts both floating lines by lift, as the precharge and column-select edges do in the macro.
-blift 0 dl i={lift*cline/vdd}*ddt(v(pre_n))*(ddt(v(pre_n)) > 0)
-blift_n 0 dl_n i={lift*cline_n/vdd}*ddt(v(pre_n))*(ddt(v(pre_n)) > 0)
 
 * SEARCH DRIVE
-isink dl 0 pwl(0 0 1n 0)
-isink_n dl_n 0 pwl(0 0 1n 0)
+vsp search_p 0 {vdd}
+vsn search_n 0 {vdd}
+rsp search_p dl 1e12
+rsn search_n dl_n 1e12
 
 * COMPARATOR
-* Decides the split held from the moment sae passes sae_level against a fixed offset while sae is high. An input
-* within band of the offset leaves the outputs at 0.3 vdd, a slow decision that still leans the right way.
-bsplit split_now 0 v=v(dl) - v(dl_n)
-btrackhold tracking 0 v=(v(sae) < {sae_level})
-shold split_now held tracking 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
-chold held 0 1p
-* offset_cm moves the offset with the held common mode's drop below vdd, as a latch's offset moves with its inputs'
-* level.
-bcommon common_now 0 v=(v(dl) + v(dl_n))/2
-scommon common_now common_held tracking 0 hold
-ccommon common_held 0 1p
-bflip flip 0 v={offset} + {offset_cm}*({vdd} - v(common_held))
-bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) > v(flip))*(1 - 0.7*(abs(v(held) - v(flip)) < {band}))
-bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(held) <= v(flip))*(1 - 0.7*(abs(v(held) - v(flip)) < {band}))
+* Decides dl - dl_n against a fixed offset while sae is high. An input within band of the offset
+* leaves the outputs at 0.3 vdd, a slow decision that still leans the right way.
+bout sa_out 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) > {offset})*(1 - 0.7*(abs(v(dl) - v(dl_n) - {offset}) < {band}))
+bout_n sa_out_n 0 v={vdd*resolve}*(v(sae) > {vdd/2})*(v(dl) - v(dl_n) <= {offset})*(1 - 0.7*(abs(v(dl) - v(dl_n) - {offset}) < {band}))
