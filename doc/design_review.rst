@@ -209,8 +209,10 @@ The last column names the runs made since, all from the commit that drew the cor
      - The split taken where sae reaches 0.25 V, below the tail's threshold at every corner, in
        the read, sense and model benches; the offset found on the floating lines with the same
        sae edge, as the split at that level where the decision flips.
-     - Rows sense_margin and sense_margin_zero, order_split_ready and the sense bench's agreement
-       with the read bench at ss_cold (design notes, Split level and offset search).
+     - The split at 0.25 V: rows sense_margin and sense_margin_zero, order_split_ready and the
+       sense bench's agreement with the read bench at ss_cold (design notes, Split level and offset
+       search). The offset on the floating lines is open: the search built for it failed two of the
+       151 sign-off draws, and the bench keeps the 1 kOhm search (open list, offset_under_read_load).
    * - E6
      - A held-out sequence at fs_hot stopped under the checkerboard settings that carried the
        eleven sign-off runs, so those runs do not show the settings sound.

@@ -215,10 +215,15 @@ and half supply: 36 ps at tt, 43 ps at ss_cold and 31 ps at ff_hot. Without mism
 0.0953 ns, against 0.1265 ns at 50% in the same run. The delay-chain fault, caught on that row at -0.015 ns at 50%,
 should read about 30 ps lower at 0.25 V. The faulted copy was not run.
 
-#### Offset search
+#### Offset search on floating lines (tried, not kept)
 
-The search used to hold dl and dl_n with 1 kOhm sources and the mux closed. A read never has that: the amplifier's
-inputs saw a stiff source in place of the lines' own capacitance, and the latch's kickback through the isolation
+The bench searches the offset with 1 kOhm sources on dl and dl_n and the mux closed, about the reads' common mode at
+sae 0.25 V. A search on floating lines was built and run on the whole set of sign-off draws, and it failed two of
+them in each form tried (Failures of the search in the whole set, below), so the bench keeps the 1 kOhm search and
+the offset under the reads' own load stays open. This subsection records the method and its figures.
+
+The 1 kOhm search holds dl and dl_n with stiff sources and the mux closed. A read never has that: the amplifier's
+inputs see a stiff source in place of the lines' own capacitance, and the latch's kickback through the isolation
 devices moved nothing. Each search run now repeats the stored-1 read from 0.3 ns:
 
 - a1 of the predecoder is low (source vrow), so row 15 is not selected and no cell discharges the lines, while
@@ -371,12 +376,24 @@ draws at tt that the first set had passed:
 - tt draw 15: the sixth search run stopped at 0.67 ns with a time step too small under the trapezoidal rule
   (node xbpre.net1, the first of the pre_n input buffer), so it measured nothing.
 
-So the first run now only places the bracket, 85 mV either side of where it landed, and its decision is not used;
-ten runs after it close the bracket, eleven in all, and the limit is fourteen. A search run that stops is made once
-more under Gear, and the bench prints search_retried. The behavioural read path with unequal lines and a lift
-reproduces the first stall at an offset just below the first run's split, and the unit tests keep two such cases.
-No behavioural case makes the trapezoidal rule stop, so the retry has no unit test; the whole set below is its
-check.
+The second fix (commit b0ca8ff) let the first run only place the bracket, 85 mV either side of where
+it landed, with eleven runs in all and fourteen at most, and made a search run that stopped once more under Gear.
+Its whole set (`signoff sim signoff/sram.toml sense -j 8`) gave 150 of 151 runs, with eleven search runs in 149 of
+them and twelve in one, but ff_hot draw 4 stopped in its sixth search run at 0.574 ns with a time step of 6e-23 s,
+under the trapezoidal rule and again at the same instant under Gear. That instant lies 1.7 ps after the sinks start
+to rise, so the cause is likely in the sinks' setting for that run rather than in the integration, but it was not
+found. signoff also voids a run whose log shows a stopped analysis even where a retry goes on, so a retry can't
+serve. On a copy with the delay-chain fault the floating-line search failed as well: sae passed 0.25 V so soon after
+the wordline that the sinks could not pull the lifted lines below vdd, and the check on that voided the run, so the
+fault's row had no value. With that check removed (a copy of commit 9647024 with the fault's patch, `signoff sim
+signoff/sram.toml sense --corner ff_hot --samples 0`) the faulted copy gave -0.040 ns and its search closed in 13
+runs.
+
+The time for a third form and a whole set to try it was not there, so the bench went back to the 1 kOhm search with
+the split and split-ready at sae 0.25 V (commit 5d3a09c). That search ran every sign-off draw in every recorded
+sign-off run. The offset found on the floating lines moved by 0.2 to 1.0 mV against it in the four draws of the
+table above, small beside margins of about 200 mV, but the offset under the reads' own load is not what the bench
+reports, and that stays on the open list.
 
 ## Benches
 
