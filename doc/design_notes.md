@@ -213,7 +213,9 @@ The split-ready interval (rows order_split_ready and order_split_ready_sense_ff_
 the interval ends at the instant of the split that the margin uses. It loses the part of sae's edge between 0.25 V
 and half supply: 36 ps at tt, 43 ps at ss_cold and 31 ps at ff_hot. Without mismatch at ff_hot the sense bench gives
 0.0953 ns, against 0.1265 ns at 50% in the same run. The delay-chain fault, caught on that row at -0.015 ns at 50%,
-should read about 30 ps lower at 0.25 V. The faulted copy was not run.
+reads -0.0402 ns at 0.25 V, 135 ps below the clean 0.0953 ns (a copy of commit 5d3a09c with the fault's patch,
+`signoff sim signoff/sram.toml sense --corner ff_hot --samples 0`; the same command on 5d3a09c itself gave 0.0953
+ns, and at ss_cold a split of 240.05 mV, 1.75 mV from the read bench's 238.30 mV).
 
 #### Offset search on floating lines (tried, not kept)
 
