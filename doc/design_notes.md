@@ -1280,6 +1280,35 @@ its .option line. No whole `.ci/run` has been made with it: the one run this ses
 above, and a run on this machine with the deck before it would have outlasted the session. We estimate eight such
 runs at once at about 35 minutes each here, so the two waves of the checkerboard at about 70 minutes in place of 160.
 
+### Stop rate of the checkerboard settings
+
+A whole-macro sequence outside the sign-off, which writes and reads every word several times, stopped under these
+settings at fs_hot with a mismatch draw, at 451.44 ns inside a step window, while the same draw at trtol 7 ran on. So
+the eleven sign-off runs show that the settings carry those eleven, not that they are sound. We ran ten further
+checkerboard draws with a seed the sign-off does not use, two at each corner, and the nominal tt run beside them
+(`signoff sim signoff/sram.toml checkerboard --samples 2 --seed 11 -j 6` on commit f84898e; the checkerboard deck,
+its stimulus and every circuit it includes are the same on main since). Six ran at once with five to seven other
+simulations beside them, then the other five with up to thirteen.
+
+| run | bits correct | outputs moved in writes | slowest access | wall time |
+|---|---|---|---|---|
+| tt | 512 | 0 | 1.3016 ns | 47 min |
+| tt draw 110001 | 512 | 0 | 1.2869 ns | 46 min |
+| tt draw 110002 | 512 | 0 | 1.2860 ns | 48 min |
+| ss_cold draw 110001 | 512 | 0 | 2.0242 ns | 47 min |
+| ss_cold draw 110002 | 512 | 0 | 2.0251 ns | 48 min |
+| ff_hot draw 110001 | 512 | 0 | 0.9372 ns | 48 min |
+| ff_hot draw 110002 | 512 | 0 | 0.9346 ns | 84 min |
+| sf_cold draw 110001 | 512 | 0 | 1.6136 ns | 85 min |
+| sf_cold draw 110002 | 512 | 0 | 1.6125 ns | 86 min |
+| fs_hot draw 110001 | 512 | 0 | 1.6439 ns | 84 min |
+| fs_hot draw 110002 | 512 | 0 | 1.6477 ns | 83 min |
+
+None of the ten draws stopped, and every one read 512 bits with no output moving in a write. With the eleven
+sign-off runs that makes no stop in 21 checkerboard runs on these settings. The sequence that did stop is not part
+of the project, so that stop was not reproduced here, and ten draws bound a stop rate only loosely; a change that
+moves sae or the controller needs the same runs again, as the controller as the flow delivers it will.
+
 ## Real-number model
 
 The model (rtl/sram32x8_model.sv) contains the real sequencer, rtl/sram_ctrl.sv unchanged, and drives a
