@@ -361,7 +361,7 @@ A run costs what it did, within the spread of a loaded machine. Each search run 
 
 #### Failures of the search in the whole set
 
-The first whole set of sense runs with this search (`signoff sim signoff/sram.toml sense -j 5` on commit 88034b8)
+The first whole set of sense runs with this search (`signoff sim signoff/sram.toml sense -j 5`, with the sense deck of commit 180b1fc)
 stopped one of the 90 draws it finished, ff_hot draw 4, with "the offset search did not close its bracket in 12
 runs". Its first run landed at 8.07 mV with a common mode of 1224 mV, where every later run had 1180 mV, and decided
 high. The later runs all decided low and crept up on it (7.10, 7.28, 7.37, 7.41 mV), because each was interpolated
