@@ -168,8 +168,8 @@ let split = v(dl) - v(dl_n)
 let common = (v(dl) + v(dl_n))/2
 meas tran split_one find split when v(sae)=$&level rise=2
 meas tran split_zero_neg find split when v(sae)=$&level rise=3
-meas tran common_one find common when v(sae)=$&level rise=2
-meas tran common_zero find common when v(sae)=$&level rise=3
+meas tran common_one find common when v(sae)=$&half rise=2
+meas tran common_zero find common when v(sae)=$&half rise=3
 meas tran t_sae when v(sae)=$&half rise=2
 meas tran t_start when v(sense_start)=$&half rise=2
 meas tran t_wordline trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
@@ -192,6 +192,9 @@ let latch_one_ns = 1e9*t_dout_one
 let latch_zero_ns = 1e9*t_dout_zero
 let dout_held_v = dout_held
 print wordline_ns dummy_ns chain_ns wl_en_to_sae_ns split_ready_ns sa_ns latch_one_ns latch_zero_ns dout_held_v
+* The search holds the lines about the reads' common mode at sae's 50% point. At the 0.25 V level the search's
+* inputs moved, and two of the 150 sign-off draws stopped in a search run with a time step too small as the latch
+* regenerated under the trapezoidal rule.
 let common_mode = (common_one + common_zero)/2
 let split_one_mv = 1000*split_one
 let split_zero_mv = -1000*split_zero_neg
