@@ -47,10 +47,14 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 7d3bb90 on 2026-12-26 (`signoff run`
-on `signoff/sram_core.toml` and `signoff/sram.toml`). Both configurations ended SIGNOFF PASS: every row was met and
-every planted fault caught, the checkerboard rows in all eleven runs among them. The run took 168.1 minutes of wall
-time on its 8-core machine, past CI's 120 minutes (CPU table below). Macro figures come from the whole macro with
+Every figure below comes from the `.ci/run` of commit eb50aee in a clean clone on 2026-12-27 (`signoff run` on
+`signoff/sram_core.toml` and `signoff/sram.toml`), except the two sense rows, whose figures come from the whole set of
+sense runs on commit b3f0f72 (`signoff sim signoff/sram.toml sense`). In that `.ci/run` sram_core ended SIGNOFF
+PASS and the macro SIGNOFF FAIL: every other row was met and every planted fault caught, but two of the 150 sense
+draws stopped in an offset-search run with a time step too small, after the search's common mode had moved with the
+split level. The search is back on its earlier common mode in b3f0f72, and its whole set ran every draw (design
+notes, Failures of the search in the whole set). No whole `.ci/run` has been made on that commit. The run took
+107.4 minutes of wall time on its 8-core machine (CPU table below). Macro figures come from the whole macro with
 sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at
 the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
 sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
@@ -63,9 +67,10 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | read access, clock edge to valid data | at most 5.0 ns | 2.02 ns (tt 1.29, sf_cold 1.61, fs_hot 1.65, ff_hot 0.93) | ss_cold | extracted core | met |
 | write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.69 ns (tt 0.49) | ss_cold | extracted core | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
-| split at sense enable minus offset, 3 sigma, stored 1 | at least 50 mV | 225.9 mV (30 draws a corner) | ss_cold | extracted core | met |
-| the same, stored 0 | at least 50 mV | 190.7 mV (30 draws a corner) | ss_cold | extracted core | met |
+| split at sense enable (sae at 0.25 V) minus offset, 3 sigma, stored 1 | at least 50 mV | 174.6 mV (30 draws a corner) | ss_cold | extracted core | met |
+| the same, stored 0 | at least 50 mV | 140.3 mV (30 draws a corner) | ss_cold | extracted core | met |
 | read energy per access, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | met |
+| write energy per access, 100 MHz, every cell written flipping (not specified) | | 2.42 pJ | tt | extracted core | printed |
 | standby leakage | at most 2 uA | 1.28 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
 | model access time against transistors | within 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); ss_cold 0.94% (1.999 against 2.018 ns) | tt | model against the macro with the extracted core | met |
@@ -77,10 +82,11 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
 "Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
 bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.50 ns, wl_en to wordline 0.25 ns,
-wordline to sae 0.24 ns and sae to dout 0.30 ns, and the splits at sae are 379 mV (stored 1) and 349 mV (stored 0).
-The five order-of-events intervals stay positive at every corner. Their smallest values, all at ff_hot, are 0.20 ns
-(precharge off), 0.18 ns (address settled), 0.10 ns (split ready), 0.21 ns (write data settled) and 0.62 ns
-(precharge on).
+wordline to sae 0.24 ns and sae to dout 0.30 ns. The splits are taken where sae reaches 0.25 V, below the sense
+tail's threshold at every corner, so that they hold only what the cell has discharged: 302 mV (stored 1) and
+272 mV (stored 0) at tt, 238 and 211 mV at ss_cold. The five order-of-events intervals stay positive at every
+corner. Their smallest values, all at ff_hot, are 0.20 ns (precharge off), 0.18 ns (address settled), 0.07 ns
+(split ready, to sae at 0.25 V), 0.21 ns (write data settled) and 0.62 ns (precharge on).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
@@ -128,45 +134,37 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each run was read from the run folders of the `.ci/run` of commit 7d3bb90 (2026-12-26, 8 cores, all
+The CPU time of each run was read from the run folders of the `.ci/run` of commit eb50aee (2026-12-27, 8 cores, all
 busy). Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a
 command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
-subcircuits flattened. The last row names the run of 2026-12-25 on a faster 8-core machine, for comparison.
+subcircuits flattened, as counted for the run of commit 7d3bb90.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard, Gear | 3102 | 11 | 78.6 to 87.2 min | 921.1 |
-| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 1.15 to 1.93 min | 224.9 |
-| sram | read | 3102 | 5 | 7.0 to 7.4 min | 35.4 |
-| sram | write | 3102 | 5 | 3.8 to 4.7 min | 20.6 |
-| sram | energy | 3102 | 1 | 6.1 min | 6.1 |
-| sram | standby | 3102 | 1 | 1.8 min | 1.8 |
-| sram | model (block runs, Icarus, whole-macro read) | | 2 | 6.3 to 6.4 min | 12.6 |
-| sram | flow | | 1 | 1.1 min of wall time on 2 threads | not read (at most 2.2) |
+| sram | checkerboard, Gear at trtol 30 with step windows | 3102 | 11 | 43.9 to 48.2 min | 511.0 |
+| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 0.9 to 2.0 min | 195.9 |
+| sram | read | 3102 | 5 | 6.4 to 6.7 min | 32.5 |
+| sram | write | 3102 | 5 | 3.8 to 4.2 min | 19.9 |
+| sram | energy (six reads and six writes) | 3102 | 1 | 8.7 min | 8.7 |
+| sram | standby | 3102 | 1 | 1.4 min | 1.4 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 5.4 to 5.6 min | 11.0 |
+| sram | flow | | 1 | 1.0 min of wall time on 2 threads | not read (at most 2.0) |
 | sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
-| sram | rnm | 12 | 150 | under 1 s | 1.1 |
-| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 1 s | 1.0 |
+| sram | rnm | 12 | 150 | under 2 s | 1.9 |
+| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 2 s | 2.0 |
 | sram | fault delay_chain_two_stages (sense at ff_hot) | 953 | 1 | 1.1 min | 1.1 |
 | sram | fault pre_n_without_clk_late (logic) | | 1 | under 1 s | 0.0 |
-| sram_core | core_write | 457 | 5 | 49 to 54 s | 4.3 |
-| sram_core | DRC, LVS, extraction and the two layout faults | | | about 5 min of wall time | not read |
-| sram | checkerboard, Gear, the run of 2026-12-25 on a faster machine | 3102 | 11 | 48.8 to 52.6 min | 555.6 |
+| sram_core | core_write | 457 | 5 | 32 to 44 s | 3.3 |
+| sram_core | DRC, LVS, extraction and the two layout faults | | | about 4 min of wall time | not read |
 
-Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 1225.6 CPU minutes (user and
-system time of the whole run) in 168.1 minutes of wall time, against a budget of 600 CPU minutes and 100 minutes, and
-past CI's 120 minutes, so the budget stays on the open list. The checkerboard alone takes three quarters of it. Its 11
-runs on 8 cores set the wall time: 8 run at once, then the last 3 beside everything else. On the faster machine of
-the run of 2026-12-25 the same Gear checkerboard runs took 49 to 53 minutes each, and that run 740.5 CPU minutes in
-104.4 minutes. `make test` builds the views and the layout side by side and runs the unit tests, the rule check and
-the core's sign-off beside the macro's, so that only about 3 minutes pass before the macro's sign-off starts. The
-trapezoidal rule would cut the checkerboard by about a third and Gear at a safety factor (trtol) of 30 by half, but
-both stopped runs with a time step too small, with a 1 nS or a 0.01 fF shunt on every node too. The node each stop
-names is only the first of sram_ctrl in ngspice's numbering; where watched, the Newton iterates had turned to NaN,
-and every stop came as the sense amplifiers fired. The checkerboard deck now runs Gear at trtol 30 with a breakpoint
-every 0.1 ns from 0.7 to 2.0 ns after each rising edge: its eleven runs, made outside CI on the machine above,
-read 512 bits each with no output moving, in 350 CPU minutes together against 921 (design notes, Sign-off cost,
-Sixth attempt). No whole `.ci/run` has been made with that deck yet, so the table above still shows the Gear runs at
-trtol 7. A machine with two cores cannot run the sign-off within CI's 120 minutes.
+Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 790.6 CPU minutes (user and
+system time of the whole run) in 107.4 minutes of wall time, against a budget of 600 CPU minutes and 100 minutes, so
+the budget stays on the open list; CI's limit is 120 minutes. The checkerboard takes two thirds of it. Its 11 runs
+on 8 cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The
+checkerboard deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.7 to 2.0 ns after each rising edge;
+with those settings the eleven sign-off runs and ten further draws with another seed ran to the end with every bit
+right (design notes, Sign-off cost, Stop rate of the checkerboard settings). A machine with two cores cannot run the
+sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 

@@ -67,8 +67,9 @@ loaded with 5 fF of wire and the input of a kit delay gate (sg13g2_dlygate4sd3_1
 pin of a sg13g2_dfrbp_1 (1.55 fF).
 
 Within a read, pre_n rises to end the precharge, wl_en rises once the registered address has settled, the wordline
-and the column mux open, and sae fires the sense amplifiers after the delay chain. sae also closes the wordline and
-the mux. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
+and the column mux open, and sae fires the sense amplifiers after the delay chain. sae also ends the wordline and
+the mux, through the done register of the control logic and the decoder, about 0.55 ns after sae at tt, so the
+bitlines of the row read swing close to rail to rail. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
 are precharged during the low phase. A write opens the wordline and mux until clk falls, and we_en rises after the
 column select and the write data.
 
@@ -83,29 +84,31 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 |---|---|---|---|
 | pre_n rises before the first wordline or column select | 0.20 ns | ff_hot | at least 0 |
 | last predecoder input settles before wl_en rises | 0.18 ns | ff_hot | at least 0 |
-| split at the sense amplifier reaches 110 mV before sae rises | 0.10 ns | ff_hot | at least 0 |
+| split at the sense amplifier reaches 110 mV before sae reaches 0.25 V | 0.07 ns | ff_hot | at least 0 |
 | write data and column select settle before we_en rises | 0.21 ns | ff_hot | at least 0 |
 | last wordline and column select fall before pre_n falls | 0.62 ns | ff_hot | at least 0 |
 
 ## Results
 
-Every figure comes from one whole sign-off run, the `.ci/run` of commit 7d3bb90 in a clean clone on 2026-12-26,
-with the run folders under build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone). Both
-configurations ended SIGNOFF PASS, with every row and planted fault met or caught. The checkerboard ran on Gear and
-the sense bench on the trapezoidal rule, as the decks are now. The run took 168.1 minutes of wall time on an 8-core
-machine slower than that of the earlier runs, past CI's 120 minutes (Sign-off cost below). The plots are drawn from
-this run by `make plots`. "Extracted core" means the whole macro with sram_core extracted from its layout
+Every figure comes from the `.ci/run` of commit eb50aee in a clean clone on 2026-12-27, with the run folders under
+build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone), except the two sense rows, which
+come from the whole set of sense runs on commit b3f0f72 (`signoff sim signoff/sram.toml sense`, run folders under
+build/runs/sense_final). In that `.ci/run` sram_core ended SIGNOFF PASS and every row of the macro was met and every
+planted fault caught, except that two of the 150 sense draws stopped in an offset-search run; the sense bench was
+mended in b3f0f72 (Open items). The run took 107.4 minutes of wall time on an 8-core machine. The plots are drawn
+from these runs by `make plots`. "Extracted core" means the whole macro with sram_core extracted from its layout
 (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch. The
 signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind models,
-but every macro deck of this run includes the extracted sram_core.
+but every macro deck of this run includes the extracted sram_core. The split at sense enable is taken where sae
+reaches 0.25 V, below the sense tail's threshold at every corner.
 
 | row of the specification | limit | figure | worst corner | source | bench, folder under build/signoff/sram | status |
 |---|---|---|---|---|---|---|
 | read access, clock edge to valid data, every corner | at most 5.0 ns | 2.02 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
 | write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.69 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
 | read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm, spec/rnm/fs_hot_sample_* | met |
-| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 225.9 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
-| the same, stored 0 | at least 50 mV | 190.7 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 174.6 mV | ss_cold | extracted core (30 samples) | sense, build/runs/sense_final, spec/sense/ss_cold_sample_* | met |
+| the same, stored 0 | at least 50 mV | 140.3 mV | ss_cold | extracted core (30 samples) | sense, build/runs/sense_final, spec/sense/ss_cold_sample_* | met |
 | read energy per access, typical, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | energy, spec/energy/tt | met |
 | standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.28 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
 | model access time within 10% of transistors, tt and slow corner | at most 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); 0.94% at ss_cold | tt | model against the macro with the extracted core | model, spec/model/tt and ss_cold | met |
@@ -127,10 +130,10 @@ The project adds rows for the function of the whole macro and for the order of e
 | sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.245 ns slow, 0.122 ns fast | | routed sram_ctrl, OpenSTA | flow, spec/flow/tt | met |
 
 The model reads as its equations: read access is the sum of clk to wl_en, wl_en to wordline, wordline to sae and sae
-to dout, and the split at sae is the cell read current times the time the wordline is on before sae, over the
-data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. At tt it
-gives 0.493, 0.249, 0.234 and 0.298 ns for the four stages and a split of 367 mV, against 377 mV in the read-path
-block run.
+to dout, and the split is the cell read current times the time the wordline is on before sae reaches 0.25 V, over
+the data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. At tt it
+gives 0.493, 0.249, 0.234 and 0.298 ns for the four stages and a split of 301 mV, against 302 mV in the read-path
+block run (`signoff sim signoff/sram.toml model --corner tt` on commit 88034b8).
 
 ### Corner table
 
@@ -141,20 +144,22 @@ from a run folder.
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | read access, clk to dout (ns) | 1.29 | 2.02 | 0.93 | 1.61 | 1.65 |
-| split at sae, address 30, stored 1 / 0 (mV) | 379 / 349 | 293 / 264 | 443 / 412 | 294 / 267 | 380 / 353 |
+| split at sae, address 30, stored 1 / 0 (mV) | 302 / 272 | 238 / 211 | 349 / 319 | 240 / 213 | 310 / 283 |
 | write, wordline to cell flip (ns) | 0.49 | 0.69 | 0.40 | 0.59 | 0.61 |
 | read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
-| split minus offset, 3 sigma, stored 1 / 0 (mV) | 311.3 / 272.2 | 225.9 / 190.7 | 375.4 / 337.8 | 226.1 / 193.0 | 313.2 / 281.0 |
+| split minus offset, 3 sigma, stored 1 / 0 (mV) | 239.9 / 202.2 | 174.6 / 140.3 | 290.9 / 253.6 | 177.7 / 146.1 | 249.3 / 216.0 |
 | read energy per access (pJ) | 2.34 | not run | not run | not run | not run |
+| write energy per access (pJ) | 2.42 | not run | not run | not run | not run |
 | standby current (uA) | not run | not run | 1.28 | not run | not run |
 | checkerboard bits correct, least of 2 draws | 512 | 512 | 512 | 512 | 512 |
-| checkerboard slowest access, 2 draws (ns) | 1.30 | 2.05 | 0.94 | 1.63 | 1.67 |
+| checkerboard slowest access, 2 draws (ns) | 1.31 | 2.06 | 0.95 | 1.65 | 1.69 |
 
 The read access row is judged on the read bench without mismatch. The checkerboard's mismatch draws read slightly
-slower (2.05 ns at ss_cold), which is still far inside the 5.0 ns limit but just above the 2.02 ns of the row.
+slower (2.06 ns at ss_cold), which is still far inside the 5.0 ns limit but just above the 2.02 ns of the row.
 
 Read energy at tt splits into 1.47 pJ in the periphery, 0.87 pJ in the control logic and less than 0.001 pJ from the
-array supply. Standby current at ff_hot splits into 0.72 uA in the periphery, 0.33 uA in the control logic and
+array supply. A write in which every cell written flips takes 2.42 pJ at tt: 1.43 pJ in the periphery, 0.92 pJ in
+the control logic and 0.07 pJ from the array supply. Standby current at ff_hot splits into 0.72 uA in the periphery, 0.33 uA in the control logic and
 0.23 uA in the array, and the smallest storage-node difference over the array stays at 1320 mV.
 
 ![Read access by stage at every corner](access_corners.png)
@@ -200,38 +205,38 @@ macro is not known.
 ## Simulation cost
 
 The README gives the CPU time of each bench, configuration and fault, read from the run folders of the `.ci/run` of
-commit 7d3bb90. That run took 1225.6 CPU minutes (user and system time of the whole run) in 168.1 minutes on 8
-cores, with the checkerboard on Gear. The machine ran the same Gear checkerboard decks in 78.6 to 87.2 minutes each,
-against 48.8 to 52.6 minutes in the run of 2026-12-25 on another 8-core machine, which took 740.5 CPU minutes in
-104.4 minutes before the model, flow, logic and two faults were added. The budget is 600 CPU minutes and 100
-minutes, and CI stops at 120 minutes, so on a machine like that of this run the sign-off does not end within CI's
-time. A machine with two cores cannot run it within 120 minutes either.
+commit eb50aee. That run took 790.6 CPU minutes (user and system time of the whole run) in 107.4 minutes on 8 cores,
+with the checkerboard on Gear at trtol 30 with step windows, 43.9 to 48.2 minutes a run. The budget is 600 CPU
+minutes and 100 minutes, and CI stops at 120 minutes, so the sign-off ends within CI's time on such a machine but
+outside the budget. A machine with two cores cannot run it within 120 minutes.
 
 ## Open items
 
-The whole run whose figures this sheet gives ended SIGNOFF PASS for both configurations, but took longer than CI
-allows on that machine. The open list holds:
+In the whole run whose figures this sheet gives, the drawn core ended SIGNOFF PASS and the macro SIGNOFF FAIL, on two
+sense draws (tt draw 5 and sf_cold draw 26) whose offset search stopped with a time step too small after the
+search's common mode had moved with the split level. The search holds its earlier common mode again in commit
+b3f0f72, whose whole set of sense runs gave a value in every draw; no whole `.ci/run` has been made on that commit.
+The open list holds:
 
 - **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
   Five attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
   trapezoidal rule, is taken and cuts a run's CPU by 21 to 29% under the same load, which still leaves the aim out
-  of reach. In the run above the 151 sense runs took 1.15 to 1.93 minutes each with every core busy.
-- **CPU budget.** With the checkerboard on Gear the sign-off took 1225.6 CPU minutes and 168.1 minutes on the 8
-  cores of the run above, and 740.5 and 104.4 on a faster machine. The trapezoidal rule would cut the checkerboard by
-  about a third, but it stopped two runs with a time step too small, with a 1 nS shunt from every node to ground it
-  still stopped one (tt draw 2, at 1181 ns), and with the o21ai's inputs exchanged it stopped sooner. Gear with the
-  truncation-error safety factor raised from 7 to 30 halved the Newton iterations but stopped three of eleven runs,
-  and with a 0.01 fF shunt on every node still one. The node each stop names is only the first of sram_ctrl in
-  ngspice's numbering; where watched, the Newton iterates had turned to NaN, and every stop came as the sense
-  amplifiers fired. With a breakpoint every 0.1 ns across that firing, Gear at trtol 30 ran all eleven checkerboard
-  runs outside CI with every bit right and no output moving, in 350 CPU minutes against 921, and the checkerboard
-  deck now uses it; no whole sign-off run has been made with it yet, so the figures above come from the run of
-  commit 7d3bb90 (design notes, Sign-off cost, Sixth attempt).
+  of reach. In the run above the 151 sense runs took 0.9 to 2.0 minutes each with every core busy.
+- **CPU budget.** The run above took 790.6 CPU minutes and 107.4 minutes against 600 and 100. The checkerboard
+  takes two thirds of it. Six attempts on its cost are recorded in the design notes (Sign-off cost); the settings
+  now used ran 21 checkerboard runs to the end with every bit right.
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
-  ff_hot without mismatch (row order_split_ready_sense_ff_hot), where the patched copy gave -0.015 ns in the run
-  above against 0.126 ns without the fault, so it was caught. The architecture has it caught by a row of the model
-  bench; its move of the model's figures (split-ready interval from 0.129 to -0.054 ns at tt, and X on dout) was
-  shown once outside CI, because the model bench gives no figure on the faulted copy.
+  ff_hot without mismatch (row order_split_ready_sense_ff_hot), now taken where sae reaches 0.25 V: -0.040 ns on a
+  patched copy against 0.095 ns without the fault, outside CI. The architecture has it caught by a row of the model
+  bench; its move of the model's figures was shown once outside CI, because the model bench gives no figure on the
+  faulted copy.
+- **The read path as built.** The transistor benches simulate the Yosys netlist of the control logic, not the
+  routed one that the flow delivers (built and measured, but kept out of the benches until stop-rate runs cover it).
+  The wordline still ends through the done register, about 0.55 ns after sae at tt. The sae driver is hand-sized.
+  The step windows of the checkerboard are a constant 0.7 to 2.0 ns after each rising edge. The sense bench's
+  offset is searched on 1 kOhm sources, not on the data lines' own load. The drawn column mux couples the other
+  column unequally into the data lines (stored-1 and stored-0 splits about 30 mV apart at tt), and the current
+  rule stops at each driver's edge. The replica-bitline option is not built.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of

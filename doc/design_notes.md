@@ -392,8 +392,16 @@ signoff/sram.toml sense --corner ff_hot --samples 0`) the faulted copy gave -0.0
 runs.
 
 The time for a third form and a whole set to try it was not there, so the bench went back to the 1 kOhm search with
-the split and split-ready at sae 0.25 V (commit 5d3a09c). That search ran every sign-off draw in every recorded
-sign-off run. The offset found on the floating lines moved by 0.2 to 1.0 mV against it in the four draws of the
+the split and split-ready at sae 0.25 V (commit 5d3a09c). That search had run every sign-off draw in every recorded
+sign-off run, but there it held the lines about the reads' common mode at sae's 50% point, and 5d3a09c took the
+common mode at 0.25 V as well, about 35 mV higher. In the `.ci/run` of commit eb50aee, two of the 150 draws (tt
+draw 5 at 0.902 ns and sf_cold draw 26) then stopped in a search run with a time step of 6e-23 s as the latch
+regenerated under the trapezoidal rule, so the sense rows had no value there and the macro ended SIGNOFF FAIL. Every
+other row of that run was met and every fault caught. Commit b3f0f72 takes the search's common mode at sae's 50%
+point again, so the search's inputs are those of the earlier sign-off runs while the split stays at 0.25 V, and its
+whole set (`signoff sim signoff/sram.toml sense -j 8`) gave a value in all 151 runs: sense_margin 174.6 mV and sense_margin_zero 140.3 mV at ss_cold, 3 sigma of 30 draws. A search that lands near the offset drives
+the latch near its metastable point, where the trapezoidal rule can stop; which draws do so depends on the exact
+inputs, so the 1 kOhm search carries that risk too, and it is measured only by whole sets like these. The offset found on the floating lines moved by 0.2 to 1.0 mV against it in the four draws of the
 table above, small beside margins of about 200 mV, but the offset under the reads' own load is not what the bench
 reports, and that stays on the open list.
 
