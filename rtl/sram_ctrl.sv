@@ -36,9 +36,11 @@ module sram_ctrl (
     // Kit delay cells, kept through synthesis. clk_word lets the registered address settle in the
     // predecoder before wl_en, clk_write holds we_en back until the column select has opened,
     // and clk_late keeps the precharge off until the last wordline of a write has fallen.
+    // word_delay must outlast the registers' clock-to-Q, since en_q and we_q meet clk_word in the
+    // strobe gates, and sg13g2_dlygate4sd2_1 lost that race by 0.07 ns at the slow corner.
     logic clk_word, clk_write_1, clk_write, clk_late_1, clk_late_2, clk_late;
 
-    (* keep *) sg13g2_dlygate4sd2_1 word_delay   (.X(clk_word),   .A(clk));
+    (* keep *) sg13g2_dlygate4sd3_1 word_delay   (.X(clk_word),   .A(clk));
     (* keep *) sg13g2_dlygate4sd3_1 write_delay_1 (.X(clk_write_1), .A(clk_word));
     (* keep *) sg13g2_dlygate4sd1_1 write_delay_2 (.X(clk_write),   .A(clk_write_1));
     (* keep *) sg13g2_dlygate4sd3_1 late_delay_1 (.X(clk_late_1), .A(clk));
