@@ -17,6 +17,10 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SLACK = re.compile(r"^(setup|hold) slack (\S+)$", re.M)
 KEEP = re.compile(r"\(\*\s*keep\s*\*\)\s*(\w+)\s+(\w+)")
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\\?\S+)\s*\(", re.M)
+CELL = re.compile(r"(?s)\b(sg13g2_\w+)\s+(\\?\S+)\s*\((.*?)\);")
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)")
+DELAY_GATES = ("word_delay", "late_delay_1")
+CLOCK_ROOT = "clk"
 
 
 def read(path):
@@ -65,6 +69,32 @@ def missing_kept_cells(rtl_text, netlist_text):
     return [(name, master) for master, name in kept if placed.get(name) != master]
 
 
+def clock_faults(netlist_text):
+    """Ways in which the routed clock differs from one tree on clk whose leaves feed the delay gates and registers."""
+    cells = {name.lstrip("\\"): (master, dict(PIN.findall(pins))) for master, name, pins in CELL.findall(netlist_text)}
+    drivers = {pins[pin]: name for name, (_, pins) in cells.items() for pin in ("X", "Y") if pins.get(pin)}
+    clocked = {pins.get("CLK") for master, pins in cells.values() if master.startswith("sg13g2_dfrbp")}
+    buffers = [name for name in cells if name.startswith("clkbuf_")]
+    faults = []
+    if not buffers:
+        faults.append("the netlist has no clock buffer")
+    for name in buffers:
+        seen, net = set(), cells[name][1].get("A")
+        while net in drivers and drivers[net].startswith("clkbuf_") and net not in seen:
+            seen.add(net)
+            net = cells[drivers[net]][1].get("A")
+        if net != CLOCK_ROOT:
+            faults.append(f"clock buffer {name} is rooted at {net}, not {CLOCK_ROOT}")
+    for gate in DELAY_GATES:
+        if gate not in cells:
+            faults.append(f"delay gate {gate} is missing")
+            continue
+        net = cells[gate][1].get("A")
+        if not drivers.get(net, "").startswith("clkbuf_") or net not in clocked:
+            faults.append(f"delay gate {gate} takes {net}, which is no leaf of the registers' clock tree")
+    return faults
+
+
 def figures(run):
     """{figure: value} for what could be read, and a list of what could not."""
     run = Path(run)
@@ -82,10 +112,12 @@ def figures(run):
             errors.append(f"slack_{corner}_ns: {error}")
 
     try:
-        lost = missing_kept_cells(read(RTL), read(run / RESULTS / "6_final.v"))
+        netlist = read(run / RESULTS / "6_final.v")
+        lost = missing_kept_cells(read(RTL), netlist)
         if lost:
             errors.append("kept cells missing from the final netlist: "
                           + ", ".join(f"{name} ({master})" for name, master in lost))
+        errors += clock_faults(netlist)
     except ValueError as error:
         errors.append(f"kept cells: {error}")
     return values, errors

@@ -36,7 +36,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # The kit's Liberty allows a fanout of 8, which binds the tree's leaves too. The tree is built without
 # non-default rules, because repair_timing after it stopped with ODB-0445. No delay buffers balance the
 # delay gates' inputs against the registers, because they would only push the strobes later.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+# clk is the only root. The delay gates are sinks of its tree and take a leaf, as the registers do, so
+# the strobes start with the registers' insertion delay. A tree on clk_word or on the strobe gates would
+# add it a second time.
+export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
     -sink_clustering_max_diameter 50 -distance_between_buffers 100 -apply_ndr none -no_insertion_delay
 export PRE_CTS_TCL = $(FLOW_DIR)/cts_pre.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/cts_post.tcl

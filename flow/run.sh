@@ -26,7 +26,7 @@ for corner in slow fast; do
         slow) liberty=$kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
         fast) liberty=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
-    if ! RESULTS=$results LIBERTY=$liberty SDC=$root/flow/sram_ctrl.sdc SAE_CORNER=$corner \
+    if ! RESULTS=$results LIBERTY=$liberty SDC=$root/flow/sram_ctrl.sdc SAE_CORNER=$corner SELECT_CORNER=$corner \
             timeout 5m openroad -no_init -no_splash -exit -threads $threads "$root/flow/timing.tcl" \
             >"$work/timing_$corner.log" 2>&1; then
         tail -n 20 "$work/timing_$corner.log" >&2

@@ -94,3 +94,33 @@ def test_kept_cell_dropped_or_swapped():
                                                      ("wl_en_buffer", "sg13g2_buf_4")]
     with pytest.raises(ValueError):
         flow.missing_kept_cells("sg13g2_buf_4 wl_en_buffer (.X(wl_en));", "")
+
+
+# CLOCK TREE
+
+TREE = (CASES / "flow_clock_tree.v").read_text()
+
+
+def test_one_tree_on_clk_with_gates_on_leaves():
+    assert flow.clock_faults(TREE) == []
+
+
+def test_tree_on_clk_word_found():
+    netlist = TREE.replace(" sg13g2_nand2_2 _6_ (.Y(_1_),\n    .A(en_q),\n    .B(clk_word));",
+                           " sg13g2_buf_2 clkbuf_0_clk_word (.A(clk_word),\n    .X(clknet_0_clk_word));\n"
+                           " sg13g2_nand2_2 _6_ (.Y(_1_),\n    .A(en_q),\n    .B(clknet_0_clk_word));")
+    assert flow.clock_faults(netlist) == ["clock buffer clkbuf_0_clk_word is rooted at clk_word, not clk"]
+
+
+@pytest.mark.parametrize("gate", flow.DELAY_GATES)
+def test_delay_gate_off_the_leaves(gate):
+    leaf = "clknet_1_0__leaf_clk" if gate == "word_delay" else "clknet_1_1__leaf_clk"
+    for net in ("clk", "clknet_0_clk"):
+        netlist = TREE.replace(f"{gate} (.A({leaf})", f"{gate} (.A({net})")
+        assert flow.clock_faults(netlist) == [f"delay gate {gate} takes {net}, which is no leaf of the registers' clock tree"]
+
+
+def test_missing_gate_or_tree_fails():
+    assert flow.clock_faults(TREE.replace("late_delay_1 (", "late_delay_9 (")) == ["delay gate late_delay_1 is missing"]
+    assert "the netlist has no clock buffer" in flow.clock_faults(TREE.replace("clkbuf_", "buf_"))
+    assert len(flow.clock_faults("")) == 3
