@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 UNIT = $(PYTHON) -m pytest -q tests
 RULES = $(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
-.PHONY: all setup views tables drivers ctrl top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
+.PHONY: all setup views tables drivers ctrl routed top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
 
 all: setup views read
 
@@ -21,9 +21,9 @@ setup:
 
 # VIEWS
 # Each generated file is rebuilt under build/rebuilt, and signoff compares it with the committed one.
-views: tables drivers ctrl top stimulus
+views: tables drivers ctrl routed top stimulus
 
-tables drivers ctrl top stimulus: | setup
+tables drivers ctrl routed top stimulus: | setup
 
 tables:
 	$(PYTHON) tables/gmid.py $(REBUILT)/tables
@@ -36,6 +36,13 @@ ctrl:
 	mkdir -p build/synth $(REBUILT)/circuits
 	LIBERTY=$(KIT_LIB) NETLIST=build/synth/sram_ctrl.v yosys -q -l build/synth/yosys.log -c synth/sram_ctrl.tcl
 	$(PYTHON) synth/to_spice.py build/synth/sram_ctrl.v $(KIT_SPICE) $(REBUILT)/circuits/sram_ctrl.sp
+
+# The controller as the flow delivers it, with its clock tree, hold and output buffers
+routed:
+	flow/run.sh build/flow
+	mkdir -p $(REBUILT)/circuits
+	$(PYTHON) synth/to_spice.py --routed build/flow/results/ihp-sg13g2/sram_ctrl/base/6_final.v $(KIT_SPICE) \
+	    $(REBUILT)/circuits/sram_ctrl_routed.sp
 
 top:
 	$(PYTHON) circuits/top.py $(REBUILT)/circuits
