@@ -24,8 +24,16 @@ Figures name their run, and come from the schematic unless they say that the cor
 Yosys to a routed and filled design, and then times the routed design in OpenSTA with the extracted parasitics
 (6_final.spef), one Liberty corner a session with its own SDC edge for sae. benches/flow.py reads the router's log
 and the two timing reports and prints the figures. The flow's netlist is results/ihp-sg13g2/sram_ctrl/base/6_final.v
-in the run folder. The transistor benches do not use it: they simulate the Yosys netlist, circuits/sram_ctrl.sp,
-which synth/sram_ctrl.tcl and synth/to_spice.py write.
+in the run folder. `make routed` runs the flow into build/flow and types that netlist out to SPICE as
+circuits/sram_ctrl_routed.sp (synth/to_spice.py --routed), a generated view that the views target rebuilds and
+signoff compares. The transistor benches still simulate the Yosys netlist, circuits/sram_ctrl.sp, which
+synth/sram_ctrl.tcl and synth/to_spice.py write (see "The routed controller in the macro" below).
+
+The clock tree has one root, clk. The registers and the two delay gates that start from clk (word_delay and
+late_delay_1) are its sinks, so each delay gate takes a leaf of the registers' tree and the strobes start with the
+registers' insertion delay. No tree is built on clk_word or on the strobe NAND2, and the repair after the tree may
+not touch the tree, the kept cells or the strobe gates between clk_word and the two strobe buffers (flow/keep.tcl).
+benches/flow.py fails a run whose clock buffers have another root or whose delay gates sit off a register leaf.
 
 The SDC (flow/sram_ctrl.sdc) holds:
 
@@ -35,17 +43,36 @@ The SDC (flow/sram_ctrl.sdc) holds:
   at ss_cold_bcs, the earliest at each end. The edge bounds the release of done's reset by clk_word.
 - Inputs 2.0 ns (max) and 0.1 ns (min) after clk, driven by sg13g2_buf_2 as in the benches. Outputs 2.0 ns and
   0.0 ns before the edge, into an estimated 30 fF each.
+- Data checks (setup) for the order that the controller sets, in the table below. The margin after wl_en is the
+  delay of the blocks that follow it, from the write bench on the Yosys netlist at f84898e: the column select
+  opens 0.36 ns after wl_en at ss_cold and 0.16 ns at ff_hot, and the wordline and column select fall 0.39 and
+  0.16 ns after it. SELECT_CORNER picks 0.4 or 0.2 ns. The flow's own session loads both Liberty corners, so it
+  takes 0.2 ns, and each sign-off session takes its own.
+- False paths for transitions that the logic never makes. clk_late rises while clk is high, so it never raises
+  pre_n. en_q and we_q settle before clk_word (checked), so clk_word and clk_write time both edges of wl_en and
+  we_en. done's D is tied high, so sae only lowers wl_en, within the cycle. OpenSTA takes each of these paths as an
+  early reference of a data check, or pairs it with the edge of another cycle, when it is left in.
+
+| check | reference edge | settles first | margin |
+|---|---|---|---|
+| strobe inputs | word_delay/X rising (clk_word) | en_q, we_q and a[4:0] at their registers | 0 |
+| address settled | wl_en rising | a[4:1] | 0 |
+| precharge off | wl_en rising | pre_n rising | 0 |
+| write data settled | we_en rising | d[7:0], and wl_en rising | 0, and 0.4 or 0.2 ns |
+| precharge on | late_delay_3/X falling (clk_late) | wl_en falling | 0.4 or 0.2 ns |
 
 | figure | limit | result | worst path |
 |---|---|---|---|
 | route_violations | 0 | 0 | |
-| slack_slow_ns | at least 0 | 0.2454 ns | removal of rst_n at d[6] (hold), setup 0.2534 ns on done's recovery |
-| slack_fast_ns | at least 0 | 0.1224 ns | recovery of done against sae, hold 0.1463 ns |
+| slack_slow_ns | at least 0 | 0.1423 ns | recovery of done against sae; data checks from 0.234 ns (precharge off), hold 0.2585 ns |
+| slack_fast_ns | at least 0 | 0.0708 ns | recovery of done against sae; data checks from 0.083 ns (precharge on), hold 0.1493 ns |
 
-The figures come from `signoff sim signoff/sram.toml flow logic --corner tt --out build/flowcheck`, with the flow in
-build/flowcheck/spec/flow/tt/flow. The flow took 72 s of wall time on 2 threads (54 s in an earlier run), and the routed block is 1586 um2 of
-cells at 34% utilisation. All eight kept cells (the six delay gates and the two sg13g2_buf_4) are in 6_final.v with
-their own names and masters, which flow.py checks on every run.
+The figures come from `make routed` (flow/run.sh build/flow) at commit f67209f, the flow timed by its own
+OpenSTA sessions. The flow took 62 to 89 s of wall time on 2 threads, and the routed block is 1519 um2 of cells at 32%
+utilisation. All eight kept cells (the six delay gates and the two sg13g2_buf_4) are in 6_final.v with their own
+names and masters, which flow.py checks on every run. Before the clock tree had one root and the SDC its data
+checks (f84898e), `signoff sim signoff/sram.toml flow logic --corner tt --out build/flowcheck` gave 0.2454 ns at
+slow and 0.1224 ns at fast.
 
 The reset test (benches/logic/reset_tb.sv, run by benches/logic.py in Icarus with the kit's cell models) checks
 all 17 output bits on both clock phases for three cycles in each of three phases: reset with known inputs, released
@@ -104,7 +131,9 @@ the time for those runs and a whole sign-off after them was not there, so the co
 - Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a layer adjustment of 0.3 for global routing.
 - Clock tree leaves of 8 sinks at most (the kit's fanout limit), without non-default rules and without delay
   buffers in front of the non-register loads of clk.
-- SKIP_CTS_REPAIR_TIMING, with the repair run in POST_CTS_TCL once the kept cells are dont_touch again.
+- SKIP_CTS_REPAIR_TIMING, with the repair run in POST_CTS_TCL once the kept cells, the strobe gates and the clock
+  tree are dont_touch.
+- clock_tree_synthesis -clk_nets clk, so that clk is the only root.
 - HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN of 0.1 ns, and fillers without decap cells.
 - SAE_CORNER = slow in the flow's own session, which loads both corners but can hold one sae edge. The path it
   bounds is made of kept cells and clock buffers that repair cannot change, and the fast edge is timed at sign-off.
@@ -125,10 +154,92 @@ the time for those runs and a whole sign-off after them was not there, so the co
   through the late chain). -delay_buffer_derate 0 left them in place, and -no_insertion_delay removed them, so only
   the latter is kept. pre_n
   then had 0.35 ns of slack at the slow corner, and done's recovery gained 0.46 ns.
+- **Clock trees on clk_word and on the strobe NAND2.** clock_tree_synthesis took every net of the clock network with
+  two or more sinks as a root: clk_word (write_delay_1, the strobe NAND2 and done's reset) and the NAND2's output
+  (the two strobe NOR2). Six sg13g2_buf_2 stood between clk and wl_en, and OpenSTA put clk to wl_en rising at 0.941
+  ns at typical against 0.569 ns on the flow's Yosys netlist (1.491 against 0.890 ns slow, 0.628 against 0.378 ns
+  fast, derate 1.0). Fix: -clk_nets clk. The delay gates then take leaves of the registers' tree.
+- **Registers racing clk_word.** With the registers and word_delay on leaves of one tree, the data check of en_q
+  and we_q against clk_word failed by 0.07 and 0.04 ns at the slow corner and by 0.03 and 0.01 ns at the fast one
+  (OpenSTA on the f84898e flow result with the checks added): sg13g2_dlygate4sd2_1 is no longer than the
+  registers' clock-to-Q. A late we_q pulses sense_start in a write after a read, and a late en_q raises wl_en in an
+  idle cycle. Fix: word_delay is a sg13g2_dlygate4sd3_1. The check then has 0.25 ns at slow and 0.11 ns at fast, and
+  clk_word comes about 0.2 ns later at typical.
+- **Data checks against false references.** The first checks failed by up to 10 ns, because OpenSTA took the en_q
+  path into wl_en, the rising clk_late into pre_n and sae through done into wl_en as references, and paired them
+  with the edges of other cycles. Fix: the false paths listed above.
+- **Repair rebuffering the clock tree.** With the slow corner's 0.4 ns margins in the flow's own session, which
+  also holds the fast Liberty, repair_timing saw false violations on wl_en, upsized clkbuf_0_clk to sg13g2_buf_16,
+  put a sg13g2_buf_1 in front of three of the four leaves and left word_delay on the only leaf without a register.
+  Fix: the tree is dont_touch during the repair, and the flow's session takes the fast margins (SELECT_CORNER).
+- **A buffer between the strobe gates.** The repair then put a sg13g2_buf_1 between the strobe NAND2 and the sense
+  NOR2 to speed up wl_en. sense_start lagged wl_en, and the read bench on that routed view measured wordline to sae
+  0.288 ns at tt and 0.414 ns at ss_cold, against 0.237 and 0.328 ns on the Yosys netlist, and a split of 452 and
+  355 mV where the Yosys netlist gives 379 and 293 mV. Fix: flow/keep.tcl walks back from the two strobe buffers to
+  the kept cells and registers and keeps the gates and nets on the way.
 - **One sae edge for both corners.** With sae at 0.6 ns in every session, done's recovery failed at the slow corner
   by 0.435 ns, and repair in the flow added 8.7% of area without closing it. sae cannot come that early at the slow
   end, since the read bench puts it at 1.53 ns or later there. Fix: each corner takes its own edge. The slow
   corner then has 0.253 ns of recovery slack.
+
+### The routed controller in the macro
+
+`make routed` types the flow's routed netlist out as circuits/sram_ctrl_routed.sp, in the port order of the Yosys
+view. Fill cells hold no device and are dropped; every other cell stays, so the view holds 86 cells and 878
+transistors against 31 cells and 600 transistors in the Yosys view: the tree (five sg13g2_buf_2 and three dummy
+loads), 15 hold gates (sg13g2_dlygate4sd3_1) and 16 input buffers on the inputs, and 15 output buffers (sg13g2_buf_1)
+on a, d, pre_n and we_en. The dummy loads' open outputs get nodes of their own.
+
+The flow gives the same netlist on every run. Two runs at 7e94eae side by side (2 threads each) and a third by
+`make routed` typed out the same SPICE byte for byte, and so did two runs at f67209f. Only the date line of
+6_final.spef differed, and the view does not use the SPEF. No thread count, seed or timestamp had to be pinned.
+
+To measure it, the cell sram_ctrl of signoff/sram.toml was pointed at the routed view (commit 966b9db) and the
+benches were run with `signoff sim signoff/sram.toml BENCH --corner CORNER --out build/runs/NAME`. Every run
+simulates sram_core extracted from its layout and the rest of the macro from its schematic. The Yosys column at
+f84898e is the unchanged design (sg13g2_dlygate4sd2_1 as word_delay); the middle column is the Yosys view with
+sg13g2_dlygate4sd3_1, run at f67209f with the cell on circuits/sram_ctrl.sp.
+
+| figure | Yosys, f84898e | Yosys, f67209f | routed, f67209f | Yosys, f84898e | routed, f67209f |
+|---|---|---|---|---|---|
+| corner | tt | tt | tt | ss_cold | ss_cold |
+| read access | 1.288 ns | 1.485 ns | 1.571 ns | 2.023 ns | 2.384 ns |
+| clk to wl_en | 0.499 ns | 0.696 ns | 0.781 ns | 0.785 ns | 1.147 ns |
+| wl_en to wordline | 0.250 ns | 0.250 ns | 0.251 ns | 0.409 ns | 0.408 ns |
+| wordline to sae | 0.237 ns | 0.237 ns | 0.237 ns | 0.328 ns | 0.331 ns |
+| sae to dout | 0.300 ns | 0.300 ns | 0.300 ns | 0.495 ns | 0.492 ns |
+| split at sae, address 30, stored 1 and 0 | 379.2, 349.0 mV | 377.6, 346.0 mV | 378.6, 346.8 mV | 292.6, 264.2 mV | 293.8, 264.6 mV |
+| precharge off | 0.270 ns | 0.463 ns | 0.381 ns | 0.432 ns | 0.523 ns |
+| address settled | 0.243 ns | 0.436 ns | 0.355 ns | 0.375 ns | 0.467 ns |
+| precharge on | 0.695 ns | 0.506 ns | 0.575 ns | 0.874 ns | 0.751 ns |
+| split ready | 0.123 ns | 0.126 ns | 0.127 ns | 0.127 ns | 0.135 ns |
+
+The read runs are read_tt_routed2, read_ss_cold_routed2 and read_ff_hot_routed2 (access 1.176 ns at ff_hot), and
+read_tt_yosys_sd3 for the middle column. The tt run at f84898e is the baseline read of that commit made outside
+this worktree. The write bench at ss_cold gave a
+write time of 0.688 ns on the Yosys view at f84898e and 0.815 ns on the routed view at f67209f, with write data
+settled 0.225 and 0.370 ns, precharge off 0.432 and 0.523 ns and precharge on 0.875 and 0.750 ns. we_en reaches the
+write drivers through an output buffer (sg13g2_buf_1) in the routed view, so it rises later after the wordline.
+
+clk to wl_en rising, ngspice on the routed view against OpenSTA on the same routed design with the project's SDC and
+no derate (flow/wl_en_delay.tcl, one Liberty corner a session, at f67209f):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| OpenSTA, Liberty (1.20 V 25 C, 1.08 V 125 C, 1.32 V -40 C) | 0.881 ns | 1.391 ns | 0.590 ns |
+| ngspice, read bench (tt, ss_cold at 1.08 V 0 C, ff_hot at 1.32 V 70 C) | 0.781 ns | 1.147 ns | 0.602 ns |
+
+ngspice times clk at the macro's pin, after the bench's sg13g2_buf_2, and the Liberty corners do not sit at the
+macro's temperatures, so the columns compare like with like only roughly. On the f84898e netlists OpenSTA gave
+0.569 ns (Yosys) against 0.941 ns (routed) at typical. Of the 0.282 ns that the routed view adds at tt in ngspice,
+0.197 ns is the longer word_delay and 0.085 ns the tree and the buffers.
+
+The transistor benches still simulate the Yosys view: the sram_ctrl cell went back to circuits/sram_ctrl.sp in the
+last commit. The routed view adds 278 transistors and moves sae about 0.36 ns later at ss_cold, and the sign-off's
+whole-macro runs are only as good as their stop rate (review E6): the macro's benches switch to the routed view
+after checkerboard runs at the sign-off settings show that it stops no more often than the Yosys view. Those runs
+were not made here. Until then the figures of the datasheet and the README describe the Yosys view, which now
+carries sg13g2_dlygate4sd3_1 as word_delay, and they have not been rerun for it.
 
 ## Bitcell and column
 
