@@ -27,14 +27,24 @@ def clock_edge(waves, cycle, vdd):
     return found
 
 
+def moved_bits(waves, vdd, start, end, before):
+    """Output bits that differ from before at end, or cross vdd/2 either way within [start, end]."""
+    moved = dout_word(waves, end, vdd) ^ before
+    for bit in range(BITS):
+        wave = signal(waves, f"dout{bit}")
+        if crossing(wave, vdd / 2, True, start, end) or crossing(wave, vdd / 2, False, start, end):
+            moved |= 1 << bit
+    return bin(moved).count("1")
+
+
 def reads(accesses, waves, vdd):
-    """Bits read correctly, per-read access times and bits that moved during writes."""
+    """Bits read correctly, per-read access times and bits that moved during writes and idle cycles."""
     correct, moves, times = 0, 0, []
     before = 0
     for cycle, access in enumerate(accesses):
         start, end = edge(cycle), edge(cycle + 1) - SAMPLE_BEFORE_EDGE
-        now = dout_word(waves, end, vdd)
         if access.kind == "read":
+            now = dout_word(waves, end, vdd)
             correct += BITS - bin(now ^ access.data).count("1")
             clock = clock_edge(waves, cycle, vdd)
             for bit in range(BITS):
@@ -44,13 +54,37 @@ def reads(accesses, waves, vdd):
                     times.append((cycle, bit, None if moved is None else moved - clock))
             before = now
         else:
-            moved = now ^ before
-            for bit in range(BITS):
-                wave = signal(waves, f"dout{bit}")
-                if crossing(wave, vdd / 2, True, start, end) or crossing(wave, vdd / 2, False, start, end):
-                    moved |= 1 << bit
-            moves += bin(moved).count("1")
+            moves += moved_bits(waves, vdd, start, end, before)
     return correct, moves, times
+
+
+def idle_moves(accesses, waves, vdd):
+    """Output bits that move in idle cycles, against the word of the read before."""
+    moves, before = 0, 0
+    for cycle, access in enumerate(accesses):
+        start, end = edge(cycle), edge(cycle + 1) - SAMPLE_BEFORE_EDGE
+        if access.kind == "read":
+            before = dout_word(waves, end, vdd)
+        elif access.kind == "idle":
+            moves += moved_bits(waves, vdd, start, end, before)
+    return moves
+
+
+def address_margin(waves, vdd, cycle):
+    """wl_en rising minus the last change of a[4:1] in a cycle, or None when the row bits hold still."""
+    start, end = edge(cycle), edge(cycle + 1)
+    word_enable = need(first_cross(waves, "wl_en", vdd, True, start, end), f"wl_en rising in cycle {cycle}")
+    settled = [first_cross(waves, f"a{bit}", vdd, rising, start - PERIOD / 4, end)
+               for bit in range(1, 5) for rising in (True, False)]
+    settled = [time for time in settled if time is not None]
+    return word_enable - max(settled) if settled else None
+
+
+def address_settled(accesses, waves, vdd):
+    """Smallest address-settled interval over every access, in ns, or {} when no access moves a row bit."""
+    margins = [address_margin(waves, vdd, cycle) for cycle, access in enumerate(accesses) if access.kind != "idle"]
+    margins = [margin for margin in margins if margin is not None]
+    return {"address_settled_ns": min(margins) * 1e9} if margins else {}
 
 
 def checkerboard(waves, vdd):
@@ -60,7 +94,7 @@ def checkerboard(waves, vdd):
     figures = {"bits_correct": correct, "dout_moves": moves, "unmoved_bits": len(times) - len(timed)}
     if timed:
         figures["slowest_access_ns"] = max(timed) * 1e9
-    return figures
+    return figures | address_settled(accesses, waves, vdd)
 
 
 def first_cross(waves, name, vdd, rising, after, before):
@@ -100,7 +134,7 @@ def order_of_events(accesses, waves, vdd, intervals, senses=None):
         select_up = need(first_cross(waves, select, vdd, True, start, end), f"{select} rising in cycle {cycle}")
         wordline_down = need(first_cross(waves, wordline, vdd, False, wordline_up, end), f"{wordline} falling in cycle {cycle}")
         select_down = need(first_cross(waves, select, vdd, False, select_up, end), f"{select} falling in cycle {cycle}")
-        word_enable = need(first_cross(waves, "wl_en", vdd, True, start, end), f"wl_en rising in cycle {cycle}")
+        need(first_cross(waves, "wl_en", vdd, True, start, end), f"wl_en rising in cycle {cycle}")
         if "precharge_off_ns" in intervals:
             released = need(first_cross(waves, "pre_n", vdd, True, start - PERIOD / 4, wordline_up), f"pre_n rising in cycle {cycle}")
             keep("precharge_off_ns", min(wordline_up, select_up) - released)
@@ -108,11 +142,9 @@ def order_of_events(accesses, waves, vdd, intervals, senses=None):
             restored = need(first_cross(waves, "pre_n", vdd, False, fall - PERIOD / 4, end), f"pre_n falling in cycle {cycle}")
             keep("precharge_on_ns", restored - max(wordline_down, select_down))
         if "address_settled_ns" in intervals:
-            settled = [first_cross(waves, f"a{bit}", vdd, rising, start - PERIOD / 4, end)
-                       for bit in range(1, 5) for rising in (True, False)]
-            settled = [time for time in settled if time is not None]
-            if settled:
-                keep("address_settled_ns", word_enable - max(settled))
+            margin = address_margin(waves, vdd, cycle)
+            if margin is not None:
+                keep("address_settled_ns", margin)
         if "write_data_settled_ns" in intervals and access.kind == "write":
             strobe = need(first_cross(waves, "we_en", vdd, True, start, end), f"we_en rising in cycle {cycle}")
             data = [first_cross(waves, f"d{bit}", vdd, rising, start - PERIOD / 4, end)
@@ -176,7 +208,7 @@ def read(waves, vdd):
             figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, levels[cycle])
             if polarity == "one":
                 figures |= stages(waves, cycle, vdd, senses[cycle])
-    figures |= {"bits_correct": correct, "dout_moves": moves}
+    figures |= {"bits_correct": correct, "dout_moves": moves, "idle_dout_moves": idle_moves(accesses, waves, vdd)}
     figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"),
                                levels)
     return figures

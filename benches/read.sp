@@ -12,7 +12,7 @@ sram32x8 read of both polarities at address 30, with stage and order-of-events i
 * draw, so a looser value can bring the false flip back.
 .option method=gear reltol=1e-3 chgtol=1e-15 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(wl_en) v(pre_n) v(sae) v(wl15) v(cs0) v(cs1)
+.save v(wl_en) v(pre_n) v(sae) v(wl0) v(wl15) v(cs0) v(cs1)
 .save v(a1) v(a2) v(a3) v(a4) v(dl0) v(dl_n0)
 .tran 0.5n {t_stop}
 
@@ -21,6 +21,7 @@ run
 let wl_en = v(wl_en)
 let pre_n = v(pre_n)
 let sae = v(sae)
+let wl0 = v(wl0)
 let wl15 = v(wl15)
 let cs0 = v(cs0)
 let cs1 = v(cs1)
@@ -33,6 +34,6 @@ let dl_n0 = v(dl_n0)
 let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt clk v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) wl_en pre_n sae wl15 cs0 cs1 a1 a2 a3 a4 dl0 dl_n0
+wrdata read.txt clk v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) wl_en pre_n sae wl0 wl15 cs0 cs1 a1 a2 a3 a4 dl0 dl_n0
 .endc
 .end

@@ -60,8 +60,11 @@ def checkerboard():
 def read_bench():
     # The first read after power-up finds the dummy sense line's floating nodes low and fires sae about 12 ps late.
     # A read of address 31 takes that case, so both reads of address 30 see the line as every later read does.
-    return [Access("write", 31, 0x5A), Access("read", 31, 0x5A), Access("write", 30, 0xA5), Access("read", 30, 0xA5),
-            Access("read", 31, 0x5A), Access("write", 30, 0x5A), Access("write", 31, 0xA5), Access("read", 31, 0xA5),
+    # Each read of address 30 follows a read of address 0, so both polarities come after the same access and a
+    # change of every row bit. The idle cycle after the first of them must leave dout alone.
+    return [Access("write", 31, 0xA5), Access("read", 31, 0xA5), Access("write", 30, 0xA5), Access("write", 0, 0x5A),
+            Access("read", 0, 0x5A), Access("read", 30, 0xA5), Access("idle"), Access("write", 30, 0x5A),
+            Access("write", 0, 0xA5), Access("write", 31, 0x5A), Access("read", 31, 0x5A), Access("read", 0, 0xA5),
             Access("read", 30, 0x5A)]
 
 

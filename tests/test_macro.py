@@ -73,15 +73,17 @@ def douts(accesses, access_times):
 
 # READ BENCH
 
-def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1):
+def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1, idle_move=None):
     accesses = sequences.read_bench()
     waves = {"clk": clock(len(accesses))} | douts(accesses, access_times)
-    signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
+    signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl0", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
     for cycle, access in enumerate(accesses):
+        if access.kind == "idle":
+            continue
         start = edge(cycle)
         signals["pre_n"].set(start + 0.10e-9, 1).set(start + PERIOD / 2 + 0.9e-9, 0)
         signals["wl_en"].set(start + 0.40e-9, 1).set(start + 1.0e-9, 0)
-        signals["wl15"].set(start + 0.65e-9, 1).set(start + 1.3e-9, 0)
+        signals[f"wl{access.address >> 1}"].set(start + 0.65e-9, 1).set(start + 1.3e-9, 0)
         select = f"cs{access.address & 1}"
         signals[select].set(start + 0.60e-9, 1).set(start + 1.25e-9, 0)
         if access.kind == "read":
@@ -106,12 +108,32 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_to
                 return sae_top * VDD * up
         return 0.0
 
+    if idle_move is not None:
+        # one output bit pulses in the idle cycle and comes back
+        bit, idle = idle_move, IDLE_CYCLE
+        level = accesses[idle - 1].data >> bit & 1
+        waves[f"dout{bit}"].set(edge(idle) + 1e-9, 1 - level).set(edge(idle) + 2e-9, level)
     waves |= signals | {"dl0": split_line, "dl_n0": lambda time: VDD, "sae": sae}
     return write_file(tmp_path / "read.txt", waves, edge(len(accesses)))
 
 
+READS = [cycle for cycle, access in enumerate(sequences.read_bench()) if access.kind == "read"]
+IDLE_CYCLE = [cycle for cycle, access in enumerate(sequences.read_bench()) if access.kind == "idle"][0]
+A30 = {access.data & 1: cycle for cycle, access in enumerate(sequences.read_bench())
+       if access.kind == "read" and access.address == 30}
+
+
+def test_read_sequence_covers_row_change_idle_and_both_polarities():
+    accesses = sequences.read_bench()
+    sequences.check_reads(accesses)
+    assert sorted(A30) == [0, 1]
+    before = {polarity: accesses[cycle - 1] for polarity, cycle in A30.items()}
+    assert before[0].kind == before[1].kind == "read" and before[0].address == before[1].address == 0
+    assert accesses[IDLE_CYCLE - 1].kind == "read"
+
+
 def test_read_known_answer(tmp_path):
-    figures = macro.read(read_waves(tmp_path, {3: 1.3e-9, 4: 1.1e-9, 7: 1.2e-9, 8: 1.25e-9}), VDD)
+    figures = macro.read(read_waves(tmp_path, {A30[1]: 1.3e-9, READS[1]: 1.1e-9, READS[3]: 1.2e-9, A30[0]: 1.25e-9}), VDD)
     assert figures["access_ns"] == pytest.approx(1.3, abs=0.02)
     assert figures["access_a30_one_ns"] == pytest.approx(1.3, abs=0.02)
     assert figures["access_a30_zero_ns"] == pytest.approx(1.25, abs=0.02)
@@ -123,7 +145,8 @@ def test_read_known_answer(tmp_path):
     assert figures["address_settled_ns"] == pytest.approx(0.15, abs=0.02)
     assert figures["split_ready_ns"] == pytest.approx(0.0, abs=0.03)
     assert figures["split_a30_one_mv"] == pytest.approx(110, abs=8)
-    assert figures["bits_correct"] == 40
+    assert figures["bits_correct"] == 8 * len(READS)
+    assert figures["idle_dout_moves"] == 0 and figures["dout_moves"] == 0
 
 
 # With a 200 ps sae edge, sae passes 0.25 V 58 ps before its 50% point, where the split is 110 mV and grows at
@@ -145,9 +168,14 @@ def test_sae_short_of_the_level_fails(tmp_path):
 
 
 def test_read_picks_the_slowest_in_either_order(tmp_path):
-    first = macro.read(read_waves(tmp_path, {3: 2.5e-9, 8: 1.0e-9}), VDD)["access_ns"]
-    second = macro.read(read_waves(tmp_path, {3: 1.0e-9, 8: 2.5e-9}), VDD)["access_ns"]
+    first = macro.read(read_waves(tmp_path, {A30[1]: 2.5e-9, A30[0]: 1.0e-9}), VDD)["access_ns"]
+    second = macro.read(read_waves(tmp_path, {A30[1]: 1.0e-9, A30[0]: 2.5e-9}), VDD)["access_ns"]
     assert first == pytest.approx(2.5, abs=0.02) and second == pytest.approx(2.5, abs=0.02)
+
+
+def test_dout_moving_in_the_idle_cycle_is_counted(tmp_path):
+    figures = macro.read(read_waves(tmp_path, {}, idle_move=3), VDD)
+    assert figures["idle_dout_moves"] == 1 and figures["dout_moves"] == 1
 
 
 def test_split_after_sae_is_negative(tmp_path):
@@ -157,33 +185,65 @@ def test_split_after_sae_is_negative(tmp_path):
 
 def test_read_that_never_moves_keeps_its_order_of_events(tmp_path, capsys):
     # The outputs of every read sit still, as when sae fires before the split has formed.
-    path = read_waves(tmp_path, {cycle: 1e-6 for cycle in range(9)}, split_delay=0.4e-9)
+    path = read_waves(tmp_path, {cycle: 1e-6 for cycle in READS}, split_delay=0.4e-9)
     figures = macro.read(path, VDD)
     assert "access_ns" not in figures and "access_a30_one_ns" not in figures and "sae_to_dout_ns" not in figures
     assert figures["split_ready_ns"] == pytest.approx(-0.2, abs=0.03)
     assert figures["wordline_to_sae_ns"] == pytest.approx(0.20, abs=0.02)
-    assert figures["bits_correct"] < 40
+    assert figures["bits_correct"] < 8 * len(READS)
     assert "never moved" in capsys.readouterr().err
 
 
 # CHECKERBOARD
 
+def address_waves(accesses, settle=0.25e-9, word_enable=0.40e-9, late=None):
+    """wl_en rising word_enable after each edge, a[4:1] following the address settle after it (late: {cycle: s})."""
+    waves = {"wl_en": Wave()} | {f"a{bit}": Wave() for bit in range(1, 5)}
+    row = 0
+    for cycle, access in enumerate(accesses):
+        start = edge(cycle)
+        waves["wl_en"].set(start + word_enable, 1).set(start + PERIOD / 2, 0)
+        for bit in range(1, 5):
+            if (access.address ^ row) >> bit & 1:
+                waves[f"a{bit}"].set(start + (late or {}).get(cycle, settle), access.address >> bit & 1)
+        row = access.address
+    return waves
+
+
 def test_checkerboard_counts_wrong_bits_and_moves(tmp_path):
     accesses = sequences.checkerboard()
-    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses)
     good = write_file(tmp_path / "good.txt", waves, edge(len(accesses)), 25e-12)
     assert macro.checkerboard(good, VDD) == {"bits_correct": 512, "dout_moves": 0, "unmoved_bits": 0,
-                                              "slowest_access_ns": pytest.approx(1.0, abs=0.02)}
+                                              "slowest_access_ns": pytest.approx(1.0, abs=0.02),
+                                              "address_settled_ns": pytest.approx(0.15, abs=0.02)}
     # dout0 stuck after the first read: it misses every later read that should move it
     waves["dout0"] = Wave().set(edge(32) + 1e-9, 1)
     stuck = macro.checkerboard(write_file(tmp_path / "stuck.txt", waves, edge(len(accesses)), 25e-12), VDD)
     # Reads alternate 0xFF and 0x00, so a stuck-high dout0 is wrong in half of each pattern's 32 reads
     assert stuck["bits_correct"] == 512 - 16 - 16
     # dout1 follows the first write of the inverse and falls back in the next: one move in each write cycle
-    waves = {"clk": clock(len(accesses))} | douts(accesses, {})
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses)
     waves["dout1"].set(edge(64) + 1e-9, 1).set(edge(65) + 1e-9, 0)
     moved = macro.checkerboard(write_file(tmp_path / "moved.txt", waves, edge(len(accesses)), 25e-12), VDD)
     assert moved["dout_moves"] == 2
+
+
+@pytest.mark.parametrize("late", [{2: 0.30e-9, 40: 0.55e-9}, {2: 0.55e-9, 40: 0.30e-9}])
+def test_checkerboard_address_settled_is_the_worst_access(tmp_path, late):
+    # a[4:1] settle 0.55 ns after one edge, after wl_en at 0.40 ns: -0.15 ns, whichever access it is
+    accesses = sequences.checkerboard()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses, late=late)
+    figures = macro.checkerboard(write_file(tmp_path / "late.txt", waves, edge(len(accesses)), 25e-12), VDD)
+    assert figures["address_settled_ns"] == pytest.approx(-0.15, abs=0.02)
+
+
+def test_checkerboard_without_wl_en_fails(tmp_path):
+    accesses = sequences.checkerboard()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses)
+    del waves["wl_en"]
+    with pytest.raises(WaveError):
+        macro.checkerboard(write_file(tmp_path / "short.txt", waves, edge(len(accesses)), 25e-12), VDD)
 
 
 def test_checkerboard_read_orders_move_every_bit():

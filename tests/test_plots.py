@@ -16,6 +16,7 @@ import plot_read  # noqa: E402
 import plot_sense  # noqa: E402
 import run_data  # noqa: E402
 from run_data import RunError  # noqa: E402
+import sequences  # noqa: E402
 from sequences import PERIOD, edge  # noqa: E402
 from waves import WaveError, read_wrdata  # noqa: E402
 
@@ -168,9 +169,13 @@ def step(time, at, rising, edge_time=40e-12):
     return VDD * (share if rising else 1 - share)
 
 
+# The read bench's first read of address 30
+A30_CYCLE = [cycle for cycle, access in enumerate(sequences.read_bench()) if access.kind == "read" and access.address == 30][0]
+
+
 def read_file(path, dout_rising=True, drop=None):
-    """A read of cycle 3 with clk at its edge, sae 1.0 ns and dout0 1.3 ns later, dl_n0 falling 1.2 V in 1.2 ns."""
-    clock = edge(3)
+    """A read of address 30 with clk at its edge, sae 1.0 ns and dout0 1.3 ns later, dl_n0 falling 1.2 V in 1.2 ns."""
+    clock = edge(A30_CYCLE)
     signals = {
         "clk": lambda t: step(t, clock, True) if t < clock + PERIOD / 2 - 1e-9 else step(t, clock + PERIOD / 2, False),
         "wl_en": lambda t: step(t, clock + 0.5e-9, True),
@@ -190,8 +195,8 @@ def read_file(path, dout_rising=True, drop=None):
 
 def test_read_marks_of_a_known_read(tmp_path):
     marks = plot_read.read_marks(read_file(tmp_path / "read.txt"), VDD)
-    assert (marks["cycle"], marks["data"]) == (3, 0xA5)
-    assert marks["clock"] == pytest.approx(edge(3), abs=1e-13)
+    assert (marks["cycle"], marks["data"]) == (A30_CYCLE, 0xA5)
+    assert marks["clock"] == pytest.approx(edge(A30_CYCLE), abs=1e-13)
     # sae's 40 ps edge passes 0.25 V 11.7 ps before its 50% point, where dl_n0 is 488.3 mV below dl0
     lead = 40e-12 * (0.5 - 0.25 / VDD)
     assert marks["sae"] - marks["clock"] == pytest.approx(1.0e-9 - lead, abs=1e-13)

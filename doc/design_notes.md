@@ -518,6 +518,18 @@ reports, and that stays on the open list.
 
 ## Benches
 
+The read bench runs 13 cycles: it writes addresses 31, 30 and 0, reads 31 (the first read after reset), 0 and 30,
+idles a cycle, rewrites 30, 0 and 31 with the other word, and reads 31, 0 and 30. Each read of address 30 follows a
+read of address 0, so both polarities come after the same access and a change of every row bit (review G1).
+idle_dout_moves counts output bits that move in the idle cycle after a read, and the checkerboard's post prints the
+address-settled interval over every access. That needs a1 to a4 and wl_en saved by benches/checkerboard.sp, which
+does not save them yet, so the checkerboard's post fails until the deck does. On the routed view at tt
+(`signoff sim signoff/sram.toml read --corner tt --out build/runs/read_tt_routed_seq`, the sram_ctrl cell on the
+routed view as at 966b9db) the new sequence read 48 of 48 bits with no move in the idle cycle, an address-settled
+interval of 0.354 ns, access 1.574 ns and splits at address 30 of 403.6 mV (stored 1) and 374.0 mV (stored 0),
+against 378.6 and 346.8 mV when the stored 1 followed a write and the stored 0 a read of address 31. The run took
+570 s against 476 s for the 9-cycle sequence. The Yosys view has not been run with the new sequence.
+
 - **First read after reset.** The sequence check first demanded that every read move every output bit. The first
   read of the read bench (0xA5 after reset) cannot, so the check now applies from the second read on. Address 30's
   bit 0 is still timed in both directions.
