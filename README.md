@@ -121,7 +121,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, controller netlist, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (about 15 minutes on a fresh clone) |
+| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (about 15 minutes on a fresh clone) |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` when a layout or generator script, a table or a netlist has changed since (about 2 minutes, most of it the generator's sizing) |
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
 | `make logic` | runs the sequencer's Icarus benches (the reset test, and the March C- bench around the real-number model) and prints their figures |
@@ -170,7 +170,7 @@ sign-off within CI's 120 minutes.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py` and `sram_ctrl.sp` by `synth/to_spice.py` |
+| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py`, and `sram_ctrl.sp` (Yosys) and `sram_ctrl_routed.sp` (the flow's routed netlist, not yet simulated by the benches) by `synth/to_spice.py` |
 | `generator/` | the driver generator, the three driver subcircuits it writes, and `draw.py`, which draws them |
 | `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |
