@@ -26,6 +26,7 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * right outside CI: no stop in 21 runs on these settings.
 .option method=gear reltol=1e-3 chgtol=1e-15 trtol=30 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(wl_en) v(a1) v(a2) v(a3) v(a4) v(sae)
 .tran 0.5n {t_stop}
 
 .include stimulus/checkerboard_steps.sp
@@ -33,6 +34,6 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 run
 set wr_singlescale
 set wr_vecnames
-wrdata checkerboard.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+wrdata checkerboard.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(wl_en) v(a1) v(a2) v(a3) v(a4) v(sae)
 .endc
 .end

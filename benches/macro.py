@@ -185,6 +185,14 @@ def stages(waves, cycle, vdd, sense):
     return figures
 
 
+def sae_times(senses):
+    """Earliest and latest sae 50% point after the clock edge over the reads, in ns."""
+    if not senses:
+        raise WaveError("no read cycle to time sae in")
+    after = [time - edge(cycle) for cycle, time in senses.items()]
+    return {"sae_earliest_ns": min(after) * 1e9, "sae_latest_ns": max(after) * 1e9}
+
+
 def read(waves, vdd):
     accesses = SEQUENCES["read"]()
     correct, moves, times = reads(accesses, waves, vdd)
@@ -208,6 +216,7 @@ def read(waves, vdd):
             figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, levels[cycle])
             if polarity == "one":
                 figures |= stages(waves, cycle, vdd, senses[cycle])
+    figures |= sae_times(senses)
     figures |= {"bits_correct": correct, "dout_moves": moves, "idle_dout_moves": idle_moves(accesses, waves, vdd)}
     figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"),
                                levels)

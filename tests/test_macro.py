@@ -73,7 +73,7 @@ def douts(accesses, access_times):
 
 # READ BENCH
 
-def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1, idle_move=None):
+def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1, idle_move=None, sae_shift=None):
     accesses = sequences.read_bench()
     waves = {"clk": clock(len(accesses))} | douts(accesses, access_times)
     signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl0", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
@@ -102,7 +102,8 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_to
     def sae(time):
         # sae with its own edge and top, rising 0.85 ns after each read's clock edge at 50% of sae_top * VDD
         for cycle in (cycle for cycle, access in enumerate(accesses) if access.kind == "read"):
-            rise, fall = edge(cycle) + 0.85e-9, edge(cycle) + PERIOD / 2 + 0.4e-9
+            rise = edge(cycle) + 0.85e-9 + (sae_shift or {}).get(cycle, 0.0)
+            fall = edge(cycle) + PERIOD / 2 + 0.4e-9
             if rise - sae_edge / 2 < time < fall + sae_edge / 2:
                 up = min(1.0, (time - rise + sae_edge / 2) / sae_edge, (fall + sae_edge / 2 - time) / sae_edge)
                 return sae_top * VDD * up
@@ -118,6 +119,26 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_to
 
 
 READS = [cycle for cycle, access in enumerate(sequences.read_bench()) if access.kind == "read"]
+
+
+# sae's 50% point after the clock edge, earliest and latest over the reads, whichever read is the odd one
+@pytest.mark.parametrize("early, late", [(0, -1), (-1, 0)])
+def test_read_sae_times_span_the_reads(tmp_path, early, late):
+    shift = {READS[early]: -0.25e-9, READS[late]: 0.40e-9}
+    figures = macro.read(read_waves(tmp_path, {}, sae_shift=shift), VDD)
+    assert figures["sae_earliest_ns"] == pytest.approx(0.60, abs=0.01)
+    assert figures["sae_latest_ns"] == pytest.approx(1.25, abs=0.01)
+
+
+def test_read_sae_times_of_even_reads(tmp_path):
+    figures = macro.read(read_waves(tmp_path, {}), VDD)
+    assert figures["sae_earliest_ns"] == pytest.approx(0.85, abs=0.01)
+    assert figures["sae_latest_ns"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_sae_times_need_a_read():
+    with pytest.raises(WaveError, match="no read"):
+        macro.sae_times({})
 IDLE_CYCLE = [cycle for cycle, access in enumerate(sequences.read_bench()) if access.kind == "idle"][0]
 A30 = {access.data & 1: cycle for cycle, access in enumerate(sequences.read_bench())
        if access.kind == "read" and access.address == 30}
