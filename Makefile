@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 UNIT = $(PYTHON) -m pytest -q tests
 RULES = $(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
-.PHONY: all setup views tables drivers ctrl routed top stimulus layout rules layout-png flow logic read plots test unit signoff crossings clean
+.PHONY: all setup views tables drivers ctrl routed top stimulus layout rules layout-png flow logic read sae-times plots test unit signoff crossings clean
 
 all: setup views read
 
@@ -79,6 +79,18 @@ logic:
 # MAIN JOB
 read: $(GDS)
 	signoff sim signoff/sram.toml read --corner tt
+
+# The read bench at the five corners, whose sae times place the checkerboard's step windows (about 10 minutes on
+# five cores). `python3 benches/sequences.py` then types out the windows into benches/stimulus.
+SAE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+sae-times: $(GDS)
+	mkdir -p build/sae
+	for corner in $(SAE_CORNERS); do \
+	    signoff sim signoff/sram.toml read --corner $$corner --out build/sae/$$corner > build/sae/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/sae_times.py $(foreach corner,$(SAE_CORNERS),build/sae/$(corner).log) \
+	    --source "signoff sim signoff/sram.toml read at each corner, commit $$(git rev-parse --short HEAD)"
 
 # PLOTS
 # The datasheet's curves, redrawn from a whole sign-off run of the macro (drawn with ImageMagick's magick)

@@ -276,20 +276,46 @@ def test_checkerboard_read_orders_move_every_bit():
         sequences.check_reads([sequences.Access("read", 0, 0x00), sequences.Access("read", 1, 0x0F)])
 
 
+CASES = Path(__file__).resolve().parent / "cases"
+
+
 def test_step_windows_follow_every_rising_edge():
     accesses = sequences.checkerboard()
-    line = [l for l in sequences.step_windows(accesses).splitlines() if l.startswith("vbrk ")][0]
+    times = sequences.read_sae_times(CASES / "sae_times_good.csv")
+    line = [l for l in sequences.step_windows(accesses, times).splitlines() if l.startswith("vbrk ")][0]
     words = line[line.index("(") + 1:-1].split()
     times = [float(word.rstrip("n")) for word in words[0::2]]
     levels = [float(word) for word in words[1::2]]
-    assert times[0] == 0 and len(times) == 1 + 14 * (len(accesses) + 1)
-    # 0.7 to 2.0 ns after the first and the last rising edge, in 0.1 ns steps
-    assert times[1:15] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(7, 21)])
-    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.0)
+    # 0.72 - 0.2 and 1.62 + 0.5 ns rounded outwards: 0.5 to 2.2 ns, 18 breakpoints after each edge
+    assert times[0] == 0 and len(times) == 1 + 18 * (len(accesses) + 1)
+    assert times[1:19] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(5, 23)])
+    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.2)
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     # every corner is a change of level, so each one is a breakpoint
     assert all(a != b for a, b in zip(levels, levels[1:]))
 
+
+# the window follows the earliest and the latest corner wherever they stand in the table
+@pytest.mark.parametrize("early, late", [("ff_hot", "ss_cold"), ("ss_cold", "ff_hot")])
+def test_step_window_takes_the_extreme_corners(early, late):
+    times = {corner: (1.0, 1.1) for corner in sequences.SAE_CORNERS}
+    times[early] = (0.61, 0.7)
+    times[late] = (1.2, 1.86)
+    assert sequences.step_window(times) == (4, 24)
+
+
+def test_step_window_from_the_committed_table():
+    first, last = sequences.step_window(sequences.read_sae_times())
+    assert 0 < first < last < 50
+
+
+@pytest.mark.parametrize("name, error", [("sae_times_one_corner_short.csv", ValueError),
+                                         ("sae_times_garbled.csv", ValueError),
+                                         ("sae_times_swapped.csv", ValueError),
+                                         ("sae_times_missing.csv", FileNotFoundError)])
+def test_sae_times_refuse_a_bad_table(name, error):
+    with pytest.raises(error):
+        sequences.read_sae_times(CASES / name)
 
 
 def test_energy_writes_flip_every_cell_they_write():
