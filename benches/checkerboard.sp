@@ -16,8 +16,10 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * in sram_ctrl or a block numbered after it; where watched, the Newton iterates had turned to NaN. trtol 30 at the
 * same chgtol halved the iterations but stopped three of eleven runs, and with cshunt=1e-17 still one. Every stop
 * came as sae rose in a read, the sense amplifiers going into regeneration with steps of about 50 ps. So trtol is 30
-* here with step windows: a source on its own node puts a breakpoint every 0.1 ns from 0.7 to 2.0 ns after each
-* rising edge, across the times of every stop (0.85 to 1.8 ns), and ngspice restarts its step small at each one.
+* here with step windows: a source on its own node puts a breakpoint every 0.1 ns after each rising edge, from 0.2 ns
+* before the earliest to 0.5 ns after the latest sae of the read bench over the five corners (benches/sae_times.csv),
+* and ngspice restarts its step small at each one. On the Yosys controller the stops came 0.85 to 1.8 ns after the
+* edge, inside that controller's window of 0.7 to 2.0 ns.
 * That takes 40% fewer Newton iterations than trtol 7 and ran all eleven runs to the end outside CI. trtol 30 is for this deck only,
 * which judges bits and outputs that move: the charge error it allows a step on a cell is trtol x reltol x chgtol,
 * 0.03 fC, against 0.007 fC at trtol 7 and 0.07 fC at the default chgtol, and over 300 ns of ff_hot draw 2 every
