@@ -65,6 +65,10 @@ FINGER_MAX_UM = 2.0
 MAX_FINGERS = 64
 PMOS_RATIO = 2.0
 
+# The sae driver's input hangs on the delay chain's minimum stage, so its first stage is kept near the hand-sized
+# 1/2 um of the chain before it, to keep sae's delay, and the output stage takes the larger fan-out.
+FIRST_STAGE_RATIO = {"sae_driver": 6}
+
 WIDTH_STEP_UM = 0.05
 WIDTH_GRID = {
     "wl_driver": (0.3, 8.0),
@@ -348,7 +352,8 @@ def grid_width(value):
 def topology(driver, width, fingers=None, widths=None):
     """Devices of a driver for its last-stage or pull-down NMOS width."""
     if driver in OUTPUTS:
-        devices = inverter("1", "mid", "in", grid_width(width / 4)) + inverter("2", OUTPUTS[driver], "mid", width)
+        first = grid_width(width / FIRST_STAGE_RATIO.get(driver, 4))
+        devices = inverter("1", "mid", "in", first) + inverter("2", OUTPUTS[driver], "mid", width)
     elif driver == "write_driver":
         # we_en arrives last, so it drives the NMOS next to the output
         gate_inverter = grid_width(width / 8)
