@@ -199,9 +199,10 @@ The last column names the runs made since, all from the commit that drew the cor
        clk_word and the strobe NAND2 and 30 added buffers, clk to wl_en 0.37 ns later at typical.
      - Serious
      - One clock root, data checks in the SDC, the routed netlist typed out to SPICE and simulated.
-     - Built in commits 9951cc2 to b3feef5, kept in the history without their changes; not in the
-       benches until stop-rate runs cover it (design notes, The controller as the flow delivers
-       it; open list, routed_controller).
+     - Every transistor bench simulates circuits/sram_ctrl_routed.sp, rebuilt by `make routed`
+       and compared in CI; the read bench's new accesses and the checkerboard's address-settled
+       interval, with the stop-rate runs of E6 on it (design notes, The controller as the flow
+       delivers it, The routed controller in the macro).
    * - E4
      - The split is read at sae's 50% point, after the tail conducts, and the offset is searched
        on stiff 1 kOhm sources with the mux closed.
@@ -227,14 +228,17 @@ The last column names the runs made since, all from the commit that drew the cor
      - Serious
      - The delay gates take a leaf of the registers' tree, and data checks in the SDC hold en_q,
        we_q and a before clk_word at both Liberty corners.
-     - The same commits as E2, where the check found word_delay 0.07 ns short at the slow
-       corner and it became a sg13g2_dlygate4sd3_1; open with E2.
+     - The same change as E2, where the check found word_delay 0.07 ns short at the slow
+       corner and it became a sg13g2_dlygate4sd3_1; flow.slack_slow_ns and flow.slack_fast_ns
+       hold the checks.
    * - G5
      - Step 4 moves sae, while the delay-chain fault's patch and the checkerboard's step windows
        are tuned to today's sae.
      - Serious
      - The fault re-aimed with tens of picoseconds to spare; the windows generated from the read
        bench's sae times at each corner.
-     - Open: sae has not moved yet. The split-ready interval is now taken at sae 0.25 V, which
-       leaves the fault's row 0.095 ns clean at ff_hot (design notes, Split level and offset
-       search); the windows are still 0.7 to 2.0 ns (open list, step_windows_from_sae).
+     - sae moved with the routed controller and the generated sae driver. The fault's patch now
+       takes context that the driver's move leaves alone, and leaves its row at -0.033 ns against
+       0.114 ns clean (design notes, sae driver). The windows come from the read bench's sae
+       times at the five corners, 0.8 to 2.6 ns after each edge (design notes, The routed
+       controller in the macro).

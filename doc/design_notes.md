@@ -26,8 +26,9 @@ Yosys to a routed and filled design, and then times the routed design in OpenSTA
 and the two timing reports and prints the figures. The flow's netlist is results/ihp-sg13g2/sram_ctrl/base/6_final.v
 in the run folder. `make routed` runs the flow into build/flow and types that netlist out to SPICE as
 circuits/sram_ctrl_routed.sp (synth/to_spice.py --routed), a generated view that the views target rebuilds and
-signoff compares. The transistor benches still simulate the Yosys netlist, circuits/sram_ctrl.sp, which
-synth/sram_ctrl.tcl and synth/to_spice.py write (see "The routed controller in the macro" below).
+signoff compares. Every transistor bench simulates that routed view. The Yosys netlist, circuits/sram_ctrl.sp,
+which synth/sram_ctrl.tcl and synth/to_spice.py write, is still rebuilt and compared, but no bench includes it (see
+"The routed controller in the macro" below).
 
 The clock tree has one root, clk. The registers and the two delay gates that start from clk (word_delay and
 late_delay_1) are its sinks, so each delay gate takes a leaf of the registers' tree and the strobes start with the
@@ -80,7 +81,7 @@ with idle inputs, and reset again with en, we, addr, din and sae unknown. Its fi
 clock edge, so only the reset can set the registers. The same run gave reset_unknowns = 0. A stand-in with we_en
 left floating gives 3 (tests/cases/ctrl_floating_we_en.sv), and the bench with rst_n never asserted gives 30.
 
-### The controller as the flow delivers it (not yet in the benches)
+### The controller as the flow delivers it
 
 The flow's routed netlist is not the one the transistor benches simulate. Clock-tree synthesis took clk_word and
 the strobe NAND2 as clock roots and built trees on them, six buffers between clk and wl_en, and the repair added
@@ -115,11 +116,9 @@ slow one, whose Liberty corner (1.08 V, 125 C) is hotter than ss_cold. At ff_hot
 against OpenSTA's 0.590 ns at fast. The write time at ss_cold went from 0.688 to 0.815 ns, since we_en now passes an
 output buffer.
 
-The transistor benches still simulate the Yosys netlist of main's RTL (sg13g2_dlygate4sd2_1). Taking that line in
-moves every whole-macro figure, the word_delay change even on the Yosys netlist, and puts sae at ss_cold about
-1.89 ns after clk, near the end of the checkerboard's step windows (0.7 to 2.0 ns). The whole-macro settings and
-the windows must first be shown on stop-rate runs of the checkerboard with that controller (review E6 and G5), and
-the time for those runs and a whole sign-off after them was not there, so the controller as delivered stays open.
+These commits were taken onto main with the generated sae driver, and the sram_ctrl cell of signoff/sram.toml now
+names the routed view, so every transistor bench simulates the controller as the flow delivers it. The checkerboard's
+step windows follow the moved sae (see "The routed controller in the macro" below).
 
 ### Settings that are not stock
 
@@ -234,12 +233,33 @@ macro's temperatures, so the columns compare like with like only roughly. On the
 0.569 ns (Yosys) against 0.941 ns (routed) at typical. Of the 0.282 ns that the routed view adds at tt in ngspice,
 0.197 ns is the longer word_delay and 0.085 ns the tree and the buffers.
 
-The transistor benches still simulate the Yosys view: the sram_ctrl cell went back to circuits/sram_ctrl.sp in the
-last commit. The routed view adds 278 transistors and moves sae about 0.36 ns later at ss_cold, and the sign-off's
-whole-macro runs are only as good as their stop rate (review E6): the macro's benches switch to the routed view
-after checkerboard runs at the sign-off settings show that it stops no more often than the Yosys view. Those runs
-were not made here. Until then the figures of the datasheet and the README describe the Yosys view, which now
-carries sg13g2_dlygate4sd3_1 as word_delay, and they have not been rerun for it.
+The routed view, taken with the generated sae driver (commit 7d3a105), is what every transistor bench simulates now.
+The read bench at the five corners on that commit (`make sae-times`, which runs `signoff sim signoff/sram.toml read
+--corner CORNER` at each corner, core extracted) gave:
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| read access | 1.589 ns | 2.417 ns | 1.191 ns | 1.952 ns | 2.040 ns |
+| clk to wl_en | 0.781 ns | 1.147 ns | 0.603 ns | 0.939 ns | 1.001 ns |
+| wordline to sae | 0.258 ns | 0.360 ns | 0.207 ns | 0.302 ns | 0.332 ns |
+| sae to dout | 0.290 ns | 0.474 ns | 0.201 ns | 0.372 ns | 0.375 ns |
+| sae after clk, earliest and latest read | 1.369, 1.371 ns | 2.018, 2.030 ns | 1.054, 1.054 ns | 1.656, 1.659 ns | 1.742, 1.745 ns |
+| split at sae 0.25 V, address 30, stored 1 and 0 | 360.6, 331.3 mV | 285.7, 258.0 mV | 417.7, 389.3 mV | 287.3, 260.4 mV | 364.9, 340.4 mV |
+| address settled | 0.354 ns | 0.465 ns | 0.303 ns | 0.410 ns | 0.450 ns |
+| split ready | 0.117 ns | 0.145 ns | 0.100 ns | 0.099 ns | 0.162 ns |
+
+Every read returned its word (48 bits) with no output moving in a write or in the idle cycle. The same runs without
+the sae driver (commit 907d4db) gave sae 16 to 28 ps earlier at every corner and splits 28 to 41 mV smaller. The
+access at ss_cold is over the 2.0 ns stretch row (2.417 ns), which is printed and gates nothing; the limit is 5.0 ns.
+
+sae now comes 1.05 to 2.03 ns after the clock edge, and the checkerboard's step windows, which were the constant 0.7
+to 2.0 ns after each edge, would miss the slow corners' sae. benches/sae_times.py writes the earliest and latest sae
+of those five runs into benches/sae_times.csv, and benches/sequences.py places the breakpoints every 0.1 ns from
+0.2 ns before the earliest to 0.5 ns after the latest, rounded outwards to 0.1 ns: 0.8 to 2.6 ns after each edge,
+19 breakpoints where there were 14. The lead covers the tail turning on before sae's 50% point, and the tail covers
+regeneration and the output latches at ss_cold (sae to dout 0.474 ns). One window serves every corner, since the parameters
+signoff gives a deck (supply and temperature) do not tell ss_cold from sf_cold or ff_hot from fs_hot. The stop rate on these settings is in "Stop rate of the
+checkerboard settings" below.
 
 ## Bitcell and column
 
