@@ -94,7 +94,8 @@ def checkerboard(waves, vdd):
     figures = {"bits_correct": correct, "dout_moves": moves, "unmoved_bits": len(times) - len(timed)}
     if timed:
         figures["slowest_access_ns"] = max(timed) * 1e9
-    return figures | address_settled(accesses, waves, vdd)
+    senses = {cycle: sae_rise(waves, cycle, vdd) for cycle, access in enumerate(accesses) if access.kind == "read"}
+    return figures | address_settled(accesses, waves, vdd) | sae_times(senses)
 
 
 def first_cross(waves, name, vdd, rising, after, before):

@@ -217,13 +217,16 @@ def test_read_that_never_moves_keeps_its_order_of_events(tmp_path, capsys):
 
 # CHECKERBOARD
 
-def address_waves(accesses, settle=0.25e-9, word_enable=0.40e-9, late=None):
-    """wl_en rising word_enable after each edge, a[4:1] following the address settle after it (late: {cycle: s})."""
-    waves = {"wl_en": Wave()} | {f"a{bit}": Wave() for bit in range(1, 5)}
+def address_waves(accesses, settle=0.25e-9, word_enable=0.40e-9, late=None, sae_shift=None):
+    """wl_en rising word_enable after each edge, a[4:1] following the address settle after it (late: {cycle: s}),
+    and sae rising 0.85 ns after each read's edge (sae_shift: {cycle: s} more)."""
+    waves = {"wl_en": Wave(), "sae": Wave()} | {f"a{bit}": Wave() for bit in range(1, 5)}
     row = 0
     for cycle, access in enumerate(accesses):
         start = edge(cycle)
         waves["wl_en"].set(start + word_enable, 1).set(start + PERIOD / 2, 0)
+        if access.kind == "read":
+            waves["sae"].set(start + 0.85e-9 + (sae_shift or {}).get(cycle, 0.0), 1).set(start + PERIOD / 2 + 0.4e-9, 0)
         for bit in range(1, 5):
             if (access.address ^ row) >> bit & 1:
                 waves[f"a{bit}"].set(start + (late or {}).get(cycle, settle), access.address >> bit & 1)
@@ -237,7 +240,9 @@ def test_checkerboard_counts_wrong_bits_and_moves(tmp_path):
     good = write_file(tmp_path / "good.txt", waves, edge(len(accesses)), 25e-12)
     assert macro.checkerboard(good, VDD) == {"bits_correct": 512, "dout_moves": 0, "unmoved_bits": 0,
                                               "slowest_access_ns": pytest.approx(1.0, abs=0.02),
-                                              "address_settled_ns": pytest.approx(0.15, abs=0.02)}
+                                              "address_settled_ns": pytest.approx(0.15, abs=0.02),
+                                              "sae_earliest_ns": pytest.approx(0.85, abs=0.02),
+                                              "sae_latest_ns": pytest.approx(0.85, abs=0.02)}
     # dout0 stuck after the first read: it misses every later read that should move it
     waves["dout0"] = Wave().set(edge(32) + 1e-9, 1)
     stuck = macro.checkerboard(write_file(tmp_path / "stuck.txt", waves, edge(len(accesses)), 25e-12), VDD)
@@ -248,6 +253,25 @@ def test_checkerboard_counts_wrong_bits_and_moves(tmp_path):
     waves["dout1"].set(edge(64) + 1e-9, 1).set(edge(65) + 1e-9, 0)
     moved = macro.checkerboard(write_file(tmp_path / "moved.txt", waves, edge(len(accesses)), 25e-12), VDD)
     assert moved["dout_moves"] == 2
+
+
+# sae 0.25 ns early in one read and 0.40 ns late in another, whichever comes first
+@pytest.mark.parametrize("shift", [{33: -0.25e-9, 100: 0.40e-9}, {33: 0.40e-9, 100: -0.25e-9}])
+def test_checkerboard_sae_times_span_every_read(tmp_path, shift):
+    accesses = sequences.checkerboard()
+    assert accesses[33].kind == "read" and accesses[100].kind == "read"
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses, sae_shift=shift)
+    figures = macro.checkerboard(write_file(tmp_path / "sae.txt", waves, edge(len(accesses)), 25e-12), VDD)
+    assert figures["sae_earliest_ns"] == pytest.approx(0.60, abs=0.02)
+    assert figures["sae_latest_ns"] == pytest.approx(1.25, abs=0.02)
+
+
+def test_checkerboard_without_sae_fails(tmp_path):
+    accesses = sequences.checkerboard()
+    waves = {"clk": clock(len(accesses))} | douts(accesses, {}) | address_waves(accesses)
+    del waves["sae"]
+    with pytest.raises(WaveError, match="sae"):
+        macro.checkerboard(write_file(tmp_path / "nosae.txt", waves, edge(len(accesses)), 25e-12), VDD)
 
 
 @pytest.mark.parametrize("late", [{2: 0.30e-9, 40: 0.55e-9}, {2: 0.55e-9, 40: 0.30e-9}])
