@@ -16,7 +16,6 @@
 .include ../generator/wl_driver.sp
 .include ../generator/precharge_driver.sp
 .include ../generator/write_driver.sp
-.include ../generator/sae_driver.sp
 
 * SUPPLIES
 * Array, periphery and control logic have their own sources so that each current can be read.

@@ -13,9 +13,8 @@ sys.path.insert(0, str(ROOT / "tables"))
 
 import delay  # noqa: E402
 import drivers  # noqa: E402
-import top  # noqa: E402
 
-GENERATED = ["wl_driver", "precharge_driver", "write_driver", "sae_driver"]
+GENERATED = ["wl_driver", "precharge_driver", "write_driver"]
 PEAK = re.compile(r"peak (\d+\.\d+) mA ff_hot, ng=(\d+) of")
 
 
@@ -96,28 +95,6 @@ def test_widths_counted_through_hierarchy():
     assert drains["pmos"] == pytest.approx(1.5)
 
 
-def test_sae_load_from_netlists():
-    # per slice 2.5 um of NMOS at 2 fF/um and 2 um of PMOS at 1 fF/um on sae, eight slices and the clock pin
-    caps = {"nmos": (2.0, 1.0), "pmos": (1.0, 0.5)}
-    load = drivers.find_load("sae_driver", CASES / "drivers_sae", caps, pytest.fail)
-    assert load.gate_ff == pytest.approx(8 * 7.0 + drivers.CLOCK_PIN_FF)
-    assert load.wire_ff == pytest.approx(20.0)
-    assert load.wire_ff == pytest.approx(top.WIRES["sae"] * drivers.WIRE_FF_PER_UM)
-    assert "dout_latch.sp" in load.source
-
-    swapped = {"nmos": (1.0, 0.5), "pmos": (2.0, 1.0)}
-    load = drivers.find_load("sae_driver", CASES / "drivers_sae", swapped, pytest.fail)
-    assert load.gate_ff == pytest.approx(8 * 6.5 + drivers.CLOCK_PIN_FF)
-
-
-def test_sae_driver_ports_and_output():
-    devices = drivers.topology("sae_driver", 4.0)
-    outputs = {device.name: device.drain for device in devices}
-    assert outputs == {"xmn1": "mid", "xmp1": "mid", "xmn2": "sae", "xmp2": "sae"}
-    assert devices[2].gate == "mid" and devices[0].gate == "in"
-    assert drivers.PORTS["sae_driver"] == "in sae vdd vss"
-
-
 # GENERATED DRIVERS
 
 def generated_devices(name):
@@ -162,21 +139,6 @@ def test_missing_subckt_raises():
         drivers.widths_on_net(subckts, "column", "pre_n", "gate")
     with pytest.raises(ValueError, match="not a port"):
         drivers.widths_on_net(subckts, "bitcell", "wl3", "gate")
-
-
-def test_sae_load_falls_back_without_latch():
-    messages = []
-    caps = {"nmos": (2.0, 1.0), "pmos": (1.0, 0.5)}
-    load = drivers.find_load("sae_driver", CASES / "drivers_sae_partial", caps, messages.append)
-    assert load.total_ff == pytest.approx(drivers.ESTIMATE_FF["sae_driver"])
-    assert load.source == "first estimate"
-    assert any("dout_latch.sp" in message for message in messages)
-
-
-def test_sae_load_garbled_raises():
-    caps = {"nmos": (2.0, 1.0), "pmos": (1.0, 0.5)}
-    with pytest.raises(ValueError, match="no width"):
-        drivers.find_load("sae_driver", CASES / "drivers_sae_garbled", caps, pytest.fail)
 
 
 def test_garbled_netlists_raise():

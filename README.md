@@ -5,7 +5,7 @@ devices. It serves the ECG and motion DSP of a wearable patch, which wakes, read
 sleeps. One access takes one cycle of a 100 MHz clock, and read access at 1.2 V is the main figure. The supply range
 is 1.08 to 1.32 V and the die runs at 0 to 70 C.
 
-The wordline, precharge, write and sae drivers are not sized by hand. `generator/drivers.py` reads each driver's load
+The wordline, precharge and write drivers are not sized by hand. `generator/drivers.py` reads each driver's load
 from the netlists, takes its width from the target edge at the slow corner, and takes its finger count, contacts,
 Via1 and Metal1 width from the peak drain current of the sized driver in a transient at the fast corner. Every other
 block is hand-written SPICE sized from gm/ID and delay tables that `tables/gmid.py` and `tables/delay.py` build from
@@ -171,8 +171,8 @@ sign-off within CI's 120 minutes.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py`, and `sram_ctrl.sp` (Yosys) and `sram_ctrl_routed.sp` (the flow's routed netlist, which the benches simulate) by `synth/to_spice.py` |
-| `generator/` | the driver generator, the four driver subcircuits it writes, and `draw.py`, which draws all but the sae driver |
+| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py`, and `sram_ctrl.sp` (Yosys) and `sram_ctrl_routed.sp` (the flow's routed netlist, not yet simulated by the benches) by `synth/to_spice.py` |
+| `generator/` | the driver generator, the three driver subcircuits it writes, and `draw.py`, which draws them |
 | `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |
 | `rtl/`, `synth/` | sram_ctrl in SystemVerilog, its Yosys script and the SPICE writer, and the real-number model of the macro |

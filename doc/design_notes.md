@@ -287,8 +287,8 @@ checkerboard settings" below.
 
 - **Splits far too large.** The first delay chain (delay stages at L 0.5 um) let the split grow to 660 mV. The delay
   stages went to L 0.13 um and the last stage was made stronger.
-- **Slow sae edge.** At ss_cold the sae edge took about 250 ps and the latch slowed. The chain's last two stages went to
-  2/1 um and 10/4 um, and are now the generated sae driver (see sae driver).
+- **Slow sae edge.** At ss_cold the sae edge took about 250 ps and the latch slowed. The chain's last two stages are
+  2/1 um and 10/4 um.
 - **sae ahead of the split in the macro.** With the delay stages at L 0.13 um the sense bench put sae 18 to 51 ps
   after the 110 mV point, but the read bench on the whole macro measured split_ready_ns = -0.026 ns at tt. The
   delay stages went to L 0.2 um (ss_cold +6 ps, the thinnest corner) and then to L 0.25 um, which gave +84 ps at tt
@@ -535,74 +535,6 @@ the latch near its metastable point, where the trapezoidal rule can stop; which 
 inputs, so the 1 kOhm search carries that risk too, and it is measured only by whole sets like these. The offset found on the floating lines moved by 0.2 to 1.0 mV against it in the four draws of the
 table above, small beside margins of about 200 mV, but the offset under the reads' own load is not what the bench
 reports, and that stays on the open list.
-
-## sae driver
-
-The last two stages of the delay chain are the generator's fourth driver, sae_driver (generator/sae_driver.sp),
-written by generator/drivers.py like the wordline, precharge and write drivers. delay_chain keeps its three delay
-stages and instantiates the driver on n3. The driver is not drawn yet, so it is simulated from its schematic in
-every bench.
-
-Its load is taken from the netlists. Each slice puts 3.8 um of NMOS and 3.0 um of PMOS gate on sae (the tail and
-the isolation pair of sense_amp, the two gated NAND3 inputs of dout_latch), 13.44 fF at ss_cold, so eight slices
-give 107.5 fF. The done register's clock pin adds 2.79 fF (CLK rise capacitance of sg13g2_dfrbpq_1 in the kit's
-slow Liberty, 1.08 V), and the 100 um of sae wire of the top netlist adds 20 fF at 0.2 fF/um. The target is the
-hand-sized stage's 127 ps edge at ss_cold, and fingers, contacts, Via1 and Metal1 follow the ff_hot peak by the same
-rule as the other drivers.
-
-| device | width (um) | fingers | peak at ff_hot (mA) | Via1 | Metal1 (um) |
-|---|---|---|---|---|---|
-| xmn1 | 1.20 | 1 | 0.67 | 2 | 0.67 |
-| xmp1 | 2.40 | 2 | 0.73 | 2 | 0.73 |
-| xmn2 | 7.28 | 4 | 2.71 | 7 | 2.71 |
-| xmp2 | 14.56 | 8 | 2.66 | 7 | 2.66 |
-
-The output edge is 127 ps and the edge on mid 143 ps at ss_cold in the generator's bench. The hand-sized stages
-were 1.0/2.0 um and 4.0/10.0 um. The output NMOS now follows the generator's PMOS ratio of 2 and is no longer the
-weaker side, because the generator's inverter has one ratio for both stages and its edge is the slower of rise and
-fall. The first stage is a sixth of the output stage where the other drivers use a quarter, because it loads the
-chain's minimum delay stage (see below).
-
-### Figures
-
-Every macro bench runs with sram_core extracted from its layout, and the sae driver and the rest of the periphery
-from their schematics. The runs are `signoff sim signoff/sram.toml BENCH --corner CORNER --out build/runs/NAME` on
-commit f1614ab, one corner each, and the faulted figure is from a copy of that commit with
-tests/faults/delay_chain_two_stages.patch applied.
-
-| figure | corner | before (hand-sized stages) | sae_driver |
-|---|---|---|---|
-| read.access_ns | tt | 1.288 ns | 1.303 ns |
-| read.split_a30_one_mv, split_a30_zero_mv | tt | 301.8, 271.8 mV | 336.1, 306.0 mV |
-| read.split_ready_ns | tt | 0.0875 ns | 0.1107 ns |
-| read.wordline_to_sae_ns, sae_to_dout_ns | tt | | 0.257, 0.295 ns |
-| read.access_ns | ss_cold | 2.023 ns | 2.041 ns |
-| read.split_a30_one_mv, split_a30_zero_mv | ss_cold | 238.3, 210.6 mV | 264.8, 237.3 mV |
-| read.split_ready_ns | ss_cold | 0.0846 ns | 0.1168 ns |
-| read.wordline_to_sae_ns, sae_to_dout_ns | ss_cold | | 0.357, 0.482 ns |
-| sense.split_ready_ns, no mismatch | ff_hot | 0.0953 ns | 0.1144 ns |
-| sense.split_ready_ns, no mismatch, delay-chain fault | ff_hot | -0.0402 ns | -0.0325 ns |
-
-The "before" column holds the figures recorded earlier in these notes (Split level and offset search, Sense bench
-against the read bench) and in the open list, which were not rerun. We did not run the model, energy, write, standby
-or checkerboard benches, nor a sense run with mismatch.
-
-sae now reaches 0.25 V 19 to 32 ps later than with the hand-sized stages (the change in split_ready_ns), so the
-splits at sae are 26 to 34 mV larger and read access is 15 to 18 ps longer. The fault leaves 147 ps between the clean and the faulted interval at ff_hot.
-
-### Failures met
-
-- **Finger count in a cycle.** At 6.40 um the output NMOS with 5 fingers peaked at 2.73 mA against 2.7 mA of drain
-  contacts, so it went to 9 fingers, where it peaked at 2.67 mA and 5 fingers sufficed again. The generator now
-  widens a device by 0.1 um when its finger count would return to one already tried at the same width.
-- **Fingered driver just past its target.** The fingered driver gave 127.04 ps against 127 ps, so the generator
-  stopped. More fingers add drain capacitance, so a fingered driver that misses is now fingered again one width
-  step up, up to ten steps.
-- **sae late with a quarter-size first stage.** With the first stage at a quarter of the output stage (1.65/3.30
-  um, output 6.57/13.16 um) the first stage put 4.95 um of gate on the chain's minimum stage against 3.0 um before.
-  On commit 7a67e0e the sense bench gave split_ready_ns = 0.1436 ns at ff_hot (0.0953 ns before), and the read
-  bench at tt gave 1.338 ns of access, splits of 389.4 and 360.0 mV and split_ready_ns = 0.148 ns. The first stage
-  is now a sixth of the output stage (3.6 um of gate on n3).
 
 ## Benches
 
