@@ -24,8 +24,10 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * which judges bits and outputs that move: the charge error it allows a step on a cell is trtol x reltol x chgtol,
 * 0.03 fC, against 0.007 fC at trtol 7 and 0.07 fC at the default chgtol, and over 300 ns of ff_hot draw 2 every
 * cell crossed mid-rail as often as at trtol 7, its largest excursion from its rail within 9 mV. The timing decks
-* keep trtol 7. Ten further draws with another seed (11), two at each corner, also ran to the end with every bit
-* right outside CI: no stop in 21 runs on these settings.
+* keep trtol 7. On the Yosys controller ten further draws with another seed (11), two at each corner, also ran to
+* the end with every bit right outside CI: no stop in 21 runs. On the routed controller with windows of 0.8 to 2.6 ns,
+* twelve runs outside CI with seeds 12 and 13 over the five corners (six of them with a larger sae driver) ran to the
+* end with every bit right: no stop in 12 runs, before the sign-off's eleven.
 .option method=gear reltol=1e-3 chgtol=1e-15 trtol=30 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(wl_en) v(a1) v(a2) v(a3) v(a4) v(sae)

@@ -219,9 +219,9 @@ The last column names the runs made since, all from the commit that drew the cor
        eleven sign-off runs, so those runs do not show the settings sound.
      - Serious
      - Settings chosen by a stop rate measured outside CI on draws the sign-off does not use.
-     - Ten checkerboard draws with seed 11 over the five corners on the present settings
-       (design notes, Sign-off cost, Stop rate of the checkerboard settings). A change of
-       controller or sae needs the same runs again.
+     - Ten checkerboard draws with seed 11 over the five corners on the Yosys controller, and
+       twelve runs with seeds 12 and 13 on the routed controller and the generated windows, none
+       stopped (design notes, Sign-off cost, Stop rate of the checkerboard settings).
    * - G1
      - A clock tree on the registers alone, with the delay gates straight from clk, makes en_q,
        we_q and a change after clk_word, so a write after a read pulses sae.
@@ -237,8 +237,9 @@ The last column names the runs made since, all from the commit that drew the cor
      - Serious
      - The fault re-aimed with tens of picoseconds to spare; the windows generated from the read
        bench's sae times at each corner.
-     - sae moved with the routed controller and the generated sae driver. The fault's patch now
-       takes context that the driver's move leaves alone, and leaves its row at -0.033 ns against
-       0.114 ns clean (design notes, sae driver). The windows come from the read bench's sae
-       times at the five corners, 0.8 to 2.6 ns after each edge (design notes, The routed
-       controller in the macro).
+     - sae moved with the routed controller. The windows come from the read bench's sae times
+       at the five corners, 0.8 to 2.6 ns after each edge, with twelve stop-rate runs on them
+       (design notes, The routed controller in the macro, Stop rate of the checkerboard
+       settings). The fault's row reads -0.040 ns against 0.095 ns clean on the sense bench,
+       which has no controller; the re-made patch for the generated sae driver is on its branch
+       (open list, sae_driver_generated).

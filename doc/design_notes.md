@@ -116,7 +116,7 @@ slow one, whose Liberty corner (1.08 V, 125 C) is hotter than ss_cold. At ff_hot
 against OpenSTA's 0.590 ns at fast. The write time at ss_cold went from 0.688 to 0.815 ns, since we_en now passes an
 output buffer.
 
-These commits were taken onto main with the generated sae driver, and the sram_ctrl cell of signoff/sram.toml now
+These commits were taken onto main, and the sram_ctrl cell of signoff/sram.toml now
 names the routed view, so every transistor bench simulates the controller as the flow delivers it. The checkerboard's
 step windows follow the moved sae (see "The routed controller in the macro" below).
 
@@ -233,31 +233,30 @@ macro's temperatures, so the columns compare like with like only roughly. On the
 0.569 ns (Yosys) against 0.941 ns (routed) at typical. Of the 0.282 ns that the routed view adds at tt in ngspice,
 0.197 ns is the longer word_delay and 0.085 ns the tree and the buffers.
 
-The routed view, taken with the generated sae driver (commit 7d3a105), is what every transistor bench simulates now.
-The read bench at the five corners on that commit (`make sae-times`, which runs `signoff sim signoff/sram.toml read
---corner CORNER` at each corner, core extracted) gave:
+The routed view is what every transistor bench simulates now. The read bench at the five corners on commit 76571e8
+(`signoff sim signoff/sram.toml read --corner CORNER` at each corner, core extracted; `make sae-times` runs the same)
+gave:
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| read access | 1.589 ns | 2.417 ns | 1.191 ns | 1.952 ns | 2.040 ns |
+| read access | 1.574 ns | 2.400 ns | 1.177 ns | 1.933 ns | 2.022 ns |
 | clk to wl_en | 0.781 ns | 1.147 ns | 0.603 ns | 0.939 ns | 1.001 ns |
-| wordline to sae | 0.258 ns | 0.360 ns | 0.207 ns | 0.302 ns | 0.332 ns |
-| sae to dout | 0.290 ns | 0.474 ns | 0.201 ns | 0.372 ns | 0.375 ns |
-| sae after clk, earliest and latest read | 1.369, 1.371 ns | 2.018, 2.030 ns | 1.054, 1.054 ns | 1.656, 1.659 ns | 1.742, 1.745 ns |
-| split at sae 0.25 V, address 30, stored 1 and 0 | 360.6, 331.3 mV | 285.7, 258.0 mV | 417.7, 389.3 mV | 287.3, 260.4 mV | 364.9, 340.4 mV |
+| wordline to sae | 0.237 ns | 0.332 ns | 0.191 ns | 0.277 ns | 0.307 ns |
+| sae to dout | 0.295 ns | 0.484 ns | 0.202 ns | 0.378 ns | 0.381 ns |
+| sae after clk, earliest and latest read | 1.348, 1.351 ns | 1.990, 2.002 ns | 1.038, 1.038 ns | 1.632, 1.635 ns | 1.717, 1.719 ns |
+| split at sae 0.25 V, address 30, stored 1 and 0 | 324.7, 295.2 mV | 257.9, 229.8 mV | 376.4, 347.1 mV | 258.2, 231.2 mV | 332.6, 307.3 mV |
 | address settled | 0.354 ns | 0.465 ns | 0.303 ns | 0.410 ns | 0.450 ns |
-| split ready | 0.117 ns | 0.145 ns | 0.100 ns | 0.099 ns | 0.162 ns |
+| split ready | 0.094 ns | 0.112 ns | 0.081 ns | 0.073 ns | 0.132 ns |
 
-Every read returned its word (48 bits) with no output moving in a write or in the idle cycle. The same runs without
-the sae driver (commit 907d4db) gave sae 16 to 28 ps earlier at every corner and splits 28 to 41 mV smaller. The
-access at ss_cold is over the 2.0 ns stretch row (2.417 ns), which is printed and gates nothing; the limit is 5.0 ns.
+Every read returned its word (48 bits) with no output moving in a write or in the idle cycle. The access at ss_cold
+is over the 2.0 ns stretch row (2.400 ns), which is printed and gates nothing; the limit is 5.0 ns.
 
-sae now comes 1.05 to 2.03 ns after the clock edge, and the checkerboard's step windows, which were the constant 0.7
+sae now comes 1.04 to 2.00 ns after the clock edge, and the checkerboard's step windows, which were the constant 0.7
 to 2.0 ns after each edge, would miss the slow corners' sae. benches/sae_times.py writes the earliest and latest sae
 of those five runs into benches/sae_times.csv, and benches/sequences.py places the breakpoints every 0.1 ns from
 0.2 ns before the earliest to 0.5 ns after the latest, rounded outwards to 0.1 ns: 0.8 to 2.6 ns after each edge,
 19 breakpoints where there were 14. The lead covers the tail turning on before sae's 50% point, and the tail covers
-regeneration and the output latches at ss_cold (sae to dout 0.474 ns). One window serves every corner, since the parameters
+regeneration and the output latches at ss_cold (sae to dout 0.484 ns). One window serves every corner, since the parameters
 signoff gives a deck (supply and temperature) do not tell ss_cold from sf_cold or ff_hot from fs_hot. The stop rate on these settings is in "Stop rate of the
 checkerboard settings" below.
 
@@ -1459,6 +1458,44 @@ None of the ten draws stopped, and every one read 512 bits with no output moving
 sign-off runs that makes no stop in 21 checkerboard runs on these settings. The sequence that did stop is not part
 of the project, so that stop was not reproduced here, and ten draws bound a stop rate only loosely; a change that
 moves sae or the controller needs the same runs again, as the controller as the flow delivers it will.
+
+#### On the routed controller
+
+With the routed view in every bench and the step windows at 0.8 to 2.6 ns after each edge, we ran twelve more
+checkerboard runs that the sign-off does not use, with seeds 12 and 13. The first six ran on commit 3def9db, the
+decks and circuits that main now holds (`signoff sim signoff/sram.toml checkerboard --corner C --samples 2 --seed 12
+-j 2` at ss_cold, ff_hot and fs_hot). The other six ran on commit 9817ac2, which also had the generated sae driver
+(`... --corner C --samples 2 --seed 13 -j 3` at tt and sf_cold). Up to twelve ran at once on the eight cores, beside
+a fresh-clone `make`. Each command's third run at ss_cold, ff_hot and fs_hot (draw 120002) was ended by hand after a
+few minutes to free the cores, so it gave no figure.
+
+| run | commit | bits correct | outputs moved in writes | slowest access | sae after clk | CPU time |
+|---|---|---|---|---|---|---|
+| ss_cold | 3def9db | 512 | 0 | 2.4095 ns | | about 58 min |
+| ss_cold draw 120001 | 3def9db | 512 | 0 | 2.4242 ns | 2.001 to 2.014 ns | about 58 min |
+| ff_hot | 3def9db | 512 | 0 | 1.1943 ns | 1.049 to 1.056 ns | about 58 min |
+| ff_hot draw 120001 | 3def9db | 512 | 0 | 1.2051 ns | | about 58 min |
+| fs_hot | 3def9db | 512 | 0 | 2.0386 ns | | about 58 min |
+| fs_hot draw 120001 | 3def9db | 512 | 0 | 2.0541 ns | 1.736 to 1.738 ns | about 58 min |
+| tt | 9817ac2 | 512 | 0 | 1.6106 ns | 1.388 to 1.391 ns | about 64 min |
+| tt draw 130001 | 9817ac2 | 512 | 0 | 1.6129 ns | 1.394 to 1.396 ns | about 64 min |
+| tt draw 130002 | 9817ac2 | 512 | 0 | 1.5893 ns | 1.363 to 1.366 ns | about 64 min |
+| sf_cold | 9817ac2 | 512 | 0 | 1.9722 ns | 1.676 to 1.678 ns | about 64 min |
+| sf_cold draw 130001 | 9817ac2 | 512 | 0 | 1.9742 ns | 1.682 to 1.684 ns | about 64 min |
+| sf_cold draw 130002 | 9817ac2 | 512 | 0 | 1.9420 ns | 1.640 to 1.645 ns | about 64 min |
+
+The figures are read from each run's post.log. The checkerboard began to print its sae times (commit 8c0c28b) while
+these ran, so the runs whose post ran before that have none.
+
+None of the twelve stopped, and every one read 512 bits with
+no output moving in a write. sae fell inside the windows in every run that printed it. With the eleven runs of the
+.ci/run of this tree that makes the count in the deck's comment.
+
+Each checkerboard run took about 58 CPU minutes on the routed view and about 64 with the generated sae driver as
+well, against 43.9 to 48.2 minutes a run on the Yosys view in the .ci/run of commit eb50aee. With eleven runs on eight
+cores the sign-off takes two waves of them, so the sae driver would have put the whole .ci/run near 135 minutes on
+this machine, past CI's 120. The sae driver therefore stays on its branch (open list, sae_driver_generated), and the
+windows and the sae table come from the read runs without it (commit 76571e8).
 
 ## Real-number model
 
