@@ -12,7 +12,9 @@ kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 # STOCK FLOW
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/timing_*.log
 start=$(date +%s)
-if ! timeout 30m make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# The stock flow runs apart from the job server of a calling make: under make -j its targets ran out of order
+# ("No rule to make target 2_1_floorplan.sdc").
+if ! timeout 30m env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES=$threads finish >"$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "run.sh: the flow failed or timed out, see $work/flow.log" >&2
