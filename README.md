@@ -47,14 +47,10 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit eb50aee in a clean clone on 2026-12-27 (`signoff run` on
-`signoff/sram_core.toml` and `signoff/sram.toml`), except the two sense rows, whose figures come from the whole set of
-sense runs on commit b3f0f72 (`signoff sim signoff/sram.toml sense`). In that `.ci/run` sram_core ended SIGNOFF
-PASS and the macro SIGNOFF FAIL: every other row was met and every planted fault caught, but two of the 150 sense
-draws stopped in an offset-search run with a time step too small, after the search's common mode had moved with the
-split level. The search is back on its earlier common mode in b3f0f72, and its whole set ran every draw (design
-notes, Failures of the search in the whole set). No whole `.ci/run` has been made on that commit. The run took
-107.4 minutes of wall time on its 8-core machine (CPU table below). Macro figures come from the whole macro with
+Every figure below comes from the `.ci/run` of commit 58c11a6 in a clean clone on 2026-12-27 (`signoff run` on
+`signoff/sram_core.toml` and `signoff/sram.toml`). In that run sram_core and the macro both ended SIGNOFF PASS. It took
+124.4 minutes of wall time on its 8-core machine (CPU table below). Every transistor bench simulates the control
+logic as the OpenROAD flow delivers it (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with
 sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at
 the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
 sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
@@ -64,29 +60,31 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | met |
 | checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core | met |
 | outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
-| read access, clock edge to valid data | at most 5.0 ns | 2.02 ns (tt 1.29, sf_cold 1.61, fs_hot 1.65, ff_hot 0.93) | ss_cold | extracted core | met |
-| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.69 ns (tt 0.49) | ss_cold | extracted core | met |
+| read access, clock edge to valid data | at most 5.0 ns | 2.40 ns (tt 1.57, sf_cold 1.93, fs_hot 2.02, ff_hot 1.18) | ss_cold | extracted core | met |
+| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.82 ns (tt 0.58) | ss_cold | extracted core | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
 | split at sense enable (sae at 0.25 V) minus offset, 3 sigma, stored 1 | at least 50 mV | 174.6 mV (30 draws a corner) | ss_cold | extracted core | met |
 | the same, stored 0 | at least 50 mV | 140.3 mV (30 draws a corner) | ss_cold | extracted core | met |
-| read energy per access, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | met |
-| write energy per access, 100 MHz, every cell written flipping (not specified) | | 2.42 pJ | tt | extracted core | printed |
-| standby leakage | at most 2 uA | 1.28 uA | ff_hot | extracted core | met |
+| read energy per access, 100 MHz | at most 4 pJ | 2.67 pJ | tt | extracted core | met |
+| write energy per access, 100 MHz, every cell written flipping (not specified) | | 2.99 pJ | tt | extracted core | printed |
+| standby leakage | at most 2 uA | 1.57 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
-| model access time against transistors | within 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); ss_cold 0.94% (1.999 against 2.018 ns) | tt | model against the macro with the extracted core | met |
+| model access time against transistors | within 10% | 1.0% (model 1.553 ns, transistors 1.569 ns); ss_cold 0.96% | tt | model against the macro with the extracted core | met |
 | sequencer, March C- around the model, failed checks | 0 | 0 | | model and sram_ctrl in Icarus | met |
 | sequencer reset test, outputs unknown after reset | 0 | 0 | | sram_ctrl in Icarus | met |
 | sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | routed sram_ctrl | met |
-| sequencer worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.245 ns slow, 0.122 ns fast | | routed sram_ctrl, OpenSTA | met |
-| stretch: read access, extracted core | at most 2.0 ns | 1.29 ns | tt | extracted core | met |
+| sequencer worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.142 ns slow, 0.071 ns fast | | routed sram_ctrl, OpenSTA | met |
+| stretch: read access, extracted core | at most 2.0 ns | 1.57 ns | tt | extracted core | met |
 
 "Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
-bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.50 ns, wl_en to wordline 0.25 ns,
-wordline to sae 0.24 ns and sae to dout 0.30 ns. The splits are taken where sae reaches 0.25 V, below the sense
-tail's threshold at every corner, so that they hold only what the cell has discharged: 302 mV (stored 1) and
-272 mV (stored 0) at tt, 238 and 211 mV at ss_cold. The five order-of-events intervals stay positive at every
-corner. Their smallest values, all at ff_hot, are 0.20 ns (precharge off), 0.18 ns (address settled), 0.07 ns
-(split ready, to sae at 0.25 V), 0.21 ns (write data settled) and 0.62 ns (precharge on).
+bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.78 ns, wl_en to wordline 0.25 ns,
+wordline to sae 0.24 ns and sae to dout 0.30 ns; the routed controller's clock tree, input buffers and the slower
+word delay gate make clk to wl_en 0.28 ns longer than on the Yosys netlist. The splits are taken where sae reaches
+0.25 V, below the sense tail's threshold at every corner, so that they hold only what the cell has discharged: 325 mV
+(stored 1) and 295 mV (stored 0) at tt, 258 and 230 mV at ss_cold. The wordline still falls 0.55 ns after sae at tt
+and 0.90 ns at ss_cold (address 30, read bench), so the selected data line reaches 0 V. The five order-of-events
+intervals stay positive at every corner. Their smallest values are 0.32 ns (precharge off, ff_hot), 0.30 ns (address settled, ff_hot), 0.07 ns (split
+ready, to sae at 0.25 V, sf_cold), 0.26 ns (write data settled, ff_hot) and 0.49 ns (precharge on, ff_hot).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
@@ -135,43 +133,46 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each run was read from the run folders of the `.ci/run` of commit eb50aee (2026-12-27, 8 cores, all
+The CPU time of each run was read from the run folders of the `.ci/run` of commit 58c11a6 (2026-12-27, 8 cores, all
 busy). Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a
 command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
-subcircuits flattened, as counted for the run of commit 7d3bb90.
+subcircuits flattened, as counted for the run of commit 7d3bb90 on the Yosys controller view; the routed view
+adds 278 transistors to every whole-macro deck.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard, Gear at trtol 30 with step windows | 3102 | 11 | 43.9 to 48.2 min | 511.0 |
-| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 0.9 to 2.0 min | 195.9 |
-| sram | read | 3102 | 5 | 6.4 to 6.7 min | 32.5 |
-| sram | write | 3102 | 5 | 3.8 to 4.2 min | 19.9 |
-| sram | energy (six reads and six writes) | 3102 | 1 | 8.7 min | 8.7 |
-| sram | standby | 3102 | 1 | 1.4 min | 1.4 |
-| sram | model (block runs, Icarus, whole-macro read) | | 2 | 5.4 to 5.6 min | 11.0 |
-| sram | flow | | 1 | 1.0 min of wall time on 2 threads | not read (at most 2.0) |
+| sram | checkerboard, Gear at trtol 30 with step windows | 3102 | 11 | 56.3 to 61.7 min | 650.3 |
+| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 0.9 to 1.6 min | 174.3 |
+| sram | read | 3102 | 5 | 9.8 to 10.5 min | 50.2 |
+| sram | write | 3102 | 5 | 4.4 to 4.8 min | 23.0 |
+| sram | energy (six reads and six writes) | 3102 | 1 | 11.0 min | 11.0 |
+| sram | standby | 3102 | 1 | 1.8 min | 1.8 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 6.6 to 6.9 min | 13.5 |
+| sram | flow | | 1 | 0.9 min of wall time on 2 threads | not read (at most 1.9) |
 | sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
 | sram | rnm | 12 | 150 | under 2 s | 1.9 |
-| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 2 s | 2.0 |
+| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 2 s | 1.9 |
 | sram | fault delay_chain_two_stages (sense at ff_hot) | 953 | 1 | 1.1 min | 1.1 |
 | sram | fault pre_n_without_clk_late (logic) | | 1 | under 1 s | 0.0 |
-| sram_core | core_write | 457 | 5 | 32 to 44 s | 3.3 |
+| sram_core | core_write | 457 | 5 | 34 to 41 s | 3.1 |
 | sram_core | DRC, LVS, extraction and the two layout faults | | | about 4 min of wall time | not read |
 
-Everything in `.ci/run`, the core's drawing and the generator's sizing included, took 790.6 CPU minutes (user and
-system time of the whole run) in 107.4 minutes of wall time, against a budget of 600 CPU minutes and 100 minutes, so
-the budget stays on the open list; CI's limit is 120 minutes. The checkerboard takes two thirds of it. Its 11 runs
-on 8 cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The
-checkerboard deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.7 to 2.0 ns after each rising edge;
-with those settings the eleven sign-off runs and ten further draws with another seed ran to the end with every bit
-right (design notes, Sign-off cost, Stop rate of the checkerboard settings). A machine with two cores cannot run the
-sign-off within CI's 120 minutes.
+Everything in `.ci/run`, the core's drawing, the generator's sizing and the flow included, took 933.8 CPU minutes
+(user and system time of the whole run) in 124.4 minutes of wall time, against a budget of 600 CPU minutes and 100
+minutes, so the budget stays on the open list. CI's limit is 120 minutes, and this machine ran past it; the landing
+CI of the previous tree ran in 0.86 of this machine's time. The checkerboard takes 70% of the CPU time. Its 11 runs
+on 8 cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The routed
+controller made each run about 13 minutes longer. The checkerboard deck runs Gear at trtol 30 with a breakpoint
+every 0.1 ns from 0.8 to 2.6 ns after each rising edge, placed from the read bench's sae times at the five corners;
+with those settings the eleven sign-off runs and twelve further runs with other seeds ran to the end with every
+bit right (design notes, The routed controller in the macro, Stop rate of the checkerboard settings). A machine with
+two cores cannot run the sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py`, and `sram_ctrl.sp` (Yosys) and `sram_ctrl_routed.sp` (the flow's routed netlist, not yet simulated by the benches) by `synth/to_spice.py` |
+| `circuits/` | one hand-written block a file; `sram32x8.sp`, `sram32x8_flat.sp` and `column_wires.sp` are typed out by `top.py`, and `sram_ctrl.sp` (Yosys) and `sram_ctrl_routed.sp` (the flow's routed netlist, which the benches simulate) by `synth/to_spice.py` |
 | `generator/` | the driver generator, the three driver subcircuits it writes, and `draw.py`, which draws them |
 | `layout/` | gdstk scripts of the drawn core, one a block, `sram_core.py` placing and wiring them, and `rules.py` |
 | `tables/` | gm/ID and gate delay tables with their generators |

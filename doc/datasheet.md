@@ -7,7 +7,8 @@ bits has one latch-type sense amplifier and one write driver. The wordline, prec
 a generator from their load and target edge, with the finger count taken from their peak current at the fast corner.
 A read is timed by an inverter delay chain that starts with the wordline path. The core of the critical path
 (column 0 of bit 0, its mux, sense amplifier and write driver, row 15's last decoder stage and wordline driver, and
-the precharge driver) is drawn, and the rest of the macro is schematic.
+the precharge driver) is drawn, and the rest of the macro is schematic. The control logic is simulated as the
+OpenROAD flow delivers it, with its clock tree and added buffers.
 
 ## Operating range
 
@@ -68,8 +69,8 @@ pin of a sg13g2_dfrbp_1 (1.55 fF).
 
 Within a read, pre_n rises to end the precharge, wl_en rises once the registered address has settled, the wordline
 and the column mux open, and sae fires the sense amplifiers after the delay chain. sae also ends the wordline and
-the mux, through the done register of the control logic and the decoder, about 0.55 ns after sae at tt, so the
-bitlines of the row read swing close to rail to rail. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
+the mux, through the done register of the control logic and the decoder, 0.55 ns after sae at tt and 0.90 ns at
+ss_cold, so the bitlines of the row read swing close to rail to rail. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
 are precharged during the low phase. A write opens the wordline and mux until clk falls, and we_en rises after the
 column select and the write data.
 
@@ -82,37 +83,35 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 | interval, read and write benches | smallest over the corners | at | limit |
 |---|---|---|---|
-| pre_n rises before the first wordline or column select | 0.20 ns | ff_hot | at least 0 |
-| last predecoder input settles before wl_en rises | 0.18 ns | ff_hot | at least 0 |
-| split at the sense amplifier reaches 110 mV before sae reaches 0.25 V | 0.07 ns | ff_hot | at least 0 |
-| write data and column select settle before we_en rises | 0.21 ns | ff_hot | at least 0 |
-| last wordline and column select fall before pre_n falls | 0.62 ns | ff_hot | at least 0 |
+| pre_n rises before the first wordline or column select | 0.32 ns | ff_hot | at least 0 |
+| last predecoder input settles before wl_en rises | 0.30 ns | ff_hot | at least 0 |
+| split at the sense amplifier reaches 110 mV before sae reaches 0.25 V | 0.07 ns | sf_cold | at least 0 |
+| write data and column select settle before we_en rises | 0.26 ns | ff_hot | at least 0 |
+| last wordline and column select fall before pre_n falls | 0.49 ns | ff_hot | at least 0 |
 
 ## Results
 
-Every figure comes from the `.ci/run` of commit eb50aee in a clean clone on 2026-12-27, with the run folders under
-build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone), except the two sense rows, which
-come from the whole set of sense runs on commit b3f0f72 (`signoff sim signoff/sram.toml sense`, run folders under
-build/runs/sense_final). In that `.ci/run` sram_core ended SIGNOFF PASS and every row of the macro was met and every
-planted fault caught, except that two of the 150 sense draws stopped in an offset-search run; the sense bench was
-mended in b3f0f72 (Open items). The run took 107.4 minutes of wall time on an 8-core machine. The plots are drawn
-from these runs by `make plots`. "Extracted core" means the whole macro with sram_core extracted from its layout
-(capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch. The
-signoff table of the macro marks its rows "on the schematic" because the macro's configuration is of kind models,
-but every macro deck of this run includes the extracted sram_core. The split at sense enable is taken where sae
-reaches 0.25 V, below the sense tail's threshold at every corner.
+Every figure comes from the `.ci/run` of commit 58c11a6 in a clean clone on 2026-12-27, with the run folders under
+build/signoff/sram (the macro) and build/signoff/sram_core (the drawn core alone). In that run both ended SIGNOFF
+PASS: every row was met and every planted fault caught. The run took 124.4 minutes of wall time on an 8-core
+machine. The plots are drawn from these runs by `make plots`. "Extracted core" means the whole macro with sram_core
+extracted from its layout (capacitance only) and every other block from its schematic, with wire loads estimated at
+the drawn pitch, and with the control logic as the OpenROAD flow delivers it. The signoff table of the macro marks
+its rows "on the schematic" because the macro's configuration is of kind models, but every macro deck of this run
+includes the extracted sram_core. The split at sense enable is taken where sae reaches 0.25 V, below the sense
+tail's threshold at every corner.
 
 | row of the specification | limit | figure | worst corner | source | bench, folder under build/signoff/sram | status |
 |---|---|---|---|---|---|---|
-| read access, clock edge to valid data, every corner | at most 5.0 ns | 2.02 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
-| write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.69 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
+| read access, clock edge to valid data, every corner | at most 5.0 ns | 2.40 ns | ss_cold | extracted core | read, spec/read/ss_cold | met |
+| write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.82 ns | ss_cold | extracted core | write, spec/write/ss_cold | met |
 | read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm, spec/rnm/fs_hot_sample_* | met |
-| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 174.6 mV | ss_cold | extracted core (30 samples) | sense, build/runs/sense_final, spec/sense/ss_cold_sample_* | met |
-| the same, stored 0 | at least 50 mV | 140.3 mV | ss_cold | extracted core (30 samples) | sense, build/runs/sense_final, spec/sense/ss_cold_sample_* | met |
-| read energy per access, typical, 100 MHz | at most 4 pJ | 2.34 pJ | tt | extracted core | energy, spec/energy/tt | met |
-| standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.28 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
-| model access time within 10% of transistors, tt and slow corner | at most 10% | 0.98% (model 1.273 ns, transistors 1.286 ns); 0.94% at ss_cold | tt | model against the macro with the extracted core | model, spec/model/tt and ss_cold | met |
-| stretch: read access at typical, extracted | at most 2.0 ns | 1.29 ns | tt | extracted core | read, spec/read/tt | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 174.6 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
+| the same, stored 0 | at least 50 mV | 140.3 mV | ss_cold | extracted core (30 samples) | sense, spec/sense/ss_cold_sample_* | met |
+| read energy per access, typical, 100 MHz | at most 4 pJ | 2.67 pJ | tt | extracted core | energy, spec/energy/tt | met |
+| standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.57 uA | ff_hot | extracted core | standby, spec/standby/ff_hot | met |
+| model access time within 10% of transistors, tt and slow corner | at most 10% | 1.0% (model 1.553 ns, transistors 1.569 ns); 0.96% at ss_cold | tt | model against the macro with the extracted core | model, spec/model/tt and ss_cold | met |
+| stretch: read access at typical, extracted | at most 2.0 ns | 1.57 ns | tt | extracted core | read, spec/read/tt | met |
 
 The project adds rows for the function of the whole macro and for the order of events.
 
@@ -127,7 +126,7 @@ The project adds rows for the function of the whole macro and for the order of e
 | sequencer self-checking bench (March C- around the model), failed checks | 0 | 0 | | model and sram_ctrl RTL in Icarus | logic, spec/logic/tt | met |
 | sequencer reset test, unknown outputs | 0 | 0 | | sram_ctrl RTL in Icarus | logic, spec/logic/tt | met |
 | sequencer routing violations, stock OpenROAD flow | 0 | 0 | | routed sram_ctrl | flow, spec/flow/tt | met |
-| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.245 ns slow, 0.122 ns fast | | routed sram_ctrl, OpenSTA | flow, spec/flow/tt | met |
+| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.142 ns slow, 0.071 ns fast | | routed sram_ctrl, OpenSTA | flow, spec/flow/tt | met |
 
 The model reads as its equations: read access is the sum of clk to wl_en, wl_en to wordline, wordline to sae and sae
 to dout, and the split is the cell read current times the time the wordline is on before sae reaches 0.25 V, over
@@ -143,24 +142,24 @@ from a run folder.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| read access, clk to dout (ns) | 1.29 | 2.02 | 0.93 | 1.61 | 1.65 |
-| split at sae, address 30, stored 1 / 0 (mV) | 302 / 272 | 238 / 211 | 349 / 319 | 240 / 213 | 310 / 283 |
-| write, wordline to cell flip (ns) | 0.49 | 0.69 | 0.40 | 0.59 | 0.61 |
+| read access, clk to dout (ns) | 1.57 | 2.40 | 1.18 | 1.93 | 2.02 |
+| split at sae, address 30, stored 1 / 0 (mV) | 325 / 295 | 258 / 230 | 376 / 347 | 258 / 231 | 333 / 307 |
+| write, wordline to cell flip (ns) | 0.58 | 0.82 | 0.47 | 0.70 | 0.73 |
 | read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
 | split minus offset, 3 sigma, stored 1 / 0 (mV) | 239.9 / 202.2 | 174.6 / 140.3 | 290.9 / 253.6 | 177.7 / 146.1 | 249.3 / 216.0 |
-| read energy per access (pJ) | 2.34 | not run | not run | not run | not run |
-| write energy per access (pJ) | 2.42 | not run | not run | not run | not run |
-| standby current (uA) | not run | not run | 1.28 | not run | not run |
+| read energy per access (pJ) | 2.67 | not run | not run | not run | not run |
+| write energy per access (pJ) | 2.99 | not run | not run | not run | not run |
+| standby current (uA) | not run | not run | 1.57 | not run | not run |
 | checkerboard bits correct, least of 2 draws | 512 | 512 | 512 | 512 | 512 |
-| checkerboard slowest access, 2 draws (ns) | 1.31 | 2.06 | 0.95 | 1.65 | 1.69 |
+| checkerboard slowest access, 2 draws (ns) | 1.59 | 2.40 | 1.19 | 1.95 | 2.04 |
 
-The read access row is judged on the read bench without mismatch. The checkerboard's mismatch draws read slightly
-slower (2.06 ns at ss_cold), which is still far inside the 5.0 ns limit but just above the 2.02 ns of the row.
+The read access row is judged on the read bench without mismatch. The checkerboard's mismatch draws read within
+0.02 ns of it (2.40 ns at ss_cold), far inside the 5.0 ns limit.
 
-Read energy at tt splits into 1.47 pJ in the periphery, 0.87 pJ in the control logic and less than 0.001 pJ from the
-array supply. A write in which every cell written flips takes 2.42 pJ at tt: 1.43 pJ in the periphery, 0.92 pJ in
-the control logic and 0.07 pJ from the array supply. Standby current at ff_hot splits into 0.72 uA in the periphery, 0.33 uA in the control logic and
-0.23 uA in the array, and the smallest storage-node difference over the array stays at 1320 mV.
+Read energy at tt splits into 1.47 pJ in the periphery, 1.21 pJ in the routed control logic and less than 0.001 pJ
+from the array supply. A write in which every cell written flips takes 2.99 pJ at tt: 1.47 pJ in the periphery,
+1.42 pJ in the control logic and 0.10 pJ from the array supply. Standby current at ff_hot splits into 0.72 uA in the
+periphery, 0.62 uA in the control logic and 0.23 uA in the array, and the smallest storage-node difference over the array stays at 1320 mV.
 
 ![Read access by stage at every corner](access_corners.png)
 
@@ -205,38 +204,36 @@ macro is not known.
 ## Simulation cost
 
 The README gives the CPU time of each bench, configuration and fault, read from the run folders of the `.ci/run` of
-commit eb50aee. That run took 790.6 CPU minutes (user and system time of the whole run) in 107.4 minutes on 8 cores,
-with the checkerboard on Gear at trtol 30 with step windows, 43.9 to 48.2 minutes a run. The budget is 600 CPU
-minutes and 100 minutes, and CI stops at 120 minutes, so the sign-off ends within CI's time on such a machine but
-outside the budget. A machine with two cores cannot run it within 120 minutes.
+commit 58c11a6. That run took 933.8 CPU minutes (user and system time of the whole run) in 124.4 minutes on 8 cores,
+with the checkerboard on Gear at trtol 30 with step windows, 56.3 to 61.7 minutes a run on the routed control
+logic. The budget is 600 CPU minutes and 100 minutes, and CI stops at 120 minutes, so the sign-off ran past both on
+this machine. A machine with two cores cannot run it within 120 minutes.
 
 ## Open items
 
-In the whole run whose figures this sheet gives, the drawn core ended SIGNOFF PASS and the macro SIGNOFF FAIL, on two
-sense draws (tt draw 5 and sf_cold draw 26) whose offset search stopped with a time step too small after the
-search's common mode had moved with the split level. The search holds its earlier common mode again in commit
-b3f0f72, whose whole set of sense runs gave a value in every draw; no whole `.ci/run` has been made on that commit.
-The open list holds:
+In the whole run whose figures this sheet gives, the drawn core and the macro ended SIGNOFF PASS. The open list
+holds:
 
 - **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
   Five attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
   trapezoidal rule, is taken and cuts a run's CPU by 21 to 29% under the same load, which still leaves the aim out
-  of reach. In the run above the 151 sense runs took 0.9 to 2.0 minutes each with every core busy.
-- **CPU budget.** The run above took 790.6 CPU minutes and 107.4 minutes against 600 and 100. The checkerboard
-  takes two thirds of it. Six attempts on its cost are recorded in the design notes (Sign-off cost); the settings
-  now used ran 21 checkerboard runs to the end with every bit right.
+  of reach. In the run above the 151 sense runs took 0.9 to 1.6 minutes each with every core busy.
+- **CPU budget.** The run above took 933.8 CPU minutes and 124.4 minutes against 600 and 100. The checkerboard
+  takes 70% of it. Six attempts on its cost are recorded in the design notes (Sign-off cost); the settings
+  now used ran the eleven sign-off runs and twelve further runs on the routed control logic to the end with every
+  bit right.
 - **Delay-chain fault and the model.** The fault is judged on the split-ready interval of the sense bench at
   ff_hot without mismatch (row order_split_ready_sense_ff_hot), now taken where sae reaches 0.25 V: -0.040 ns on a
   patched copy against 0.095 ns without the fault, outside CI. The architecture has it caught by a row of the model
   bench; its move of the model's figures was shown once outside CI, because the model bench gives no figure on the
   faulted copy.
-- **The read path as built.** The transistor benches simulate the Yosys netlist of the control logic, not the
-  routed one that the flow delivers (built and measured, but kept out of the benches until stop-rate runs cover it).
-  The wordline still ends through the done register, about 0.55 ns after sae at tt. The sae driver is hand-sized.
-  The step windows of the checkerboard are a constant 0.7 to 2.0 ns after each rising edge. The sense bench's
-  offset is searched on 1 kOhm sources, not on the data lines' own load. The drawn column mux couples the other
-  column unequally into the data lines (stored-1 and stored-0 splits about 30 mV apart at tt), and the current
-  rule stops at each driver's edge. The replica-bitline option is not built.
+- **The read path as built.** Every transistor bench simulates the controller as the flow delivers it, and the
+  checkerboard's step windows come from the read bench's sae times. The wordline still ends through the done
+  register, after sae. The sae driver sized by the generator is built but not taken, because it made each
+  checkerboard run about 10% longer and would have put the whole run past CI's 120 minutes; the delay chain keeps its
+  hand-sized last stages. The sense bench's offset is searched on 1 kOhm sources, not on the data lines' own load.
+  The drawn column mux couples the other column unequally into the data lines (stored-1 and stored-0 splits about
+  30 mV apart at tt), and the current rule stops at each driver's edge. The replica-bitline option is not built.
 - **Netlist of the sign-off tool.** The netlist that signoff writes defines bitcell twice, so ngspice would refuse
   m= on it. The project uses no m= on its own subcircuits, so no figure depends on it.
 - **Not characterised.** Input setup and hold times, the earliest change of dout after a clock edge, and the area of

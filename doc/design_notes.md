@@ -139,6 +139,11 @@ step windows follow the moved sae (see "The routed controller in the macro" belo
 
 ### Failures met on the way
 
+- **The flow under make -j.** The first `.ci/run` with the routed view in the views target stopped at once: `make -j 4
+  views layout` ran flow/run.sh, whose call of the stock flow's make inherited the job server through MAKEFLAGS and
+  ran the flow's targets out of order ("No rule to make target ... 2_1_floorplan.sdc"). A plain `make` had passed
+  in a fresh clone. Fix: run.sh calls the flow's make with MAKEFLAGS, MFLAGS and MAKELEVEL unset. `make -j 4 routed
+  ctrl` in a fresh clone of commit 58c11a6 then typed out the committed routed view byte for byte.
 - **Kept cells lost their supplies.** global_connect skips dont_touch instances (ODB-0383), so the six delay gates
   and two buffers had no VDD or VSS. Fix: flow/floorplan_pre.tcl connects the supplies before it marks them.
 - **Source list erased.** The flow unsets VERILOG_FILES after synthesis, so the floorplan hook could not find the
@@ -1488,8 +1493,10 @@ The figures are read from each run's post.log. The checkerboard began to print i
 these ran, so the runs whose post ran before that have none.
 
 None of the twelve stopped, and every one read 512 bits with
-no output moving in a write. sae fell inside the windows in every run that printed it. With the eleven runs of the
-.ci/run of this tree that makes the count in the deck's comment.
+no output moving in a write. sae fell inside the windows in every run that printed it. The `.ci/run` of commit
+58c11a6 (fresh clone, empty HOME) then ran the eleven sign-off runs on the same deck: every one read 512 bits with no
+output moving, in 56.3 to 61.7 minutes a run, with sae 1.046 to 2.004 ns after the edge. That makes 23 runs
+without a stop on the routed controller.
 
 Each checkerboard run took about 58 CPU minutes on the routed view and about 64 with the generated sae driver as
 well, against 43.9 to 48.2 minutes a run on the Yosys view in the .ci/run of commit eb50aee. With eleven runs on eight
