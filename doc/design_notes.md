@@ -143,7 +143,8 @@ step windows follow the moved sae (see "The routed controller in the macro" belo
   views layout` ran flow/run.sh, whose call of the stock flow's make inherited the job server through MAKEFLAGS and
   ran the flow's targets out of order ("No rule to make target ... 2_1_floorplan.sdc"). A plain `make` had passed
   in a fresh clone. Fix: run.sh calls the flow's make with MAKEFLAGS, MFLAGS and MAKELEVEL unset. `make -j 4 routed
-  ctrl` in a fresh clone of commit 58c11a6 then typed out the committed routed view byte for byte.
+  ctrl` in a fresh clone of commit de3931d with that run.sh then typed out the committed routed view byte
+  for byte, and the .ci/run of commit 58c11a6 passed its rebuilt check.
 - **Kept cells lost their supplies.** global_connect skips dont_touch instances (ODB-0383), so the six delay gates
   and two buffers had no VDD or VSS. Fix: flow/floorplan_pre.tcl connects the supplies before it marks them.
 - **Source list erased.** The flow unsets VERILOG_FILES after synthesis, so the floorplan hook could not find the
