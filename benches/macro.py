@@ -186,6 +186,30 @@ def stages(waves, cycle, vdd, sense):
     return figures
 
 
+def wordline_end(accesses, waves, vdd, senses):
+    """Latest fall of a read's wordline after sae (50% to 50%, in ns) and the lowest level of the data lines in
+    any read (in V), over the reads. The fall is the first after the wordline rose, so a wordline that ends
+    before sae gives a negative interval."""
+    latest, lowest = None, None
+    high, low = signal(waves, "dl0"), signal(waves, "dl_n0")
+    for cycle, access in enumerate(accesses):
+        if access.kind != "read":
+            continue
+        start, end = edge(cycle), edge(cycle + 1)
+        wordline = f"wl{access.address >> 1}"
+        up = need(first_cross(waves, wordline, vdd, True, start, end), f"{wordline} rising in cycle {cycle}")
+        down = need(first_cross(waves, wordline, vdd, False, up, end), f"{wordline} falling in cycle {cycle}")
+        interval = down - senses[cycle]
+        latest = interval if latest is None else max(latest, interval)
+        levels = [value for line in (high, low) for time, value in zip(*line) if start <= time <= end]
+        if not levels:
+            raise WaveError(f"no data-line sample in cycle {cycle}")
+        lowest = min(levels) if lowest is None else min(lowest, min(levels))
+    if latest is None:
+        raise WaveError("no read cycle to time the wordline's end in")
+    return {"sae_to_wordline_fall_ns": latest * 1e9, "data_line_lowest_v": lowest}
+
+
 def sae_times(senses):
     """Earliest and latest sae 50% point after the clock edge over the reads, in ns."""
     if not senses:
@@ -217,7 +241,7 @@ def read(waves, vdd):
             figures[f"split_a30_{polarity}_mv"] = split_at_sae(waves, levels[cycle])
             if polarity == "one":
                 figures |= stages(waves, cycle, vdd, senses[cycle])
-    figures |= sae_times(senses)
+    figures |= sae_times(senses) | wordline_end(accesses, waves, vdd, senses)
     figures |= {"bits_correct": correct, "dout_moves": moves, "idle_dout_moves": idle_moves(accesses, waves, vdd)}
     figures |= order_of_events(accesses, waves, vdd, ("precharge_off_ns", "address_settled_ns", "precharge_on_ns", "split_ready_ns"),
                                levels)

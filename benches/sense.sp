@@ -58,8 +58,8 @@ rsp search_p dl 1e12
 rsn search_n dl_n 1e12
 
 * ROW 15 DECODE AND COLUMN SELECT
-xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
-xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
+xpre vdd vdd vdd vdd wl_en sense_start stop_n pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
+xcsel wl_en stop_n a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
 xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
@@ -72,7 +72,7 @@ xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_
 + cs0 cs0_n cs1 cs1_n we_en d sae sa_out sa_out_n dl dl_n vdd vdda vss sram_core
 xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
 xwires1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vss column_wires
-xchain sense_track_n sae vdd vss delay_chain
+xchain sense_track_n sae stop_n vdd vss delay_chain
 xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
 xcdout dout vss cparasitic c=5f
 xffd ffd_q ffd_qn vss dout rst_n vdd vss sg13g2_dfrbp_1
@@ -126,6 +126,7 @@ xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=14
 * GLOBAL WIRES
 xw_wl_en wl_en vss cparasitic c=6f
 xw_sense_start sense_start vss cparasitic c=2f
+xw_stop_n stop_n vss cparasitic c=6f
 xw_sae sae vss cparasitic c=20f
 xw_pre_n pre_n vss cparasitic c=10.17f $ 15 columns of 3.39 um
 xw_a0 a0 vss cparasitic c=4f

@@ -1,4 +1,4 @@
-.subckt predecoder a1 a2 a3 a4 wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3
+.subckt predecoder a1 a2 a3 a4 wl_en sense_start stop_n pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3
 + sense_track_n vdd vss
 
 * ADDRESS COMPLEMENTS
@@ -42,34 +42,44 @@ xpl3b pl_n3 a2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xpl3c pl_n3 a1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xcpl3 pl_n3 vss cparasitic c=4f $ 20 um of line
 
-* HIGH LINES, ADDR[4:3]
-xnh0a ph_n0 wl_en h0m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh0b h0m1 a4_n h0m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh0c h0m2 a3_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
+* HIGH LINES, ADDR[4:3], ENDED AT SENSE
+* NAND4s: stop_n from the delay chain falls as sae rises and pulls the selected line high, which ends the read's
+* wordline without the done register. stop_n is high through the decode, so it sits next to vss.
+xnh0a ph_n0 wl_en h0m1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ four in series at 2.0 um pull down as three at 1.5 um, so both line groups fall together
+xnh0b h0m1 a4_n h0m2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh0c h0m2 a3_n h0m3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh0d h0m3 stop_n vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
 xph0a ph_n0 wl_en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph0b ph_n0 a4_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph0c ph_n0 a3_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
+xph0d ph_n0 stop_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ raises the line's 23 fF alone, twice xpl0a for a fast wordline end
 xcph0 ph_n0 vss cparasitic c=4f $ 20 um of line
-xnh1a ph_n1 wl_en h1m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh1b h1m1 a4_n h1m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh1c h1m2 a3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
+xnh1a ph_n1 wl_en h1m1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh1b h1m1 a4_n h1m2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh1c h1m2 a3 h1m3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh1d h1m3 stop_n vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
 xph1a ph_n1 wl_en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph1b ph_n1 a4_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph1c ph_n1 a3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
+xph1d ph_n1 stop_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as xph0d
 xcph1 ph_n1 vss cparasitic c=4f $ 20 um of line
-xnh2a ph_n2 wl_en h2m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh2b h2m1 a4 h2m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh2c h2m2 a3_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
+xnh2a ph_n2 wl_en h2m1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh2b h2m1 a4 h2m2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh2c h2m2 a3_n h2m3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh2d h2m3 stop_n vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
 xph2a ph_n2 wl_en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph2b ph_n2 a4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph2c ph_n2 a3_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
+xph2d ph_n2 stop_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as xph0d
 xcph2 ph_n2 vss cparasitic c=4f $ 20 um of line
-xnh3a ph_n3 wl_en h3m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh3b h3m1 a4 h3m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
-xnh3c h3m2 a3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xnl0a
+xnh3a ph_n3 wl_en h3m1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh3b h3m1 a4 h3m2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh3c h3m2 a3 h3m3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
+xnh3d h3m3 stop_n vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xnh0a
 xph3a ph_n3 wl_en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph3b ph_n3 a4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
 xph3c ph_n3 a3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xpl0a
+xph3d ph_n3 stop_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as xph0d
 xcph3 ph_n3 vss cparasitic c=4f $ 20 um of line
 
 * DUMMY LINE
@@ -98,7 +108,7 @@ xpr3a dummy3m sense_track_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as xnr0a
 xpr3b dummy3 vdd dummy3m vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 $ as xnr0a
 
 * SENSE_START BALANCE
-* sense_start carries idle copies of the wl_en inputs (eight NAND3 here, two NAND2 in col_select). The
+* sense_start carries idle copies of the wl_en inputs (four NAND3 and four NAND4 here, two NAND3 in col_select). The
 * controller drives both from equal buffers, so without them sense_start leads wl_en by 23 ps at tt.
 xbn0a bal0 sense_start bal0m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ idle predecoder NAND3 input
 xbn0b bal0m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
@@ -116,28 +126,28 @@ xbn3a bal3 sense_start bal3m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
 xbn3b bal3m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
 xbp3a bal3 sense_start vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
 xbp3b bal3 vss vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
-xbn4a bal4 sense_start bal4m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
-xbn4b bal4m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
+xbn4a bal4 sense_start bal4m vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ idle high-line NAND4 input
+xbn4b bal4m vss vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xbn4a
 xbp4a bal4 sense_start vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
 xbp4b bal4 vss vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
-xbn5a bal5 sense_start bal5m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
-xbn5b bal5m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
+xbn5a bal5 sense_start bal5m vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ idle high-line NAND4 input
+xbn5b bal5m vss vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xbn5a
 xbp5a bal5 sense_start vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
 xbp5b bal5 vss vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
-xbn6a bal6 sense_start bal6m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
-xbn6b bal6m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
+xbn6a bal6 sense_start bal6m vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ idle high-line NAND4 input
+xbn6b bal6m vss vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xbn6a
 xbp6a bal6 sense_start vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
 xbp6b bal6 vss vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
-xbn7a bal7 sense_start bal7m vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
-xbn7b bal7m vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ as xbn0a
+xbn7a bal7 sense_start bal7m vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ idle high-line NAND4 input
+xbn7b bal7m vss vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 $ as xbn7a
 xbp7a bal7 sense_start vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
 xbp7b bal7 vss vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ as xbn0a
-xbc0a cbal0 sense_start cbal0m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ idle col_select NAND2 input
-xbc0b cbal0m vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbc0a
+xbc0a cbal0 sense_start cbal0m vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ idle col_select NAND3 input
+xbc0b cbal0m vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ as xbc0a
 xbd0a cbal0 sense_start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xbc0a
 xbd0b cbal0 vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xbc0a
-xbc1a cbal1 sense_start cbal1m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbc0a
-xbc1b cbal1m vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xbc0a
+xbc1a cbal1 sense_start cbal1m vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ as xbc0a
+xbc1b cbal1m vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ as xbc0a
 xbd1a cbal1 sense_start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xbc0a
 xbd1b cbal1 vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xbc0a
 

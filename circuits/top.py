@@ -18,7 +18,7 @@ WIRE_FF_PER_UM = 0.2
 # drawn bitcell pitch. pre_n runs over the 15 undrawn columns, bl1_0 and blb1_0 over one column into the mux.
 # The column selects carry their wire inside col_select, and each undrawn column its own (column_wires).
 UNDRAWN_COLUMNS = COLUMNS - 1
-WIRES = {"wl_en": 30, "sense_start": 10, "sae": 100, "pre_n": round(UNDRAWN_COLUMNS * CELL_WIDTH, 2),
+WIRES = {"wl_en": 30, "sense_start": 10, "stop_n": 30, "sae": 100, "pre_n": round(UNDRAWN_COLUMNS * CELL_WIDTH, 2),
          **{f"a{bit}": 20 for bit in range(5)}, **{f"d{bit}": 20 for bit in range(BITS)},
          "bl1_0": CELL_WIDTH, "blb1_0": CELL_WIDTH}
 
@@ -32,9 +32,9 @@ def body():
              "+ a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 wl_en pre_ctl we_en sense_start vddc vss sram_ctrl",
              "",
              "* DECODE AND TIMING",
-             "xpre a1 a2 a3 a4 wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder",
-             "xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select",
-             "xchain sense_track_n sae vdd vss delay_chain",
+             "xpre a1 a2 a3 a4 wl_en sense_start stop_n pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder",
+             "xcsel wl_en stop_n a0 cs0 cs0_n cs1 cs1_n vdd vss col_select",
+             "xchain sense_track_n sae stop_n vdd vss delay_chain",
              "",
              "* ROWS 0 TO 14"]
     for row in range(ROWS - 1):

@@ -6,7 +6,7 @@ module sram_ctrl (
     input  logic       we,
     input  logic [4:0] addr,
     input  logic [7:0] din,
-    input  logic       sae,          // sense enable, ends the wordline of a read
+    input  logic       sae,          // sense enable, sets done once the read's wordline has ended
     output logic [4:0] a,
     output logic [7:0] d,
     output logic       wl_en,
@@ -48,7 +48,8 @@ module sram_ctrl (
     (* keep *) sg13g2_dlygate4sd3_1 late_delay_3 (.X(clk_late),   .A(clk_late_2));
 
     // READ DONE
-    // Set by sae, cleared while clk_word is low, so that wl_en of a read ends once the data is sensed.
+    // Set by sae, cleared while clk_word is low. The delay chain's stop_n ends a read's wordline and column
+    // select in the predecoder and col_select as sae rises; done only holds wl_en low for the rest of the cycle.
     logic done;
 
     always_ff @(posedge sae or negedge clk_word) begin

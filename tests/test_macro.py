@@ -73,7 +73,8 @@ def douts(accesses, access_times):
 
 # READ BENCH
 
-def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1, idle_move=None, sae_shift=None):
+def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_top=1, idle_move=None, sae_shift=None,
+               wordline_down=None, drop=0.4):
     accesses = sequences.read_bench()
     waves = {"clk": clock(len(accesses))} | douts(accesses, access_times)
     signals = {name: Wave() for name in ("wl_en", "pre_n", "sae", "wl0", "wl15", "cs0", "cs1", "a1", "a2", "a3", "a4")}
@@ -83,7 +84,8 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_to
         start = edge(cycle)
         signals["pre_n"].set(start + 0.10e-9, 1).set(start + PERIOD / 2 + 0.9e-9, 0)
         signals["wl_en"].set(start + 0.40e-9, 1).set(start + 1.0e-9, 0)
-        signals[f"wl{access.address >> 1}"].set(start + 0.65e-9, 1).set(start + 1.3e-9, 0)
+        down = (wordline_down or {}).get(cycle, 1.3e-9)
+        signals[f"wl{access.address >> 1}"].set(start + 0.65e-9, 1).set(start + down, 0)
         select = f"cs{access.address & 1}"
         signals[select].set(start + 0.60e-9, 1).set(start + 1.25e-9, 0)
         if access.kind == "read":
@@ -96,7 +98,7 @@ def read_waves(tmp_path, access_times, split_delay=0.2e-9, sae_edge=EDGE, sae_to
         # dl0 falls at 0.5 V/ns from the moment 110 mV is reached minus 220 ps, so 110 mV at split_delay after wl15
         for start in reads:
             if start - 0.22e-9 <= time <= start + 2e-9:
-                return VDD - min(0.5e9 * (time - start + 0.22e-9), 0.4)
+                return VDD - min(0.5e9 * (time - start + 0.22e-9), drop)
         return VDD
 
     def sae(time):
@@ -186,6 +188,39 @@ def test_split_and_split_ready_at_sae_level(tmp_path):
 def test_sae_short_of_the_level_fails(tmp_path):
     with pytest.raises(WaveError, match="0.25 V"):
         macro.read(read_waves(tmp_path, {}, sae_top=0.19), VDD)
+
+
+# sae's 50% point is 0.85 ns after each read's clock edge and the wordline falls at 1.3 ns unless moved; dl0 falls
+# by drop and dl_n0 stays at vdd.
+
+def test_wordline_end_known_answer(tmp_path):
+    figures = macro.read(read_waves(tmp_path, {}, drop=0.3), VDD)
+    assert figures["sae_to_wordline_fall_ns"] == pytest.approx(0.45, abs=0.01)
+    assert figures["data_line_lowest_v"] == pytest.approx(VDD - 0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("late, early", [(0, -1), (-1, 0)])
+def test_wordline_end_takes_the_latest_fall(tmp_path, late, early):
+    down = {READS[late]: 1.6e-9, READS[early]: 0.95e-9}
+    figures = macro.read(read_waves(tmp_path, {}, wordline_down=down), VDD)
+    assert figures["sae_to_wordline_fall_ns"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_wordline_ending_before_sae_is_negative(tmp_path):
+    down = {cycle: 0.75e-9 for cycle in READS}
+    figures = macro.read(read_waves(tmp_path, {}, wordline_down=down), VDD)
+    assert figures["sae_to_wordline_fall_ns"] == pytest.approx(-0.10, abs=0.01)
+
+
+def test_wordline_end_needs_the_wordline_and_a_read(tmp_path):
+    waves = read_waves(tmp_path, {})
+    del waves["wl15"]
+    accesses = sequences.read_bench()
+    senses = {cycle: macro.sae_rise(waves, cycle, VDD) for cycle in READS}
+    with pytest.raises(WaveError, match="wl15"):
+        macro.wordline_end(accesses, waves, VDD, senses)
+    with pytest.raises(WaveError, match="no read"):
+        macro.wordline_end([sequences.Access("idle")], waves, VDD, {})
 
 
 def test_read_picks_the_slowest_in_either_order(tmp_path):

@@ -47,9 +47,10 @@ xctrl clk rst_n en we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din
 
 * LOADS
 * The blocks that each strobe drives in the macro, with the top's wire estimates. The write drivers pull on
-* data lines tied to the supply.
-xpre a1 a2 a3 a4 wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd 0 predecoder
-xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd 0 col_select
+* data lines tied to the supply. stop_n is held high: this block has no delay chain, and stop_n only falls
+* after sae.
+xpre a1 a2 a3 a4 wl_en sense_start vdd pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd 0 predecoder
+xcsel wl_en vdd a0 cs0 cs0_n cs1 cs1_n vdd 0 col_select
 xprd pre_ctl pre_n vdd 0 precharge_driver
 xw_pre_load pre_n 0 cparasitic c=64.5f
 xwd0 we_en d0 vdd vdd vdd 0 write_driver

@@ -18,26 +18,29 @@ vref dl_ref 0 {vdd-0.1}
 * STIMULUS
 * Three reads of bit 0, 3 ns apart: address 31 (0), address 30 (1) and address 31 again, so that dout rises
 * and falls. The first read sets the floating nodes of the decoder and of the dummy sense line as every earlier
-* access does in the macro.
+* access does in the macro. In the reads stop_n ends the wordline and the select at sae; a fourth cycle at
+* address 30 without sense_start, as in a write, times their fall from wl_en.
 vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 3.1n 0 {3.1n+ramp} {vdd} 4.7n {vdd} {4.7n+ramp} 0
-+ 6.1n 0 {6.1n+ramp} {vdd} 7.7n {vdd} {7.7n+ramp} 0)
++ 6.1n 0 {6.1n+ramp} {vdd} 7.7n {vdd} {7.7n+ramp} 0 9.1n 0 {9.1n+ramp} {vdd} 10.7n {vdd} {10.7n+ramp} 0)
 vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 3.3n 0 {3.3n+ramp} {vdd} 4.5n {vdd} {4.5n+ramp} 0
++ 6.3n 0 {6.3n+ramp} {vdd} 7.5n {vdd} {7.5n+ramp} 0 9.3n 0 {9.3n+ramp} {vdd} 10.5n {vdd} {10.5n+ramp} 0)
+vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 3.3n 0 {3.3n+ramp} {vdd} 4.5n {vdd} {4.5n+ramp} 0
 + 6.3n 0 {6.3n+ramp} {vdd} 7.5n {vdd} {7.5n+ramp} 0)
-vaddr a0_src 0 pwl(0 {vdd} 2.2n {vdd} {2.2n+ramp} 0 5.2n 0 {5.2n+ramp} {vdd})
+vaddr a0_src 0 pwl(0 {vdd} 2.2n {vdd} {2.2n+ramp} 0 5.2n 0 {5.2n+ramp} {vdd} 8.2n {vdd} {8.2n+ramp} 0)
 vrst rst_src 0 pwl(0 0 0.05n 0 {0.05n+ramp} {vdd})
 
 * wl_en and sense_start come from sg13g2_buf_4, as in the controller.
 xbpre pre_ctl pre_src vdd vss sg13g2_buf_2
 xbwl wl_en wl_en_src vdd vss sg13g2_buf_4
-xbst sense_start wl_en_src vdd vss sg13g2_buf_4
+xbst sense_start start_src vdd vss sg13g2_buf_4
 xbwe we_en vss vdd vss sg13g2_buf_2
 xba a0 a0_src vdd vss sg13g2_buf_2
 xbd d vss vdd vss sg13g2_buf_2
 xbrst rst_n rst_src vdd vss sg13g2_buf_2
 
 * ROW 15 DECODE AND COLUMN SELECT
-xpre vdd vdd vdd vdd wl_en sense_start pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
-xcsel wl_en a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
+xpre vdd vdd vdd vdd wl_en sense_start stop_n pl_n0 pl_n1 pl_n2 pl_n3 ph_n0 ph_n1 ph_n2 ph_n3 sense_track_n vdd vss predecoder
+xcsel wl_en stop_n a0 cs0 cs0_n cs1 cs1_n vdd vss col_select
 xdpl1 pl_n3 vdd wl_in3 vdd vss dec_final
 xdpl2 pl_n3 vdd wl_in7 vdd vss dec_final
 xdpl3 pl_n3 vdd wl_in11 vdd vss dec_final
@@ -50,7 +53,7 @@ xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pl_n3 ph_
 + cs0 cs0_n cs1 cs1_n we_en d sae sa_out sa_out_n dl dl_n vdd vdda vss sram_core
 xcol1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 pre_n vdd vdda vss column
 xwires1 bl1 blb1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vss column_wires
-xchain sense_track_n sae vdd vss delay_chain
+xchain sense_track_n sae stop_n vdd vss delay_chain
 xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
 xcdout dout vss cparasitic c=5f
 xload dout_x dout vdd vss sg13g2_dlygate4sd3_1
@@ -102,6 +105,7 @@ xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=15.4u l=0.13u ng=14
 * GLOBAL WIRES
 xw_wl_en wl_en vss cparasitic c=6f
 xw_sense_start sense_start vss cparasitic c=2f
+xw_stop_n stop_n vss cparasitic c=6f
 xw_sae sae vss cparasitic c=20f
 xw_pre_n pre_n vss cparasitic c=10.17f
 xw_a0 a0 vss cparasitic c=4f
@@ -110,18 +114,21 @@ xw_blb1 blb1 vss cparasitic c=0.68f
 
 .control
 save v(dl) v(dl_n) v(sae) v(dout) v(wl_en) v(wl15) v(cs0) v(cs0_n) v(sense_start) v(pre_ctl) v(pre_n)
-tran 5p 9n
+tran 5p 12n
 let half = vsupply/2
 let level = sae_level
 let split = v(dl) - v(dl_n)
 
 * DECODE AND SELECT
 meas tran wordline_rise trig v(wl_en) val=$&half rise=2 targ v(wl15) val=$&half rise=2
-meas tran wordline_fall trig v(wl_en) val=$&half fall=2 targ v(wl15) val=$&half fall=2
+meas tran wordline_fall trig v(wl_en) val=$&half fall=4 targ v(wl15) val=$&half fall=4
 meas tran select_rise trig v(wl_en) val=$&half rise=2 targ v(cs0) val=$&half rise=1
-meas tran select_fall trig v(wl_en) val=$&half fall=2 targ v(cs0) val=$&half fall=1
+meas tran select_fall trig v(wl_en) val=$&half fall=4 targ v(cs0) val=$&half fall=2
 meas tran select_n_rise trig v(wl_en) val=$&half rise=2 targ v(cs0_n) val=$&half fall=1
-meas tran select_n_fall trig v(wl_en) val=$&half fall=2 targ v(cs0_n) val=$&half rise=1
+meas tran select_n_fall trig v(wl_en) val=$&half fall=4 targ v(cs0_n) val=$&half rise=2
+meas tran wordline_stop trig v(sae) val=$&half rise=2 targ v(wl15) val=$&half fall=2
+meas tran select_stop trig v(sae) val=$&half rise=2 targ v(cs0) val=$&half fall=1
+meas tran select_n_stop trig v(sae) val=$&half rise=2 targ v(cs0_n) val=$&half rise=1
 
 * SENSE AND OUTPUT
 meas tran sae_rise trig v(sense_start) val=$&half rise=2 targ v(sae) val=$&half rise=2
@@ -144,6 +151,9 @@ let select_rise_ns = 1e9*select_rise
 let select_fall_ns = 1e9*select_fall
 let select_n_rise_ns = 1e9*select_n_rise
 let select_n_fall_ns = 1e9*select_n_fall
+let wordline_stop_ns = 1e9*wordline_stop
+let select_stop_ns = 1e9*select_stop
+let select_n_stop_ns = 1e9*select_n_stop
 let sae_rise_ns = 1e9*sae_rise
 let sae_fall_ns = 1e9*sae_fall
 let sae_lead_ns = 1e9*sae_lead
@@ -154,6 +164,7 @@ let split_ready_ns = 1e9*(wl_en_level - ready)
 let precharge_rise_ns = 1e9*precharge_rise
 let precharge_fall_ns = 1e9*precharge_fall
 print wordline_rise_ns wordline_fall_ns select_rise_ns select_fall_ns select_n_rise_ns select_n_fall_ns
+print wordline_stop_ns select_stop_ns select_n_stop_ns
 print sae_rise_ns sae_fall_ns sae_lead_ns dout_rise_ns dout_fall_ns split_one_mv split_ready_ns
 print precharge_rise_ns precharge_fall_ns
 .endc
