@@ -68,7 +68,7 @@ CONTROL = ["word_rise", "word_fall", "write_1_rise", "write_1_fall", "write_2_ri
            "a0_rise", "a1_rise", "a2_rise", "a3_rise", "a4_rise", "a1_fall", "a2_fall", "a3_fall", "a4_fall",
            "d0_rise"]
 READ_PATH = ["wordline_rise", "wordline_fall", "select_rise", "select_fall", "select_n_rise", "select_n_fall",
-             "sae_rise", "sae_fall", "sae_lead", "dout_rise", "dout_fall", "precharge_rise", "precharge_fall"]
+             "wordline_stop", "select_stop", "select_n_stop", "sae_rise", "sae_fall", "sae_lead", "dout_rise", "dout_fall", "precharge_rise", "precharge_fall"]
 SEQUENCER_PARAMETERS = {f"t_{name}_ns" for name in CONTROL[:12]} | {
     "t_wl_en_rise_ns", "t_wl_en_fall_ns", "t_sense_rise_ns", "t_sense_fall_ns", "t_done_ns", "t_clk_q_ns",
     "t_pre_gate_rise_ns", "t_pre_gate_fall_ns"}
@@ -109,6 +109,8 @@ def parameters(blocks):
         "t_wordline_fall_ns": path["wordline_fall"],
         "t_select_rise_ns": max(path["select_rise"], path["select_n_rise"]),
         "t_select_fall_ns": max(path["select_fall"], path["select_n_fall"]),
+        "t_wordline_stop_ns": path["wordline_stop"],
+        "t_select_stop_ns": max(path["select_stop"], path["select_n_stop"]),
         "t_sae_rise_ns": path["sae_rise"],
         "t_sae_fall_ns": path["sae_fall"],
         "t_sae_lead_ns": path["sae_lead"],

@@ -21,6 +21,7 @@ module sram32x8_core_model (
     real t_precharge_rise_ns, t_precharge_fall_ns;    // precharge driver
     real t_wordline_rise_ns, t_wordline_fall_ns;      // wl_en to wordline 15
     real t_select_rise_ns, t_select_fall_ns;          // wl_en to the later of cs0 and cs0_n
+    real t_wordline_stop_ns, t_select_stop_ns;        // sae to wordline 15 and to the later of cs0 and cs0_n
     real t_sae_rise_ns, t_sae_fall_ns;                // sense_start through the dummy NAND3 and delay chain
     real t_sae_lead_ns;                               // sae at the tail's level (0.25 V) before its 50% point
     real t_dout_rise_ns, t_dout_fall_ns;              // sae to dout
@@ -44,6 +45,8 @@ module sram32x8_core_model (
         t_wordline_fall_ns  = required("t_wordline_fall_ns");
         t_select_rise_ns    = required("t_select_rise_ns");
         t_select_fall_ns    = required("t_select_fall_ns");
+        t_wordline_stop_ns  = required("t_wordline_stop_ns");
+        t_select_stop_ns    = required("t_select_stop_ns");
         t_sae_rise_ns       = required("t_sae_rise_ns");
         t_sae_fall_ns       = required("t_sae_fall_ns");
         t_sae_lead_ns       = required("t_sae_lead_ns");
@@ -95,6 +98,13 @@ module sram32x8_core_model (
     always @(wl_en) wordline <= #(wl_en === 1'b1 ? t_wordline_rise_ns : t_wordline_fall_ns) wl_en;
     always @(wl_en) select <= #(wl_en === 1'b1 ? t_select_rise_ns : t_select_fall_ns) wl_en;
     always @(sense_start) sae <= #(sense_start === 1'b1 ? t_sae_rise_ns : t_sae_fall_ns) sense_start;
+
+    // The delay chain's stop_n falls with sae and ends a read's wordline and select in the predecoder and the
+    // column select, before wl_en falls through the done register.
+    always @(posedge sae) begin
+        wordline <= #(t_wordline_stop_ns) 1'b0;
+        select <= #(t_select_stop_ns) 1'b0;
+    end
 
     // ARRAY
     // The decoder follows the address, so the word is taken when wl_en rises.

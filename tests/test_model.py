@@ -88,6 +88,11 @@ def test_read_path_split_at_sae_level(tmp_path):
     assert found["split_ready_ns"] == pytest.approx(crossing - 3.325 - 0.36, abs=0.003)
     assert found["sae_rise_ns"] == pytest.approx(0.525, abs=0.003)
     assert found["sae_lead_ns"] == pytest.approx(0.1 * (0.5 - level / 1.2), abs=0.002)
+    assert found["wordline_stop_ns"] == pytest.approx(0.150, abs=0.003)
+    assert found["select_stop_ns"] == pytest.approx(0.125, abs=0.003)
+    assert found["select_n_stop_ns"] == pytest.approx(0.125, abs=0.003)
+    assert found["wordline_fall_ns"] == pytest.approx(0.250, abs=0.003)
+    assert found["select_fall_ns"] == pytest.approx(0.200, abs=0.003)
 
 
 def test_read_path_sae_short_of_the_level_fails(tmp_path):
@@ -118,7 +123,9 @@ def test_parameters_from_typed_logs():
     assert values["t_dout_fall_ns"] == pytest.approx(0.27357, abs=1e-4)
     assert values["i_read_ua"] == pytest.approx(52.648, abs=0.01)
     assert values["c_dl_ff"] == pytest.approx(20 * 0.5 / 377.8416 * 1000, abs=0.01)
-    assert len(values) == 33
+    assert values["t_wordline_stop_ns"] == pytest.approx(0.14215, abs=1e-4)
+    assert values["t_select_stop_ns"] == pytest.approx(0.16322, abs=1e-4)
+    assert len(values) == 35
 
 
 @pytest.mark.parametrize("deck, first, second, parameter, pick", [
@@ -128,6 +135,7 @@ def test_parameters_from_typed_logs():
     ("control", "a1_rise_ns", "d0_rise_ns", "t_clk_q_ns", max),
     ("read_path", "select_rise_ns", "select_n_rise_ns", "t_select_rise_ns", max),
     ("read_path", "select_fall_ns", "select_n_fall_ns", "t_select_fall_ns", max),
+    ("read_path", "select_stop_ns", "select_n_stop_ns", "t_select_stop_ns", max),
     ("cell", "i_read_zero_ua", "i_read_one_ua", "i_read_ua", min),
 ])
 def test_worst_pick_in_both_orders(deck, first, second, parameter, pick):
