@@ -191,9 +191,13 @@ The last column names the runs made since, all from the commit that drew the cor
      - Serious
      - The sense timing ends the wordline and closes the mux directly, the done register only
        holds state; write energy measured beside read energy.
-     - Open except the energy: the energy bench prints write energy with its three supplies
-       (design notes, Benches). The wordline's end at sense is not built (open list,
-       wordline_end_at_sense).
+     - The delay chain's stop_n ends the wordline and the column select in the predecoder and
+       col_select; row wordline_end_at_sense holds sae to the wordline's fall at most 0.3 ns at
+       every corner (0.103 to 0.259 ns in the read runs of commit a9c1400), and the selected data
+       line now stops near 0.5 V. The energy bench prints read and write energy with their three
+       supplies. The read energy hardly moved, since the half-selected columns still swing rail to
+       rail, so the goal of 1.5 pJ is open (open list, read_energy_goal; design notes, The
+       wordline ended at sense).
    * - E2
      - The transistor benches simulate the Yosys netlist, while the flow delivers clock trees on
        clk_word and the strobe NAND2 and 30 added buffers, clk to wl_en 0.37 ns later at typical.
@@ -240,6 +244,8 @@ The last column names the runs made since, all from the commit that drew the cor
      - sae moved with the routed controller. The windows come from the read bench's sae times
        at the five corners, 0.8 to 2.6 ns after each edge, with twelve stop-rate runs on them
        (design notes, The routed controller in the macro, Stop rate of the checkerboard
-       settings). The fault's row reads -0.040 ns against 0.095 ns clean on the sense bench,
-       which has no controller; the re-made patch for the generated sae driver is on its branch
-       (open list, sae_driver_generated).
+       settings). The wordline's stop moved the chain's stage 3, and the fault's patch now feeds
+       the sae driver from the chain's first stage: its row reads -0.0285 ns against 0.0921 ns
+       clean on the sense bench at ff_hot, on the tree of commit a9c1400 (design notes, The
+       wordline ended at sense). The generated sae driver and its patch are on a branch that
+       predates the stop (open list, sae_driver_generated).

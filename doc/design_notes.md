@@ -266,6 +266,89 @@ regeneration and the output latches at ss_cold (sae to dout 0.484 ns). One windo
 signoff gives a deck (supply and temperature) do not tell ss_cold from sf_cold or ff_hot from fs_hot. The stop rate on these settings is in "Stop rate of the
 checkerboard settings" below.
 
+### The wordline ended at sense
+
+sae used to reach the wordline through the done register, wl_en, the predecoder NAND3, dec_final and wl_driver: on
+the routed controller wl15 fell 0.55 ns after sae at tt and 0.90 ns at ss_cold, and the selected data line reached
+0 V in every read (read bench of the .ci/run of commit 58c11a6).
+
+Now the delay chain ends the read. A fourth inverter in the chain, xp6/xn6 on n3, drives stop_n, which falls with n4,
+one stage before sae's 50% point. stop_n is the fourth input of the four high-line predecoder gates (now NAND4s) and
+the third input of col_select's two gates (now NAND3s). When it falls it pulls the selected ph_n line and sel_n high,
+so wl15 and the column select fall. One line group is enough, since dec_final's NOR2 deselects when either input
+rises. The sizes:
+- The NAND4s have four 2.0 um NMOS in series, which pull down as the NAND3s' three of 1.5 um do, so both line groups
+  fall together.
+- The stop PMOS is 2.0 um on each ph_n line (23 fF), and 1.0 um on each sel_n.
+- col_select's stacks are three 0.75 um devices, where there were two of 0.5 um.
+- stop_n is high through the decode, so it sits next to vss in each stack.
+- sense_start's balance copies follow the wider inputs, and the top carries 30 um of wire on stop_n.
+- xn6 is 2.0 um for about 30 fF. xp6 is 0.5 um, since stop_n rises at clk fall, after wl_en has fallen.
+
+The done register is unchanged. It still holds wl_en low for the rest of a read's cycle, but the wordline no longer
+waits for it. In a write sense_start stays low, so stop_n stays high and the write's wordline is untouched.
+
+**First attempt: sae moved.** With xp6/xn6 at 1.0/2.0 um on n3 and the chain otherwise as before, n3 carried 6 um of
+gate where it had carried 3 um, and its weak rising stage slowed. sae came 0.157 ns later at tt (1.506 against
+1.348 ns after the edge) and 0.23 ns later at ss_cold. The split at 0.25 V grew to 541 mV at tt, the access to 1.722
+ns, and the data line still fell to 0.32 V (read bench at tt and ss_cold on the working tree). Fix: the two devices
+on sae's rising path, xn2 and xp3, went to twice their width (0.3 and 0.6 um), and xp6 to 0.5 um. sae then came at
+1.348 ns at tt and 1.985 ns at ss_cold, where the table before the change had 1.348 and 1.990 ns.
+
+The read bench at the five corners (`signoff sim signoff/sram.toml read --corner CORNER` on commit a9c1400, core
+extracted) now prints the latest interval from sae (50%) to the fall of the read's wordline (50%), and the lowest
+level of the data lines in any read:
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| sae to the wordline's fall | 0.158 ns | 0.259 ns | 0.103 ns | 0.194 ns | 0.203 ns |
+| lowest data-line level | 0.531 V | 0.554 V | 0.504 V | 0.515 V | 0.478 V |
+| read access | 1.574 ns | 2.397 ns | 1.178 ns | 1.933 ns | 2.022 ns |
+| sae after clk, earliest and latest read | 1.348, 1.350 ns | 1.985, 1.998 ns | 1.038, 1.039 ns | 1.631, 1.634 ns | 1.716, 1.719 ns |
+| split at sae 0.25 V, address 30, stored 1 and 0 | 314.0, 284.1 mV | 246.7, 217.2 mV | 366.8, 337.4 mV | 249.8, 222.3 mV | 322.5, 296.7 mV |
+| split ready | 0.085 ns | 0.089 ns | 0.073 ns | 0.075 ns | 0.111 ns |
+
+The row wordline_end_at_sense holds the first line at most 0.3 ns at every corner, about three gate delays at
+ss_cold. Every read returned its word, with no output moving in a write or in the idle cycle. The splits are 10 to
+13 mV lower than on commit 76571e8 (table above), while sae sits where it was. In the bitline copy of the read bench
+described below, wl15 rose 4.8 ps later at tt (1.1163 against 1.1115 ns after the edge), wl_en 2 ps later, and
+the split grew at 1.96 mV/ps where sae passes 0.25 V. That accounts for 9.4 of the 10.7 mV lost at tt. We did not
+separate the NAND4s' share of the later rise from that of the wider wl_en load.
+
+**The read energy hardly moved.** The energy bench at tt on the same tree gave 2.668 pJ a read (1.459 pJ periphery,
+1.208 pJ control logic), against 2.67 pJ before. To see why, a copy of the read bench that also saves column 1's
+bitlines of bit 0 (bl1_0, blb1_0) ran at tt on commit 5222206 and on b76ccbf, the tree before the change. In the reads
+of address 30, column 1 is half-selected: its cells are on the open wordline, but it has no data line. Its
+discharged bitline reached -0.011 V with the wordline ended at sense (open 0.39 ns), against -0.035 V before (open
+0.79 ns). The selected data line now stops at 0.54 V where it reached -0.07 V. So the selected columns no longer swing
+rail to rail, but the half-selected column measured still does, and the other seven are the same circuit. A
+bitline with no data line falls in well under the 0.39 ns that the wordline stays open at tt. The architecture's goal of 1.5 pJ at tt is not reached, and the open
+list says so (read_energy_goal). A read at tt still holds the wordline open long enough for ss_cold's 110 mV
+design point, and 1.21 pJ of each read is the control logic.
+
+**The order of sae's fall.** sae falls at clk fall. On one net it can't close the output latches' gates before it
+turns the isolation devices back on: the gates are NMOS and turn off only once sae is below an NMOS threshold, while
+the isolation PMOS turn on once sae is a PMOS threshold below vdd.
+The data lines keep the read's polarity until the precharge, as the table's lowest levels show, so a node that the
+latch has set low may rise towards its data line. That can only send both sense outputs low, which the output
+latch holds through. The read bench's idle cycle and the writes after reads saw no output move at any of the five
+corners. The checkerboard runs (Stop rate of the checkerboard settings) count every move in a write.
+
+**The model follows.** The read-path block of the model bench has a fourth cycle at address 30 with no sense_start,
+as in a write. There it times the wordline's and the select's fall from wl_en. In the reads it times their fall from
+sae, as t_wordline_stop_ns and t_select_stop_ns. At tt these are 0.157 and 0.153 ns (`signoff sim signoff/sram.toml
+model --corner tt` on the tree of commit 5222206, whose parameters are benches/model/typical.args). The core model
+ends a read's wordline and select that long after sae. model_access read 0.94% at tt in that run.
+
+**The delay-chain fault re-aimed.** The old patch left stages 2 and 3 out and fed the driver from n1. Now n1 would
+also carry the stop inverter, 5.5 um of gate on the chain's smallest stage, so the faulted sae slowed. The sense bench
+at ff_hot without mismatch gave split_ready_ns = -0.0136 ns on a patched copy, against 0.0921 ns clean (`signoff sim
+signoff/sram.toml sense --corner ff_hot --samples 0` on the tree of commit a9c1400). That is caught by 14 ps only.
+Leaving stages 1 and 2 out instead and feeding stage 3 from the chain's input gave +0.0618 ns, which is not caught.
+The patch now feeds only the sae driver (xp4/xn4) from n1, so sae skips both delay stages while stop_n still comes
+from n3. That gave -0.0285 ns against 0.0921 ns clean, 28 ps on the failing side. Its context is the chain's stage 3
+and driver lines. A generated sae driver would move those lines, and the patch would then be re-made.
+
 ## Bitcell and column
 
 - **Sizes not taken.** Writing device sizes through parameters (`w={wpre}u`) gave the same precharge time for 0.15,
