@@ -153,11 +153,13 @@ def stimulus(name, accesses, stop):
 # every 0.1 ns through a window after each rising edge, so ngspice restarts its step small there whatever the
 # truncation-error factor lets it take elsewhere. The window spans the read bench's sae times over the five corners,
 # from SAE_LEAD_NS before the earliest to SAE_TAIL_NS after the latest, which covers regeneration and the output
-# latches at the slowest corner.
+# latches at the slowest corner. The table holds the read bench's nominal runs, while the checkerboard's sae comes up
+# to 24 ps later in a mismatch draw at ss_cold, where sae to dout is 0.485 ns: the tail is 0.6 ns so that the latches
+# of that draw stay inside the window.
 SAE_TIMES = Path(__file__).resolve().parent / "sae_times.csv"
 SAE_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SAE_LEAD_NS = 0.2
-SAE_TAIL_NS = 0.5
+SAE_TAIL_NS = 0.6
 STEP_MARK = 1e-3        # volts; the source alternates between this and 0 so that each corner is a change
 
 

@@ -345,10 +345,10 @@ def test_step_windows_follow_every_rising_edge():
     words = line[line.index("(") + 1:-1].split()
     times = [float(word.rstrip("n")) for word in words[0::2]]
     levels = [float(word) for word in words[1::2]]
-    # 0.72 - 0.2 and 1.62 + 0.5 ns rounded outwards: 0.5 to 2.2 ns, 18 breakpoints after each edge
-    assert times[0] == 0 and len(times) == 1 + 18 * (len(accesses) + 1)
-    assert times[1:19] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(5, 23)])
-    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.2)
+    # 0.72 - 0.2 and 1.62 + 0.6 ns rounded outwards: 0.5 to 2.3 ns, 19 breakpoints after each edge
+    assert times[0] == 0 and len(times) == 1 + 19 * (len(accesses) + 1)
+    assert times[1:20] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(5, 24)])
+    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.3)
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     # every corner is a change of level, so each one is a breakpoint
     assert all(a != b for a, b in zip(levels, levels[1:]))
@@ -360,7 +360,7 @@ def test_step_window_takes_the_extreme_corners(early, late):
     times = {corner: (1.0, 1.1) for corner in sequences.SAE_CORNERS}
     times[early] = (0.61, 0.7)
     times[late] = (1.2, 1.86)
-    assert sequences.step_window(times) == (4, 24)
+    assert sequences.step_window(times) == (4, 25)
 
 
 def test_step_window_from_the_committed_table():
