@@ -26,14 +26,17 @@ vref dl_ref 0 {vdd-0.1}
 * bitline couples into the data line that should stay high (0.54 fF from blb1 to dl_n in the drawn core): 21 mV
 * of the stored-0 split at ss_cold. The first read sets the floating nodes of the row decoder and of the dummy
 * sense line as every earlier access does in the macro; from the operating point they sit low, and the wordline
-* comes 7 ps and sae 12 ps late.
-vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 2.7n 0 {2.7n+ramp} {vdd} 4.8n {vdd} {4.8n+ramp} 0
+* comes 7 ps and sae 12 ps late. The second read starts 2.0 ns after the first one's sense_start falls: stop_n
+* rises through the delay chain's slow falling path, 1.3 ns after sense_start falls at ss_cold, and a read
+* 1.4 ns after it found stop_n at 0.71 V, with its wordline 19 ps late and the split 56 mV low. In the macro
+* about 5 ns pass.
+vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 3.3n 0 {3.3n+ramp} {vdd} 4.8n {vdd} {4.8n+ramp} 0
 + 5.6n 0 {5.6n+ramp} {vdd} 7.2n {vdd} {7.2n+ramp} 0 8.2n 0 {8.2n+ramp} {vdd} 9.8n {vdd} {9.8n+ramp} 0
 + 10.8n 0 {10.8n+ramp} {vdd})
-vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
+vwlen wl_en_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 3.5n 0 {3.5n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
 + 5.8n 0 {5.8n+ramp} {vdd} 7.0n {vdd} {7.0n+ramp} 0 8.4n 0 {8.4n+ramp} {vdd} 9.6n {vdd} {9.6n+ramp} 0
 + 11.0n 0 {11.0n+ramp} {vdd})
-vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 2.9n 0 {2.9n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
+vstart start_src 0 pwl(0 0 0.3n 0 {0.3n+ramp} {vdd} 1.5n {vdd} {1.5n+ramp} 0 3.5n 0 {3.5n+ramp} {vdd} 4.6n {vdd} {4.6n+ramp} 0
 + 11.0n 0 {11.0n+ramp} {vdd})
 vween we_en_src 0 pwl(0 0 6.0n 0 {6.0n+ramp} {vdd} 6.9n {vdd} {6.9n+ramp} 0 8.6n 0 {8.6n+ramp} {vdd} 9.5n {vdd} {9.5n+ramp} 0)
 vaddr a0_src 0 pwl(0 {vdd} 2.2n {vdd} {2.2n+ramp} 0 7.6n 0 {7.6n+ramp} {vdd} 10.2n {vdd} {10.2n+ramp} 0)
