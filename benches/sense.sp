@@ -27,9 +27,9 @@ vref dl_ref 0 {vdd-0.1}
 * of the stored-0 split at ss_cold. The first read sets the floating nodes of the row decoder and of the dummy
 * sense line as every earlier access does in the macro; from the operating point they sit low, and the wordline
 * comes 7 ps and sae 12 ps late. The second read starts 2.0 ns after the first one's sense_start falls: stop_n
-* rises through the delay chain's slow falling path, 1.3 ns after sense_start falls at ss_cold, and a read
-* 1.4 ns after it found stop_n at 0.71 V, with its wordline 19 ps late and the split 56 mV low. In the macro
-* about 5 ns pass.
+* rises through the delay chain's slow falling path, 1.3 ns after sense_start falls at ss_cold. A read 1.4 ns
+* after it found stop_n at 0.71 V, its wordline 19 ps late and its stored-1 split at ss_cold 184 mV where it is
+* now 230 mV. In the macro about 5 ns pass.
 vpre pre_src 0 pwl(0 0 0.1n 0 {0.1n+ramp} {vdd} 1.7n {vdd} {1.7n+ramp} 0 3.3n 0 {3.3n+ramp} {vdd} 4.8n {vdd} {4.8n+ramp} 0
 + 5.6n 0 {5.6n+ramp} {vdd} 7.2n {vdd} {7.2n+ramp} 0 8.2n 0 {8.2n+ramp} {vdd} 9.8n {vdd} {9.8n+ramp} 0
 + 10.8n 0 {10.8n+ramp} {vdd})

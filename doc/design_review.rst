@@ -223,9 +223,11 @@ The last column names the runs made since, all from the commit that drew the cor
        eleven sign-off runs, so those runs do not show the settings sound.
      - Serious
      - Settings chosen by a stop rate measured outside CI on draws the sign-off does not use.
-     - Ten checkerboard draws with seed 11 over the five corners on the Yosys controller, and
-       twelve runs with seeds 12 and 13 on the routed controller and the generated windows, none
-       stopped (design notes, Sign-off cost, Stop rate of the checkerboard settings).
+     - Ten checkerboard draws with seed 11 over the five corners on the Yosys controller, twelve
+       runs with seeds 12 and 13 on the routed controller and the generated windows, and eight
+       runs with seed 14 at four corners with the wordline ended at sense, none stopped; the
+       eleven sign-off runs of the `.ci/run` of commit df48433 also read every bit (design notes,
+       Sign-off cost, Stop rate of the checkerboard settings).
    * - G1
      - A clock tree on the registers alone, with the delay gates straight from clk, makes en_q,
        we_q and a change after clk_word, so a write after a read pulses sae.

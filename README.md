@@ -30,6 +30,7 @@ sram_core.area_um2).
                  |  (kit cells)     |   wl_en    | + dummy    |             | x16       | | x16       |
                  |                  |----------->| NAND3      |             +-----------+ +-----------+
                  |                  | sense_start|            |--sense_track_n--> delay_chain --> sae
+                 |                  |            |            |<------ stop_n, also to col_select, ends a read
                  |                  |<---------------------------------------------------------------+
                  |                  |   a0       +------------+                                      |
                  |                  |----------->| col_select |--> cs0 cs0_n cs1 cs1_n               |
@@ -47,13 +48,22 @@ sram_core.area_um2).
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 58c11a6 in a clean clone on 2026-12-27 (`signoff run` on
-`signoff/sram_core.toml` and `signoff/sram.toml`). In that run sram_core and the macro both ended SIGNOFF PASS. It took
-124.4 minutes of wall time on its 8-core machine (CPU table below). Every transistor bench simulates the control
-logic as the OpenROAD flow delivers it (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with
-sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at
-the drawn pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires),
-sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
+The figures below are for the macro in which the delay chain ends each read's wordline at sense (commit eb79da0 for
+its circuits and decks). The whole `.ci/run` of commit df48433 (clean clone, 2026-12-27) simulated the same
+circuits. Its decks differ in two ways. The step-window rule was later changed (83afde7), but the file it writes is
+the same byte for byte. The sense bench's second read was later moved (eb79da0; design notes, The wordline ended at
+sense). In that run sram_core ended SIGNOFF PASS. For the macro every row was met and every planted fault caught,
+but the rebuilt check failed on the step-window file, so the macro ended SIGNOFF FAIL. That is mended in 83afde7, and
+a `signoff run signoff/sram.toml --only rebuilt` in a fresh clone of it passed 20 of 20 items. No whole run has been
+made since. The run took 73.0 minutes and 550.3 CPU minutes on 8 cores. Its macro run folder was lost afterwards
+(design notes, Sign-off cost, The run of commit df48433). So the checkerboard and drawn-core figures come from that
+run. Every other macro figure comes from single-bench runs (`signoff sim signoff/sram.toml BENCH --corner C`) of the
+same circuits, with the sense bench of eb79da0, except the read noise margin of the unchanged bitcell, which is
+that of the run of commit 58c11a6. The datasheet names the commit of each. Every transistor bench simulates the control logic as the
+OpenROAD flow delivers it (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with sram_core
+extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at the drawn
+pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V,
+0 C), fs_hot (1.08 V, 70 C).
 
 | figure | limit | result | where | source | status |
 |---|---|---|---|---|---|
@@ -61,15 +71,16 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 | checkerboard and inverse, every corner, 2 mismatch draws | 512 bits | 512 bits in all 10 draws | all corners | extracted core | met |
 | outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
 | read access, clock edge to valid data | at most 5.0 ns | 2.40 ns (tt 1.57, sf_cold 1.93, fs_hot 2.02, ff_hot 1.18) | ss_cold | extracted core | met |
-| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.82 ns (tt 0.58) | ss_cold | extracted core | met |
+| sae to the read's wordline falling, project row | at most 0.3 ns | 0.26 ns (tt 0.16, ff_hot 0.10) | ss_cold | extracted core | met |
+| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.81 ns (tt 0.57) | ss_cold | extracted core | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
-| split at sense enable (sae at 0.25 V) minus offset, 3 sigma, stored 1 | at least 50 mV | 174.6 mV (30 draws a corner) | ss_cold | extracted core | met |
-| the same, stored 0 | at least 50 mV | 140.3 mV (30 draws a corner) | ss_cold | extracted core | met |
-| read energy per access, 100 MHz | at most 4 pJ | 2.67 pJ | tt | extracted core | met |
-| write energy per access, 100 MHz, every cell written flipping (not specified) | | 2.99 pJ | tt | extracted core | printed |
-| standby leakage | at most 2 uA | 1.57 uA | ff_hot | extracted core | met |
+| split at sense enable (sae at 0.25 V) minus offset, 3 sigma, stored 1 | at least 50 mV | 163.7 mV (30 draws a corner) | ss_cold | extracted core | met |
+| the same, stored 0 | at least 50 mV | 145.3 mV (30 draws a corner) | ss_cold | extracted core | met |
+| read energy per access, 100 MHz | at most 4 pJ | 2.67 pJ (goal 1.5 pJ, open) | tt | extracted core | met |
+| write energy per access, 100 MHz, every cell written flipping (not specified) | | 3.00 pJ | tt | extracted core | printed |
+| standby leakage | at most 2 uA | 1.58 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
-| model access time against transistors | within 10% | 1.0% (model 1.553 ns, transistors 1.569 ns); ss_cold 0.96% | tt | model against the macro with the extracted core | met |
+| model access time against transistors | within 10% | 0.94% (model 1.554 ns, transistors 1.569 ns); ss_cold 0.88% | tt | model against the macro with the extracted core | met |
 | sequencer, March C- around the model, failed checks | 0 | 0 | | model and sram_ctrl in Icarus | met |
 | sequencer reset test, outputs unknown after reset | 0 | 0 | | sram_ctrl in Icarus | met |
 | sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | routed sram_ctrl | met |
@@ -78,18 +89,21 @@ sf_cold (1.08 V, 0 C), fs_hot (1.08 V, 70 C).
 
 "Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
 bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.78 ns, wl_en to wordline 0.25 ns,
-wordline to sae 0.24 ns and sae to dout 0.30 ns; the routed controller's clock tree, input buffers and the slower
-word delay gate make clk to wl_en 0.28 ns longer than on the Yosys netlist. The splits are taken where sae reaches
-0.25 V, below the sense tail's threshold at every corner, so that they hold only what the cell has discharged: 325 mV
-(stored 1) and 295 mV (stored 0) at tt, 258 and 230 mV at ss_cold. The wordline still falls 0.55 ns after sae at tt
-and 0.90 ns at ss_cold (address 30, read bench), so the selected data line reaches 0 V. The five order-of-events
-intervals stay positive at every corner. Their smallest values are 0.32 ns (precharge off, ff_hot), 0.30 ns (address settled, ff_hot), 0.07 ns (split
-ready, to sae at 0.25 V, sf_cold), 0.26 ns (write data settled, ff_hot) and 0.49 ns (precharge on, ff_hot).
+wordline to sae 0.23 ns and sae to dout 0.30 ns. The routed controller's clock tree, input buffers and slower
+word-delay gate make clk to wl_en 0.28 ns longer than on the Yosys netlist. The splits are taken where sae reaches
+0.25 V, below the sense tail's threshold at every corner, so that they hold only what the cell has discharged: 314 mV
+(stored 1) and 284 mV (stored 0) at tt, 247 and 217 mV at ss_cold. The delay chain's stop_n ends the read's wordline
+and column select directly. The wordline falls 0.16 ns after sae at tt and 0.26 ns at ss_cold, and the selected
+data line stops at 0.53 V at tt, where it used to reach 0 V. The half-selected columns, which have no data line,
+still swing rail to rail, so the read energy hardly moved (design notes, The wordline ended at sense). The five
+order-of-events intervals stay positive at every corner. Their smallest values are 0.32 ns (precharge off, ff_hot),
+0.30 ns (address settled, ff_hot), 0.07 ns (split ready, to sae at 0.25 V, ff_hot), 0.26 ns (write data settled,
+ff_hot) and 0.48 ns (precharge on, ff_hot).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
-The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of the
-same run. The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of that run.
+The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of
+commit a9c1400. The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of that run.
 
 ## Ports
 
@@ -133,11 +147,15 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The CPU time of each run was read from the run folders of the `.ci/run` of commit 58c11a6 (2026-12-27, 8 cores, all
-busy). Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log (for a
-command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
-subcircuits flattened, as counted for the run of commit 7d3bb90 on the Yosys controller view; the routed view
-adds 278 transistors to every whole-macro deck.
+The `.ci/run` of commit df48433, the first with the wordline ended at sense, took 550.3 CPU minutes (user and system
+time of the whole run) in 73.0 minutes of wall time on 8 cores. That is within the budget of 600 CPU minutes and 100
+minutes. Its checkerboard runs of the first wave took 33 to 35 minutes each, against 56.3 to 61.7 before the change.
+Its run folders were lost before the per-bench times were read (design notes, Sign-off cost, The run of commit
+df48433). The table below is therefore still that of the `.ci/run` of commit 58c11a6 (2026-12-27, 8 cores, all busy),
+before the change. Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log
+(for a command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
+subcircuits flattened, as counted for the run of commit 7d3bb90 on the Yosys controller view. The routed view adds 278
+transistors to every whole-macro deck, and the wordline stop 14 more.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
@@ -157,16 +175,13 @@ adds 278 transistors to every whole-macro deck.
 | sram_core | core_write | 457 | 5 | 34 to 41 s | 3.1 |
 | sram_core | DRC, LVS, extraction and the two layout faults | | | about 4 min of wall time | not read |
 
-Everything in `.ci/run`, the core's drawing, the generator's sizing and the flow included, took 933.8 CPU minutes
-(user and system time of the whole run) in 124.4 minutes of wall time, against a budget of 600 CPU minutes and 100
-minutes, so the budget stays on the open list. CI's limit is 120 minutes, and this machine ran past it; the landing
-CI of the previous tree ran in 0.86 of this machine's time. The checkerboard takes 70% of the CPU time. Its 11 runs
-on 8 cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The routed
-controller made each run about 13 minutes longer. The checkerboard deck runs Gear at trtol 30 with a breakpoint
-every 0.1 ns from 0.8 to 2.6 ns after each rising edge, placed from the read bench's sae times at the five corners;
-with those settings the eleven sign-off runs and twelve further runs with other seeds ran to the end with every
-bit right (design notes, The routed controller in the macro, Stop rate of the checkerboard settings). A machine with
-two cores cannot run the sign-off within CI's 120 minutes.
+In that run of commit 58c11a6 everything in `.ci/run`, the core's drawing, the generator's sizing and the flow
+included, took 933.8 CPU minutes in 124.4 minutes of wall time, and the checkerboard 70% of it. Its 11 runs on 8
+cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The checkerboard
+deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.8 to 2.6 ns after each rising edge, placed from the
+read bench's sae times at the five corners. With those settings the eleven sign-off runs of each whole run ran to the
+end with every bit right, and so did further runs with other seeds: twelve on the routed controller before the
+wordline stop and eight after it (design notes, Stop rate of the checkerboard settings). A machine with two cores cannot run the sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 

@@ -340,6 +340,33 @@ sae, as t_wordline_stop_ns and t_select_stop_ns. At tt these are 0.157 and 0.153
 model --corner tt` on the tree of commit 5222206, whose parameters are benches/model/typical.args). The core model
 ends a read's wordline and select that long after sae. model_access read 0.94% at tt in that run.
 
+**A failure met: the sense bench's second read came too soon.** After the whole run, the sense bench at 30 draws a
+corner on commit 83afde7 gave 104.1 mV for the stored-1 margin at ss_cold, where the run of commit 58c11a6 gave
+174.6 mV. Without mismatch its stored-1 split at ss_cold was 184.1 mV, against 240.0 mV on the tree before the stop
+(b76ccbf) and 246.7 mV in the read bench. The bench packs its reads: the stored-1 read started 1.4 ns after the first
+read's sense_start fell. stop_n rises only after n3 falls through the chain's slow falling stages and then through
+xp6 (0.5 um), 1.3 ns after sense_start falls at ss_cold. A copy of the bench that saves stop_n found it at 0.71 V of
+1.08 V when the second read's wl_en rose. The NAND4s and NAND3s then pulled down through a half-on device, and the
+wordline came 19 ps late. In the macro about 5 ns pass between sense_start's fall and the next wl_en, and the read
+bench and the checkerboard read normally. Fix: the bench's second read starts at 3.5 ns, 2.0 ns after the first
+one's sense_start falls (commit eb79da0). Without mismatch at ss_cold it then gave a stored-1 split of 230.0 mV and
+a stored-0 split of 200.5 mV, and at tt 291.7 and 262.2 mV. The set of 30 draws a corner on eb79da0 (`signoff sim
+signoff/sram.toml sense --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30`) gave margins of 163.7 mV (stored 1)
+and 145.3 mV (stored 0) at ss_cold, the worst corner, where the run of 58c11a6 gave 174.6 and 140.3 mV. None of its
+155 runs stopped. On a patched copy with the fault, the same bench at ff_hot without mismatch gave a split-ready
+interval of -0.0284 ns, against 0.0922 ns clean. The sign-off's sense rows in the `.ci/run` of commit df48433 ran on
+the bench before this fix. They were met, but their figures are lost. The bench's comment was reworded after the set
+ran; its lines that simulate are the same.
+
+**The sense and read benches disagree by 17 mV.** Without mismatch at ss_cold the sense bench's splits lie 16.7 mV
+below the read bench's (230.0 against 246.7 mV stored 1, 200.5 against 217.2 mV stored 0). The architecture asks
+for 5 mV. On the tree before the stop the gap was already 17.9 mV (sense 240.0 mV at b76ccbf, read 257.9 mV in the run
+of 58c11a6), so it did not come with the stop. The read bench's split at ss_cold was 238.3 mV on the Yosys
+controller (Split level and offset search) and 257.9 mV on the routed one. The sense bench, which drives wl_en and
+sense_start from two kit buffers and has no controller, stayed at 240.0 mV. We did not trace which edge of the
+routed controller gives the read bench the extra split. This is not mended; the open list holds it
+(sense_read_split_agreement).
+
 **The delay-chain fault re-aimed.** The old patch left stages 2 and 3 out and fed the driver from n1. Now n1 would
 also carry the stop inverter, 5.5 um of gate on the chain's smallest stage, so the faulted sae slowed. The sense bench
 at ff_hot without mismatch gave split_ready_ns = -0.0136 ns on a patched copy, against 0.0921 ns clean (`signoff sim
@@ -1193,6 +1220,29 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
 
+### The run of commit df48433
+
+With the wordline ended at sense, the whole `.ci/run` in a fresh clone (shared/ beside it, an empty HOME, CI=true,
+`time bash .ci/run`) took 72.96 minutes of wall time and 550.3 CPU minutes (548.8 user, 1.5 system) on 8 cores.
+The run of commit 58c11a6 before the change took 124.4 minutes and 933.8 CPU minutes. The checkerboard runs of the
+first wave took 33 to 35 minutes each, against 56.3 to 61.7 before, on the same deck and windows. Both figures are
+inside the budget of 600 CPU minutes and 100 minutes. We did not measure which part of the circuit change
+saves the time points. A likely candidate is the selected data lines and the latch, which no longer fall to 0 V
+after sae, but it was not checked.
+
+The run ended with sram_core at SIGNOFF PASS. For the macro, every spec row passed (24 of 24 items) and every planted
+fault was caught (3 of 3), but the rebuilt check failed: benches/stimulus/checkerboard_steps.sp differed from the
+file built from the new sae table, as "With the wordline ended at sense" explains. So the macro ended SIGNOFF FAIL.
+After the run the tail went to 0.6 ns, and the file that benches/sequences.py now writes equals the committed one
+byte for byte (commit 83afde7). The decks the run simulated are unchanged by that commit.
+
+**A failure met: the run folder lost.** To check the rebuilt item after the fix we started `signoff run
+signoff/sram.toml --only rebuilt` in the same clone. signoff empties build/signoff/sram before it runs, so the
+macro's run folder of the whole run, with every bench's figures, was lost. Only the run's printed log and the
+checkerboard figures copied out before it remain. Cause: a partial run in the folder of a whole run. Fix: partial
+runs go to a clone of their own. The figures of the README and the datasheet come from single-bench runs of the same
+decks and circuits (named where they stand).
+
 ### Third attempt: trapezoidal integration on the checkerboard
 
 A checkerboard run spends its points in the 2 ns after each clock edge, about 15 ps a step, while the rest of the
@@ -1587,6 +1637,42 @@ well, against 43.9 to 48.2 minutes a run on the Yosys view in the .ci/run of com
 cores the sign-off takes two waves of them, so the sae driver would have put the whole .ci/run near 135 minutes on
 this machine, past CI's 120. The sae driver therefore stays on its branch (open list, sae_driver_generated), and the
 windows and the sae table come from the read runs without it (commit 76571e8).
+
+#### With the wordline ended at sense
+
+The wordline's stop changes the circuits of every checkerboard run but not the deck, whose committed step windows
+stayed at 0.8 to 2.6 ns after each edge. (The sae table of commit a9c1400 with the tail then in use, 0.5 ns, gives 0.8
+to 2.5 ns. `make stimulus` writes into build/rebuilt, so the committed file was not rewritten, and the `.ci/run`
+below caught the difference; the tail is now 0.6 ns, which gives 0.8 to 2.6 ns again.) We ran eight checkerboard
+runs that the
+sign-off does not use, on commit bc41514 (`signoff sim signoff/sram.toml checkerboard --corner C --samples 2 --seed 14
+-j 2` at ss_cold, ff_hot, sf_cold and fs_hot). Eight ran at once. For parts of their first 35 minutes an energy run, a write run, three read
+runs and the flow of a fresh-clone `make` ran beside them. Each command's third run (draw 140002) was ended by hand after about 10
+minutes, so that the whole `.ci/run` could start, and gave no figure.
+
+| run | bits correct | outputs moved in writes | slowest access | sae after clk | wall time |
+|---|---|---|---|---|---|
+| ss_cold | 512 | 0 | 2.4065 ns | 1.995 to 2.009 ns | 40 min |
+| ss_cold draw 140001 | 512 | 0 | 2.3848 ns | 1.977 to 1.987 ns | 41 min |
+| ff_hot | 512 | 0 | 1.1933 ns | 1.052 to 1.055 ns | 39 min |
+| ff_hot draw 140001 | 512 | 0 | 1.1870 ns | 1.043 to 1.046 ns | 38 min |
+| sf_cold | 512 | 0 | 1.9475 ns | 1.647 to 1.651 ns | 40 min |
+| sf_cold draw 140001 | 512 | 0 | 1.9351 ns | 1.634 to 1.636 ns | 40 min |
+| fs_hot | 512 | 0 | 2.0397 ns | 1.732 to 1.735 ns | 39 min |
+| fs_hot draw 140001 | 512 | 0 | 2.0294 ns | 1.719 to 1.725 ns | 39 min |
+
+The figures are read from each run's post.log, and the wall time is the span from the run's deck to its last file.
+None of the eight stopped, and every one read 512 bits with no output moving in a write. sae fell inside the windows
+(0.8 to 2.6 ns after the edge) in each. The runs took 38 to 41 minutes each, where the twelve runs before the change
+took about 58 minutes under a similar load. We did not measure where the time went.
+
+The `.ci/run` of commit df48433 (Sign-off cost, The run of commit df48433) then ran the eleven sign-off runs on the
+same deck and circuits. Every one read 512 bits with no output moving in a write ("function is 512 in every sample",
+"dout_hold is 0 in every sample"), and sae came 1.043 to 2.022 ns after the edge. The eight of the first wave took 33
+to 35 minutes each. The per-run times of the last three were lost with the run folder. That makes 19 runs on the
+wordline stop without a stop: the 8 above and the 11 of the sign-off. The latest sae of a draw, 2.022 ns at ss_cold,
+is 24 ps after the read bench's latest at that corner; with sae to dout at 0.485 ns, the draw's output latches settle
+near 2.51 ns after the edge. With the 0.5 ns tail the windows would have ended at 2.5 ns, so the tail is now 0.6 ns.
 
 ## Real-number model
 
