@@ -283,7 +283,9 @@ rises. The sizes:
 - col_select's stacks are three 0.75 um devices, where there were two of 0.5 um.
 - stop_n is high through the decode, so it sits next to vss in each stack.
 - sense_start's balance copies follow the wider inputs, and the top carries 30 um of wire on stop_n.
-- xn6 is 2.0 um for about 30 fF. xp6 is 0.5 um, since stop_n rises at clk fall, after wl_en has fallen.
+- xn6 is 2.0 um for about 30 fF. xp6 is 0.5 um, since stop_n rises at clk fall, after wl_en has fallen. It is
+  high again about 1.3 ns after sense_start falls at ss_cold, where the macro leaves about 5 ns before the next
+  wl_en (the sense bench's failure below).
 
 The done register is unchanged. It still holds wl_en low for the rest of a read's cycle, but the wordline no longer
 waits for it. In a write sense_start stays low, so stop_n stays high and the write's wordline is untouched.
@@ -291,7 +293,7 @@ waits for it. In a write sense_start stays low, so stop_n stays high and the wri
 **First attempt: sae moved.** With xp6/xn6 at 1.0/2.0 um on n3 and the chain otherwise as before, n3 carried 6 um of
 gate where it had carried 3 um, and its weak rising stage slowed. sae came 0.157 ns later at tt (1.506 against
 1.348 ns after the edge) and 0.23 ns later at ss_cold. The split at 0.25 V grew to 541 mV at tt, the access to 1.722
-ns, and the data line still fell to 0.32 V (read bench at tt and ss_cold on the working tree). Fix: the two devices
+ns, and the data line still fell to 0.32 V (read bench at tt and ss_cold on the working tree before commit a9c1400). Fix: the two devices
 on sae's rising path, xn2 and xp3, went to twice their width (0.3 and 0.6 um), and xp6 to 0.5 um. sae then came at
 1.348 ns at tt and 1.985 ns at ss_cold, where the table before the change had 1.348 and 1.990 ns.
 
