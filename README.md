@@ -133,7 +133,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (about 20 minutes on a fresh clone) |
+| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (10 to 20 minutes on a fresh clone: 9.8 minutes for commit 55cad0f with the packages already installed) |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` when a layout or generator script, a table or a netlist has changed since (about 2 minutes, most of it the generator's sizing) |
 | `make sae-times` | runs the read bench at the five corners at once and writes their sae times into `benches/sae_times.csv`, from which `benches/sequences.py` places the checkerboard's step windows (about 15 minutes) |
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
