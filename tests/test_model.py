@@ -304,6 +304,33 @@ def test_model_read_bench_access(tmp_path):
     assert found["t_on_ns"] == pytest.approx(0.2544 + 0.4846 - 0.0330 - 0.2561 - 0.2985, abs=0.002)
 
 
+# model_tt.args: t_wordline_stop_ns 0.1421, t_select_stop_ns 0.1632, t_wordline_fall_ns 0.2367
+
+def stop_times(tmp_path, replace=None):
+    arguments = (CASES / "model_tt.args").read_text().split()
+    for name, value in (replace or {}).items():
+        arguments = [argument for argument in arguments if not argument.startswith(f"+{name}=")] + [f"+{name}={value}"]
+    done = icarus(tmp_path, CASES / "model_stop.sv", arguments=arguments)
+    names = ["write_wordline_after_wl_en_ns", "read_wordline_after_sae_ns", "read_select_after_sae_ns",
+             "read_wl_en_after_wordline_ns"]
+    return model.figures(done.stdout, names, "model_stop")
+
+
+def test_read_ends_its_wordline_at_sae(tmp_path):
+    found = stop_times(tmp_path)
+    assert found["read_wordline_after_sae_ns"] == pytest.approx(0.1421, abs=1e-3)
+    assert found["read_select_after_sae_ns"] == pytest.approx(0.1632, abs=1e-3)
+    # wl_en falls later, through the done register, so the stop and not wl_en ends the read
+    assert found["read_wl_en_after_wordline_ns"] > 0
+    assert found["write_wordline_after_wl_en_ns"] == pytest.approx(0.2367, abs=1e-3)
+
+
+def test_wordline_stop_follows_its_parameter(tmp_path):
+    found = stop_times(tmp_path, {"t_wordline_stop_ns": 0.05, "t_select_stop_ns": 0.09})
+    assert found["read_wordline_after_sae_ns"] == pytest.approx(0.05, abs=1e-3)
+    assert found["read_select_after_sae_ns"] == pytest.approx(0.09, abs=1e-3)
+
+
 def test_missing_parameter_stops_the_model(tmp_path):
     arguments = [argument for argument in (CASES / "model_tt.args").read_text().split() if not argument.startswith("+c_dl_ff=")]
     done = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments)
