@@ -310,10 +310,10 @@ def stop_times(tmp_path, replace=None):
     arguments = (CASES / "model_tt.args").read_text().split()
     for name, value in (replace or {}).items():
         arguments = [argument for argument in arguments if not argument.startswith(f"+{name}=")] + [f"+{name}={value}"]
-    done = icarus(tmp_path, CASES / "model_stop.sv", arguments=arguments)
-    names = ["write_wordline_after_wl_en_ns", "read_wordline_after_sae_ns", "read_select_after_sae_ns",
-             "read_wl_en_after_wordline_ns"]
-    return model.figures(done.stdout, names, "model_stop")
+    done = icarus(tmp_path, CASES / "model_checks.sv", arguments=arguments)
+    names = ["write_wordline_after_wl_en_ns", "write_wl_en_fall_ns", "read_wordline_after_sae_ns",
+             "read_select_after_sae_ns", "read_wl_en_after_wordline_ns"]
+    return model.figures(done.stdout, names, "model_checks")
 
 
 def test_read_ends_its_wordline_at_sae(tmp_path):
@@ -323,6 +323,8 @@ def test_read_ends_its_wordline_at_sae(tmp_path):
     # wl_en falls later, through the done register, so the stop and not wl_en ends the read
     assert found["read_wl_en_after_wordline_ns"] > 0
     assert found["write_wordline_after_wl_en_ns"] == pytest.approx(0.2367, abs=1e-3)
+    # the write's clk falls at 15 ns, so its wl_en falls after that, not at start-up
+    assert 15 < found["write_wl_en_fall_ns"] < 16
 
 
 def test_wordline_stop_follows_its_parameter(tmp_path):
