@@ -17,7 +17,7 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * same chgtol halved the iterations but stopped three of eleven runs, and with cshunt=1e-17 still one. Every stop
 * came as sae rose in a read, the sense amplifiers going into regeneration with steps of about 50 ps. So trtol is 30
 * here with step windows: a source on its own node puts a breakpoint every 0.1 ns after each rising edge, from 0.2 ns
-* before the earliest to 0.5 ns after the latest sae of the read bench over the five corners (benches/sae_times.csv),
+* before the earliest to 0.6 ns after the latest sae of the read bench over the five corners (benches/sae_times.csv),
 * and ngspice restarts its step small at each one. On the Yosys controller the stops came 0.85 to 1.8 ns after the
 * edge, inside that controller's window of 0.7 to 2.0 ns.
 * That takes 40% fewer Newton iterations than trtol 7 and ran all eleven runs to the end outside CI. trtol 30 is for this deck only,
@@ -27,7 +27,10 @@ sram32x8 checkerboard and its inverse, written ascending and read so that dout m
 * keep trtol 7. On the Yosys controller ten further draws with another seed (11), two at each corner, also ran to
 * the end with every bit right outside CI: no stop in 21 runs. On the routed controller with windows of 0.8 to 2.6 ns,
 * twelve runs outside CI with seeds 12 and 13 over the five corners (six of them with a larger sae driver) ran to the
-* end with every bit right: no stop in 12 runs, before the sign-off's eleven.
+* end with every bit right: no stop in 12 runs, before the sign-off's eleven. With the wordline ended at sense, eight
+* runs outside CI with seed 14 (nominal and draw 1 at ss_cold, ff_hot, sf_cold and fs_hot) and the sign-off's eleven
+* ran to the end with every bit right: no stop in 19 runs. The tail was 0.5 ns until a draw's sae at ss_cold came
+* 24 ps after the read bench's; the windows stayed 0.8 to 2.6 ns.
 .option method=gear reltol=1e-3 chgtol=1e-15 trtol=30 klu rshunt=1e12
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(wl_en) v(a1) v(a2) v(a3) v(a4) v(sae)
