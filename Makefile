@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 UNIT = $(PYTHON) -m pytest -q tests
 RULES = $(PYTHON) layout/rules.py build/gds/sram_core.gds sram_core
 
-.PHONY: all setup views tables drivers ctrl routed top stimulus layout rules layout-png flow logic read sae-times plots test unit signoff crossings clean
+.PHONY: all setup views tables drivers ctrl routed top stimulus layout rules layout-png flow logic read sae-times plots test unit signoff crossings write-draws clean
 
 all: setup views read
 
@@ -142,6 +142,14 @@ crossings: layout
 	signoff sim signoff/crossings.toml read write rnm --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/macro || status=1; \
 	signoff sim signoff/crossings.toml sense --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings/sense || status=1; \
 	exit $$status
+
+# WRITE DRAWS
+# Outside CI: the write bench with a drawn core in every slice, five draws (300 writes of each value) at every
+# corner, where the sign-off takes five at sf_cold and two elsewhere (about 50 minutes on 8 cores).
+WRITE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+write-draws: layout
+	signoff sim signoff/sram.toml write_mismatch --corner $(WRITE_CORNERS) --samples 5 -j 8 --out build/write_draws
 
 clean:
 	rm -rf build

@@ -271,6 +271,63 @@ def write(waves, vdd):
     return figures
 
 
+def drawn_storage(waves):
+    """{(slice, row): {"q": wave, "qb": wave}} of the drawn cells of column 0, extracted (xcore0.xcol0_xcell3_q) or
+    schematic (xcore0.xcol0.xcell3.q)."""
+    found = {}
+    for name, wave in waves.items():
+        parts = name.replace(".", "_").split("_")
+        if (len(parts) == 4 and parts[0].startswith("xcore") and parts[1] == "xcol0" and parts[2].startswith("xcell")
+                and parts[3] in ("q", "qb") and parts[0][5:].isdigit() and parts[2][5:].isdigit()):
+            found.setdefault((int(parts[0][5:]), int(parts[2][5:])), {})[parts[3]] = wave
+    return found
+
+
+def write_mismatch(waves, vdd, accesses=None):
+    """Drawn cells that their write did not take from the old value to the new one, the slowest write (wordline 50%
+    to the storage nodes crossing), and the latest we_en after the wordline, both at 50%, over the writes. A cell is
+    written when it holds the old value as its wordline rises, its nodes cross while the wordline is high, and it
+    still holds the new value at the next clock edge."""
+    accesses = SEQUENCES["write_mismatch"]() if accesses is None else accesses
+    storage = drawn_storage(waves)
+    unwritten, ones_unwritten, times, lags = 0, 0, [], []
+    for cycle, access in enumerate(accesses):
+        if access.kind != "write":
+            continue
+        start, end = edge(cycle), edge(cycle + 1)
+        row = access.address >> 1
+        wordline = f"wl{row}"
+        up = need(first_cross(waves, wordline, vdd, True, start, end), f"{wordline} rising in cycle {cycle}")
+        down = need(first_cross(waves, wordline, vdd, False, up, end), f"{wordline} falling in cycle {cycle}")
+        strobe = need(first_cross(waves, "we_en", vdd, True, start, end), f"we_en rising in cycle {cycle}")
+        lags.append(strobe - up)
+        for bit in range(BITS):
+            nodes = storage.get((bit, row), {})
+            if set(nodes) != {"q", "qb"}:
+                raise WaveError(f"no storage nodes of the drawn cell in slice {bit}, row {row}")
+            (times_q, node), (_, inverse) = nodes["q"], nodes["qb"]
+            one = access.data >> bit & 1
+            difference = (times_q, [(a - b) if one else (b - a) for a, b in zip(node, inverse)])
+            flipped = crossing(difference, 0.0, True, up, down)
+            if value_at(difference, up) > 0:
+                problem = f"holds {one} before its write"
+            elif flipped is None or value_at(difference, end) <= 0:
+                problem = f"not written to {one}"
+            else:
+                times.append(flipped - up)
+                continue
+            unwritten += 1
+            ones_unwritten += one
+            print(f"macro.py write_mismatch: slice {bit}, row {row} {problem} in cycle {cycle}", file=sys.stderr)
+    if not lags:
+        raise WaveError("no write to check")
+    figures = {"cells_not_written": unwritten, "ones_not_written": ones_unwritten}
+    if times:
+        figures["slowest_write_ns"] = max(times) * 1e9
+    figures["we_en_after_wordline_ns"] = max(lags) * 1e9
+    return figures
+
+
 def average(wave, start, stop):
     """Mean of a wave over [start, stop], by the trapezoid rule on its own time points."""
     times, values = wave
@@ -298,7 +355,8 @@ def standby(waves, vdd):
     return figures
 
 
-BENCHES = {"checkerboard": checkerboard, "read": read, "write": write, "standby": standby}
+BENCHES = {"checkerboard": checkerboard, "read": read, "write": write, "standby": standby,
+           "write_mismatch": write_mismatch}
 
 
 def main():

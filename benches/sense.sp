@@ -80,47 +80,87 @@ xlat0 sae sa_out sa_out_n rst_n dout vdd vss dout_latch
 xcdout dout vss cparasitic c=5f
 xffd ffd_q ffd_qn vss dout rst_n vdd vss sg13g2_dfrbp_1
 
-* ROW 15 IN COLUMNS 2 TO 15
-xrow2 vdd vdd wl15 vdda vss bitcell
-xrow3 vdd vdd wl15 vdda vss bitcell
-xrow4 vdd vdd wl15 vdda vss bitcell
-xrow5 vdd vdd wl15 vdda vss bitcell
-xrow6 vdd vdd wl15 vdda vss bitcell
-xrow7 vdd vdd wl15 vdda vss bitcell
-xrow8 vdd vdd wl15 vdda vss bitcell
-xrow9 vdd vdd wl15 vdda vss bitcell
-xrow10 vdd vdd wl15 vdda vss bitcell
-xrow11 vdd vdd wl15 vdda vss bitcell
-xrow12 vdd vdd wl15 vdda vss bitcell
-xrow13 vdd vdd wl15 vdda vss bitcell
-xrow14 vdd vdd wl15 vdda vss bitcell
-xrow15 vdd vdd wl15 vdda vss bitcell
+* LOADS
+* The read's loads outside slice 0 and column 1 are blocks repeated with the same inputs, so each set of copies
+* stands as one copy of the block's kit devices with m set to the count, as the architecture allows loads to be
+* lumped (Replica-bitline timing option, its cost paragraph). The load_ subcircuits below have the devices and sizes of circuits/bitcell.sp,
+* colmux.sp, sense_amp.sp and dout_latch.sp, with m={copies} on each, and tests/test_sense_loads.py holds them
+* equal. A lumped copy takes one mismatch draw for all of its copies; none of them is on the path that sets the
+* split or the offset.
+.subckt load_bitcell bl blb wl vdd vss copies=1
+xpd_q q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m={copies}
+xpu_q q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={copies}
+xpg_q bl wl q vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m={copies}
+xpd_qb qb q vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m={copies}
+xpu_qb qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m={copies}
+xpg_qb blb wl qb vss sg13_lv_nmos w=0.15u l=0.18u ng=1 m={copies}
+.ends load_bitcell
+
+.subckt load_colmux bl0 blb0 bl1 blb1 cs0 cs0_n cs1 cs1_n pre_n dl dl_n vdd vss copies=1
+xn0 bl0 cs0 dl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m={copies}
+xp0 bl0 cs0_n dl vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xn0b blb0 cs0 dl_n vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m={copies}
+xp0b blb0 cs0_n dl_n vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xn1 bl1 cs1 dl vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m={copies}
+xp1 bl1 cs1_n dl vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xn1b blb1 cs1 dl_n vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m={copies}
+xp1b blb1 cs1_n dl_n vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xpre_dl dl pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m={copies}
+xpre_dl_n dl_n pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m={copies}
+xeq dl pre_n dl_n vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m={copies}
+.ends load_colmux
+
+.subckt load_sense_amp dl dl_n sae sa_out sa_out_n vdd vss copies=1
+xiso dl sae sp vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xiso_n dl_n sae sn vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m={copies}
+xn sp sn tail vss sg13_lv_nmos w=1.0u l=0.25u ng=1 m={copies}
+xn_n sn sp tail vss sg13_lv_nmos w=1.0u l=0.25u ng=1 m={copies}
+xp sp sn vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1 m={copies}
+xp_n sn sp vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1 m={copies}
+xtail tail sae vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m={copies}
+xbo_p sa_out sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m={copies}
+xbo_n sa_out sn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={copies}
+xbn_p sa_out_n sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m={copies}
+xbn_n sa_out_n sp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={copies}
+.ends load_sense_amp
+
+.subckt load_dout_latch sae sa_out sa_out_n rst_n dout vdd vss copies=1
+xs_p1 set_n sa_out vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xs_p2 set_n sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xs_p3 set_n rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xs_n1 set_n sa_out s1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xs_n2 s1 sae s2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xs_n3 s2 rst_n vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xr_p1 reset_n sa_out_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xr_p2 reset_n sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xr_p3 reset_n rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xr_n1 reset_n sa_out_n r1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xr_n2 r1 sae r2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xr_n3 r2 rst_n vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xq_p1 q set_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xq_p2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xq_n1 q set_n q1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={copies}
+xq_n2 q1 qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={copies}
+xqb_p1 qb reset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xqb_p2 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xqb_p3 qb rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={copies}
+xqb_n1 qb reset_n b1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xqb_n2 b1 q b2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xqb_n3 b2 rst_n vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m={copies}
+xo_p dout qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m={copies}
+xo_n dout qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m={copies}
+.ends load_dout_latch
+
+* Row 15 in columns 2 to 15: the cells hold 1 and 0 in turn, 7 of each, with their bitlines at the precharge level.
+xrow_one vdd vdd wl15 vdda vss load_bitcell copies=7
+xrow_zero vdd vdd wl15 vdda vss load_bitcell copies=7
 xcwl15 wl15 vss cparasitic c=9.49f $ 14 columns of 3.39 um
 
-* SLICES 1 TO 7 AS LOAD
-* Bitlines and data lines sit at the precharge level, and each sense amplifier
-* gets 100 mV so that it resolves cleanly.
-xmux1 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl1 dl1_n vdd vss colmux
-xmux2 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl2 dl2_n vdd vss colmux
-xmux3 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl3 dl3_n vdd vss colmux
-xmux4 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl4 dl4_n vdd vss colmux
-xmux5 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl5 dl5_n vdd vss colmux
-xmux6 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl6 dl6_n vdd vss colmux
-xmux7 vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl7 dl7_n vdd vss colmux
-xsa1 vdd dl_ref sae so1 so1_n vdd vss sense_amp
-xsa2 vdd dl_ref sae so2 so2_n vdd vss sense_amp
-xsa3 vdd dl_ref sae so3 so3_n vdd vss sense_amp
-xsa4 vdd dl_ref sae so4 so4_n vdd vss sense_amp
-xsa5 vdd dl_ref sae so5 so5_n vdd vss sense_amp
-xsa6 vdd dl_ref sae so6 so6_n vdd vss sense_amp
-xsa7 vdd dl_ref sae so7 so7_n vdd vss sense_amp
-xlat1 sae so1 so1_n rst_n dout1 vdd vss dout_latch
-xlat2 sae so2 so2_n rst_n dout2 vdd vss dout_latch
-xlat3 sae so3 so3_n rst_n dout3 vdd vss dout_latch
-xlat4 sae so4 so4_n rst_n dout4 vdd vss dout_latch
-xlat5 sae so5 so5_n rst_n dout5 vdd vss dout_latch
-xlat6 sae so6 so6_n rst_n dout6 vdd vss dout_latch
-xlat7 sae so7 so7_n rst_n dout7 vdd vss dout_latch
+* Slices 1 to 7: bitlines and data lines sit at the precharge level, and each sense amplifier gets 100 mV so that
+* it resolves cleanly.
+xmux_load vdd vdd vdd vdd cs0 cs0_n cs1 cs1_n pre_n dl_load dl_load_n vdd vss load_colmux copies=7
+xsa_load vdd dl_ref sae so_load so_load_n vdd vss load_sense_amp copies=7
+xlat_load sae so_load so_load_n rst_n dout_load vdd vss load_dout_latch copies=7
 xffs ffs_q ffs_qn sae vss rst_n vdd vss sg13g2_dfrbp_1
 * Precharge and equalise gates of columns 2 to 15, as one device with the
 * bitlines at vdd: 14 x (0.4 + 0.4 + 0.3) um.
@@ -154,11 +194,7 @@ xw_blb1 blb1 vss cparasitic c=0.68f $ as xw_bl1
 .ic v(xcol1.xcell10.q)={vdd} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)=0 v(xcol1.xcell11.qb)={vdd}
 .ic v(xcol1.xcell12.q)={vdd} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)=0 v(xcol1.xcell13.qb)={vdd}
 .ic v(xcol1.xcell14.q)={vdd} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)=0 v(xcol1.xcell15.qb)={vdd}
-.ic v(xrow2.q)={vdd} v(xrow2.qb)=0 v(xrow3.q)=0 v(xrow3.qb)={vdd} v(xrow4.q)={vdd} v(xrow4.qb)=0
-.ic v(xrow5.q)=0 v(xrow5.qb)={vdd} v(xrow6.q)={vdd} v(xrow6.qb)=0 v(xrow7.q)=0 v(xrow7.qb)={vdd}
-.ic v(xrow8.q)={vdd} v(xrow8.qb)=0 v(xrow9.q)=0 v(xrow9.qb)={vdd} v(xrow10.q)={vdd} v(xrow10.qb)=0
-.ic v(xrow11.q)=0 v(xrow11.qb)={vdd} v(xrow12.q)={vdd} v(xrow12.qb)=0 v(xrow13.q)=0 v(xrow13.qb)={vdd}
-.ic v(xrow14.q)={vdd} v(xrow14.qb)=0 v(xrow15.q)=0 v(xrow15.qb)={vdd}
+.ic v(xrow_one.q)={vdd} v(xrow_one.qb)=0 v(xrow_zero.q)=0 v(xrow_zero.qb)={vdd}
 
 .control
 save v(dl) v(dl_n) v(sae) v(sa_out) v(sa_out_n) v(dout) v(wl_en) v(wl15) v(sense_start) v(sense_track_n)

@@ -12,4 +12,11 @@ xcdl_n dl_n vss cparasitic c=3f $ as xcdl
 
 xsa dl dl_n sae sa_out sa_out_n vdd vss sense_amp
 xwd we_en d dl dl_n vdd vss write_driver
+
+* WRITE DRIVER WIRING
+* The drawn write driver's own wiring as sram_core's extraction gives it: 9.47 fF on we_en and 8.34 fF on d, 3.61 fF
+* of that between the two. The schematic driver has none.
+xcwe we_en vss cparasitic c=5.86f
+xcd d vss cparasitic c=4.73f
+xcwd we_en d cparasitic c=3.61f
 .ends slice

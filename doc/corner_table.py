@@ -34,6 +34,8 @@ def rows(run):
     standby = nominal(run, "standby", "post.log", ["leakage_ua"])
     bits = over_draws(run, "checkerboard", "post.log", "bits_correct", min)
     slowest = over_draws(run, "checkerboard", "post.log", "slowest_access_ns", max)
+    unwritten = over_draws(run, "write_mismatch", "post.log", "cells_not_written", max)
+    slowest_write = over_draws(run, "write_mismatch", "post.log", "slowest_write_ns", max)
     rnm = {corner: low_3sigma([printed(folder / "post.log", ["rnm_mv"])["rnm_mv"] for sample, folder in runs if sample])
            for corner, runs in bench_runs(run, "rnm").items()}
     sense = {corner: margins(samples) for corner, samples in sense_samples(run).items()}
@@ -54,6 +56,10 @@ def rows(run):
         ("standby current (uA)", [cell(standby, c, "{:.2f}", lambda f: f["leakage_ua"]) for c in CORNERS]),
         ("checkerboard bits correct, least of 2 draws", [cell(bits, c, "{:.0f}") for c in CORNERS]),
         ("checkerboard slowest access, 2 draws (ns)", [cell(slowest, c, "{:.2f}") for c in CORNERS]),
+        ("cells not written, drawn core in every slice, most in a draw",
+         [cell(unwritten, c, "{:.0f}") for c in CORNERS]),
+        ("slowest write, drawn core in every slice, over the draws (ns)",
+         [cell(slowest_write, c, "{:.2f}") for c in CORNERS]),
     ]
 
 

@@ -251,3 +251,9 @@ The last column names the runs made since, all from the commit that drew the cor
        clean on the sense bench at ff_hot, on the tree of commit a9c1400 (design notes, The
        wordline ended at sense). The generated sae driver and its patch are on a branch that
        predates the stop (open list, sae_driver_generated).
+   * - W1
+     - we_en rose 0.5 ns after the wordline at sf_cold; a weak mismatched cell discharged its own
+       bitline and stayed unwritten.
+     - Serious
+     - A kept sg13g2_buf_8 and a shorter write delay.
+     - Rows write_drawn_slices and write_time_drawn_slices.

@@ -39,8 +39,12 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # clk is the only root. The delay gates are sinks of its tree and take a leaf, as the registers do, so
 # the strobes start with the registers' insertion delay. A tree on clk_word or on the strobe gates would
 # add it a second time.
+# The tree is built from sg13g2_buf_2 and sg13g2_buf_4 only. Left to choose, the flow took a buf_4 root and
+# buf_8 leaves once the kept we_en buffer came in; the strobes' slack was the same, but the whole-macro
+# checkerboard then took about twice the time steps and one draw at tt stopped with a time step too small.
 export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-    -sink_clustering_max_diameter 50 -distance_between_buffers 100 -apply_ndr none -no_insertion_delay
+    -sink_clustering_max_diameter 50 -distance_between_buffers 100 -apply_ndr none -no_insertion_delay \
+    -root_buf sg13g2_buf_2 -buf_list {sg13g2_buf_2 sg13g2_buf_4}
 export PRE_CTS_TCL = $(FLOW_DIR)/cts_pre.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/cts_post.tcl
 export SKIP_CTS_REPAIR_TIMING = 1

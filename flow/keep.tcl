@@ -34,7 +34,7 @@ proc strobe_cone {} {
   set cells {}
   set nets {}
   set queue {}
-  foreach name {wl_en_buffer sense_buffer} {
+  foreach name {wl_en_buffer sense_buffer we_en_buffer} {
     lappend queue [[$block findInst $name] findITerm A]
   }
   while {$queue != {}} {

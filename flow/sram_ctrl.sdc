@@ -30,8 +30,10 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [concat $inputs [get_ports {clk s
 set_input_delay -clock clk -max 2.0 $inputs
 set_input_delay -clock clk -min 0.1 $inputs
 
-# The outputs drive the predecoder, col_select, the write drivers and the precharge driver (about 30 fF).
+# The outputs drive the predecoder, col_select and the precharge driver (about 30 fF), and we_en the eight write
+# drivers with their own wiring and the run across the slices (about 125 fF).
 set_load 0.03 [all_outputs]
+set_load 0.125 [get_ports we_en]
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -5,42 +5,18 @@
 // from the block simulations. The kit's own Verilog models have zero delay. The output starts from the
 // input's value at time 0, so that the done flop in sram_ctrl sees clk_word low before the first edge.
 
-module sg13g2_dlygate4sd1_1 (
-    output logic X,
-    input  logic A
-);
-    real rise_ns, fall_ns;
-
-    initial X <= A;
-    always @(A) X <= #(A === 1'b1 ? rise_ns : fall_ns) A;
+`define TIMED_CELL(name) \
+module name ( \
+    output logic X, \
+    input  logic A \
+); \
+    real rise_ns, fall_ns; \
+    initial X <= A; \
+    always @(A) X <= #(A === 1'b1 ? rise_ns : fall_ns) A; \
 endmodule
 
-module sg13g2_dlygate4sd2_1 (
-    output logic X,
-    input  logic A
-);
-    real rise_ns, fall_ns;
-
-    initial X <= A;
-    always @(A) X <= #(A === 1'b1 ? rise_ns : fall_ns) A;
-endmodule
-
-module sg13g2_dlygate4sd3_1 (
-    output logic X,
-    input  logic A
-);
-    real rise_ns, fall_ns;
-
-    initial X <= A;
-    always @(A) X <= #(A === 1'b1 ? rise_ns : fall_ns) A;
-endmodule
-
-module sg13g2_buf_4 (
-    output logic X,
-    input  logic A
-);
-    real rise_ns, fall_ns;
-
-    initial X <= A;
-    always @(A) X <= #(A === 1'b1 ? rise_ns : fall_ns) A;
-endmodule
+`TIMED_CELL(sg13g2_dlygate4sd1_1)
+`TIMED_CELL(sg13g2_dlygate4sd2_1)
+`TIMED_CELL(sg13g2_dlygate4sd3_1)
+`TIMED_CELL(sg13g2_buf_4)
+`TIMED_CELL(sg13g2_buf_8)

@@ -15,7 +15,7 @@ module sram32x8_model (
     // Every delay comes in as a plusarg in ns, so one compiled model serves every corner.
     real t_word_rise_ns, t_word_fall_ns;           // clk to clk_word
     real t_write_1_rise_ns, t_write_1_fall_ns;     // clk_word to clk_write_1
-    real t_write_2_rise_ns, t_write_2_fall_ns;     // clk_write_1 to we_en, and3 included
+    real t_write_2_rise_ns, t_write_2_fall_ns;     // clk_write_1 to we_en, and3 and buffer included
     real t_late_1_rise_ns, t_late_1_fall_ns;
     real t_late_2_rise_ns, t_late_2_fall_ns;
     real t_late_3_rise_ns, t_late_3_fall_ns;
@@ -69,6 +69,8 @@ module sram32x8_model (
         control.wl_en_buffer.fall_ns  = t_wl_en_fall_ns;
         control.sense_buffer.rise_ns  = t_sense_rise_ns;
         control.sense_buffer.fall_ns  = t_sense_fall_ns;
+        control.we_en_buffer.rise_ns  = 0.0;
+        control.we_en_buffer.fall_ns  = 0.0;
     end
 
     // The flip-flop that ends wl_en in a read is zero-delay RTL, so its clock-to-output time is put on sae.

@@ -338,20 +338,32 @@ def test_checkerboard_read_orders_move_every_bit():
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_step_windows_follow_every_rising_edge():
-    accesses = sequences.checkerboard()
-    times = sequences.read_sae_times(CASES / "sae_times_good.csv")
+def window_times(accesses, times):
     line = [l for l in sequences.step_windows(accesses, times).splitlines() if l.startswith("vbrk ")][0]
     words = line[line.index("(") + 1:-1].split()
-    times = [float(word.rstrip("n")) for word in words[0::2]]
-    levels = [float(word) for word in words[1::2]]
-    # 0.72 - 0.2 and 1.62 + 0.6 ns rounded outwards: 0.5 to 2.3 ns, 19 breakpoints after each edge
-    assert times[0] == 0 and len(times) == 1 + 19 * (len(accesses) + 1)
-    assert times[1:20] == pytest.approx([edge(0) * 1e9 + 0.1 * tenth for tenth in range(5, 24)])
-    assert times[-1] == pytest.approx(edge(len(accesses)) * 1e9 + 2.3)
+    return [float(word.rstrip("n")) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_step_windows_follow_the_edge_of_every_read():
+    accesses = sequences.checkerboard()
+    times, levels = window_times(accesses, sequences.read_sae_times(CASES / "sae_times_good.csv"))
+    reads = [cycle for cycle, access in enumerate(accesses) if access.kind == "read"]
+    assert len(reads) == 64 and reads[0] == 32 and reads[-1] == 127
+    # 0.72 - 0.2 and 1.62 + 0.6 ns rounded outwards: 0.5 to 2.3 ns, 19 breakpoints after the edge of each read
+    assert times[0] == 0 and times[1:] == pytest.approx(
+        [edge(cycle) * 1e9 + 0.1 * tenth for cycle in reads for tenth in range(5, 24)])
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     # every corner is a change of level, so each one is a breakpoint
     assert all(a != b for a, b in zip(levels, levels[1:]))
+
+
+def test_step_windows_leave_writes_and_idle_cycles_alone():
+    accesses = [sequences.Access("write", 3, 0x0F), sequences.Access("read", 3, 0x0F), sequences.Access("idle"),
+                sequences.Access("read", 2, 0xF0)]
+    times, _ = window_times(accesses, sequences.read_sae_times(CASES / "sae_times_good.csv"))
+    assert times[1:] == pytest.approx([edge(cycle) * 1e9 + 0.1 * tenth for cycle in (1, 3) for tenth in range(5, 24)])
+    with pytest.raises(ValueError):
+        sequences.step_windows(accesses[:1], sequences.read_sae_times(CASES / "sae_times_good.csv"))
 
 
 # the window follows the earliest and the latest corner wherever they stand in the table
@@ -488,3 +500,119 @@ def test_standby_needs_every_cell(tmp_path):
     del waves[sequences.cell_nodes()[3][2] + ".q"]
     with pytest.raises(WaveError):
         macro.standby(waves, VDD)
+
+
+# WRITE BENCH WITH MISMATCH
+
+def mismatch_waves(tmp_path, accesses, flips, we_en_delay=0.05e-9, extracted=True, missing=None, back=()):
+    """Wordlines, we_en and the drawn cells' storage nodes; flips maps (cycle, bit) to the flip time after the
+    wordline, None for a cell that never flips, and a (cycle, bit) in back flips and returns before the next edge."""
+    waves = {"clk": clock(len(accesses)), "we_en": Wave()}
+    rows = sorted({access.address >> 1 for access in accesses})
+    waves |= {f"wl{row}": Wave() for row in rows}
+    held = {(bit, row): sequences.drawn_start(row) >> bit & 1 for bit in range(BITS) for row in rows}
+    nodes = {key: (Wave(level), Wave(1 - level)) for key, level in held.items()}
+    for cycle, access in enumerate(accesses):
+        start, row = edge(cycle), access.address >> 1
+        waves[f"wl{row}"].set(start + 1.0e-9, 1).set(start + PERIOD / 2 + 0.4e-9, 0)
+        waves["we_en"].set(start + 1.0e-9 + we_en_delay, 1).set(start + PERIOD / 2 + 0.3e-9, 0)
+        for bit in range(BITS):
+            level = access.data >> bit & 1
+            if level == held[(bit, row)]:
+                continue
+            flip = flips.get((cycle, bit), 0.3e-9)
+            if flip is None:
+                continue
+            node, inverse = nodes[(bit, row)]
+            node.set(start + 1.0e-9 + flip, level)
+            inverse.set(start + 1.0e-9 + flip, 1 - level)
+            if (cycle, bit) in back:
+                node.set(start + PERIOD / 2 + 1.0e-9, 1 - level)
+                inverse.set(start + PERIOD / 2 + 1.0e-9, level)
+            else:
+                held[(bit, row)] = level
+    separator = "_" if extracted else "."
+    for (bit, row), (node, inverse) in nodes.items():
+        if (bit, row) == missing:
+            continue
+        waves[f"xcore{bit}.xcol0{separator}xcell{row}{separator}q"] = node
+        waves[f"xcore{bit}.xcol0{separator}xcell{row}{separator}qb"] = inverse
+    return write_file(tmp_path / "write_mismatch.txt", waves, edge(len(accesses)), step=20e-12)
+
+
+# Row 0 starts at 0xAA and row 1 at 0x55; row 0 is written twice so that a cell left by a failed write meets its value
+SHORT_MISMATCH = [sequences.Access("write", 0, 0x55), sequences.Access("write", 2, 0xAA), sequences.Access("write", 0, 0xAA)]
+
+
+def test_write_mismatch_sequence_flips_every_written_cell_once():
+    accesses = sequences.write_mismatch_bench()
+    writes = {}
+    for access in accesses:
+        assert access.kind == "write" and access.address & 1 == 0
+        row = access.address >> 1
+        assert access.data ^ sequences.drawn_start(row) == 0xFF
+        for bit in range(BITS):
+            writes[(row, bit)] = writes.get((row, bit), 0) + 1
+    assert sorted({row for row, _ in writes}) == list(range(15)) and set(writes.values()) == {1}
+    ones = [(row, bit) for row, bit in writes if sequences.drawn_start(row) >> bit & 1 == 0]
+    assert len(ones) == 60 and len(writes) - len(ones) == 60
+    # every slice writes both values, and every data input moves in every cycle
+    assert all(0 < sum(1 for _, one_bit in ones if one_bit == bit) < 15 for bit in range(BITS))
+    assert all(later.data ^ earlier.data == 0xFF for earlier, later in zip(accesses, accesses[1:]))
+
+
+def test_drawn_fixture_saves_every_written_cell():
+    saved = sequences.drawn_save()
+    assert saved.count(".save") == 15 * BITS
+    assert "xcore7.xcol0.xcell14.qb" in saved and "xcell15" not in saved and "xcol1_" not in saved
+    start = sequences.drawn_initial_state()
+    assert start.count(".ic") == 2 * 16 * BITS
+    assert ".ic v(xcore1.xcol0.xcell0.q)={vdd} v(xcore1.xcol0.xcell0.qb)=0" in start
+    assert ".ic v(xcore1.xcol0.xcell1.q)=0 v(xcore1.xcol0.xcell1.qb)={vdd}" in start
+    assert ".ic v(xcol1_0.xcell15.q)={vdd} v(xcol1_0.xcell15.qb)=0" in start
+
+
+@pytest.mark.parametrize("extracted", [True, False])
+def test_write_mismatch_known_answer(tmp_path, extracted):
+    flips = {(0, 2): 0.85e-9, (2, 1): 0.42e-9}
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, flips, we_en_delay=0.12e-9, extracted=extracted)
+    figures = macro.write_mismatch(waves, VDD, SHORT_MISMATCH)
+    assert figures["cells_not_written"] == 0 and figures["ones_not_written"] == 0
+    assert figures["slowest_write_ns"] == pytest.approx(0.85, abs=0.01)
+    assert figures["we_en_after_wordline_ns"] == pytest.approx(0.12, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.9e-9, 0.5e-9), (0.5e-9, 0.9e-9)])
+def test_write_mismatch_slowest_in_either_order(tmp_path, first, second):
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, {(0, 0): first, (2, 0): second})
+    assert macro.write_mismatch(waves, VDD, SHORT_MISMATCH)["slowest_write_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_we_en_before_the_wordline_is_negative(tmp_path):
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, {}, we_en_delay=-0.1e-9)
+    assert macro.write_mismatch(waves, VDD, SHORT_MISMATCH)["we_en_after_wordline_ns"] == pytest.approx(-0.1, abs=0.01)
+
+
+def test_cells_not_written_are_counted(tmp_path, capsys):
+    # Slice 0 writes a 1 in cycle 0 and a 0 in cycle 1. A write that lands after the wordline fell and one that
+    # comes undone also count. Slice 0's cell of row 0, left at 0, does not hold its old value when cycle 2 writes a 0.
+    flips = {(0, 0): None, (1, 0): None, (2, 3): 4.6e-9}
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, flips, back={(1, 4)})
+    figures = macro.write_mismatch(waves, VDD, SHORT_MISMATCH)
+    assert figures["cells_not_written"] == 5
+    assert figures["ones_not_written"] == 2
+    assert figures["slowest_write_ns"] == pytest.approx(0.3, abs=0.01)
+    errors = capsys.readouterr().err
+    assert "slice 0, row 0 not written to 1 in cycle 0" in errors
+    assert "slice 4, row 1 not written to 0 in cycle 1" in errors
+    assert "slice 0, row 0 holds 0 before its write in cycle 2" in errors
+
+
+def test_write_mismatch_needs_every_cell_and_we_en(tmp_path):
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, {}, missing=(5, 1))
+    with pytest.raises(WaveError, match="slice 5, row 1"):
+        macro.write_mismatch(waves, VDD, SHORT_MISMATCH)
+    waves = mismatch_waves(tmp_path, SHORT_MISMATCH, {})
+    del waves["we_en"]
+    with pytest.raises(WaveError, match="we_en"):
+        macro.write_mismatch(waves, VDD, SHORT_MISMATCH)

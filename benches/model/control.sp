@@ -61,6 +61,32 @@ xwd4 we_en d4 vdd vdd vdd 0 write_driver
 xwd5 we_en d5 vdd vdd vdd 0 write_driver
 xwd6 we_en d6 vdd vdd vdd 0 write_driver
 xwd7 we_en d7 vdd vdd vdd 0 write_driver
+* Each write driver's own wiring, as in the slice, and we_en's run across the slices
+xcwe0 we_en 0 cparasitic c=5.86f
+xcd0 d0 0 cparasitic c=4.73f
+xcwd0 we_en d0 cparasitic c=3.61f
+xcwe1 we_en 0 cparasitic c=5.86f
+xcd1 d1 0 cparasitic c=4.73f
+xcwd1 we_en d1 cparasitic c=3.61f
+xcwe2 we_en 0 cparasitic c=5.86f
+xcd2 d2 0 cparasitic c=4.73f
+xcwd2 we_en d2 cparasitic c=3.61f
+xcwe3 we_en 0 cparasitic c=5.86f
+xcd3 d3 0 cparasitic c=4.73f
+xcwd3 we_en d3 cparasitic c=3.61f
+xcwe4 we_en 0 cparasitic c=5.86f
+xcd4 d4 0 cparasitic c=4.73f
+xcwd4 we_en d4 cparasitic c=3.61f
+xcwe5 we_en 0 cparasitic c=5.86f
+xcd5 d5 0 cparasitic c=4.73f
+xcwd5 we_en d5 cparasitic c=3.61f
+xcwe6 we_en 0 cparasitic c=5.86f
+xcd6 d6 0 cparasitic c=4.73f
+xcwd6 we_en d6 cparasitic c=3.61f
+xcwe7 we_en 0 cparasitic c=5.86f
+xcd7 d7 0 cparasitic c=4.73f
+xcwd7 we_en d7 cparasitic c=3.61f
+xw_we_en we_en 0 cparasitic c=20f
 xw_wl_en wl_en 0 cparasitic c=6f
 xw_sense_start sense_start 0 cparasitic c=2f
 xw_sae sae 0 cparasitic c=20f

@@ -48,22 +48,18 @@ sram_core.area_um2).
 
 ## Results
 
-The figures below are for the macro in which the delay chain ends each read's wordline at sense (commit eb79da0 for
-its circuits and decks). The whole `.ci/run` of commit df48433 (clean clone, 2026-12-27) simulated the same
-circuits. Its decks differ in two ways. The step-window rule was later changed (83afde7), but the file it writes is
-the same byte for byte. The sense bench's second read was later moved (eb79da0; design notes, The wordline ended at
-sense). In that run sram_core ended SIGNOFF PASS. For the macro every row was met and every planted fault caught,
-but the rebuilt check failed on the step-window file, so the macro ended SIGNOFF FAIL. That is mended in 83afde7, and
-a `signoff run signoff/sram.toml --only rebuilt` in a fresh clone of it passed 20 of 20 items. No whole run has been
-made since. The run took 73.0 minutes and 550.3 CPU minutes on 8 cores. Its macro run folder was lost afterwards
-(design notes, Sign-off cost, The run of commit df48433). So the checkerboard and drawn-core figures come from that
-run. Every other macro figure comes from single-bench runs (`signoff sim signoff/sram.toml BENCH --corner C`) of the
-same circuits, with the sense bench of eb79da0, except the read noise margin of the unchanged bitcell, which is
-that of the run of commit 58c11a6. The datasheet names the commit of each. Every transistor bench simulates the control logic as the
-OpenROAD flow delivers it (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with sram_core
-extracted from its layout (capacitance only) and every other block from its schematic, with wire loads at the drawn
-pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08 V,
-0 C), fs_hot (1.08 V, 70 C).
+The figures below are for the macro whose write enable comes from a kept sg13g2_buf_8 and acts as the wordline
+opens, with the controller's clock tree held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the table comes from
+the whole `.ci/run` of commit b280862 (2026-12-29, clean clone with the shared documents beside it, empty HOME,
+CI=true), from its folders build/signoff/sram and build/signoff/sram_core. That run ended SIGNOFF PASS for sram_core
+and for the macro: every spec row met (28 of 28 items) and every planted fault caught (3 of 3). It took 151.0
+minutes of wall time and 1166.8 CPU minutes on 8 cores, past CI's 120 minutes (open list, ci_time). The whole `.ci/run` of commit 00ab72e that evening, on the same decks, ended SIGNOFF PASS too; the corner table printed from its folder equals the datasheet's, and the plots drawn from it equal the committed ones pixel for pixel. Some runs in the documents name commits that are not in the history; the design notes' opening lines list them and say where their work went. Every transistor bench simulates the control
+logic as the OpenROAD flow delivers it (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with
+sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads
+at the drawn pitch. The write driver of each undrawn slice carries the drawn driver's own wiring on we_en and d, as
+sram_core's extraction gives it. The write bench with a drawn core in every slice puts sram_core in all eight
+slices. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32 V, 70 C, bcs wires), sf_cold (1.08
+V, 0 C), fs_hot (1.08 V, 70 C).
 
 | figure | limit | result | where | source | status |
 |---|---|---|---|---|---|
@@ -72,38 +68,41 @@ pitch. Corners: tt (1.2 V, 25 C), ss_cold (1.08 V, 0 C, wcs wires), ff_hot (1.32
 | outputs moving during writes, the same 10 draws | 0 bits | 0 bits | all corners | extracted core | met |
 | read access, clock edge to valid data | at most 5.0 ns | 2.40 ns (tt 1.57, sf_cold 1.93, fs_hot 2.02, ff_hot 1.18) | ss_cold | extracted core | met |
 | sae to the read's wordline falling, project row | at most 0.3 ns | 0.26 ns (tt 0.16, ff_hot 0.10) | ss_cold | extracted core | met |
-| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.81 ns (tt 0.57) | ss_cold | extracted core | met |
+| write, wordline 50% to storage nodes crossing | at most 2.0 ns | 0.56 ns (tt 0.37) | ss_cold | extracted core | met |
+| the same, a drawn core in every slice, 5 mismatch draws at sf_cold and 2 elsewhere | at most 2.0 ns | 0.59 ns (sf_cold 0.51) | ss_cold | a drawn core in every slice | met |
+| drawn cells a write leaves unflipped, the same runs (300 writes of each value at sf_cold) | 0 | 0 | every corner | a drawn core in every slice | met |
 | read noise margin, mean minus 3 sigma, 30 draws | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone) | met |
 | split at sense enable (sae at 0.25 V) minus offset, 3 sigma, stored 1 | at least 50 mV | 163.7 mV (30 draws a corner) | ss_cold | extracted core | met |
 | the same, stored 0 | at least 50 mV | 145.3 mV (30 draws a corner) | ss_cold | extracted core | met |
 | read energy per access, 100 MHz | at most 4 pJ | 2.67 pJ (goal 1.5 pJ, open) | tt | extracted core | met |
-| write energy per access, 100 MHz, every cell written flipping (not specified) | | 3.00 pJ | tt | extracted core | printed |
-| standby leakage | at most 2 uA | 1.58 uA | ff_hot | extracted core | met |
+| write energy per access, 100 MHz, every cell written flipping (not specified) | | 3.03 pJ | tt | extracted core | printed |
+| standby leakage | at most 2 uA | 1.60 uA | ff_hot | extracted core | met |
 | core write, wordline to cell flip (sram_core alone) | at most 2.0 ns | 0.115 ns (tt 0.073) | ss_cold | extracted core | met |
-| model access time against transistors | within 10% | 0.94% (model 1.554 ns, transistors 1.569 ns); ss_cold 0.88% | tt | model against the macro with the extracted core | met |
+| model access time against transistors | within 10% | 0.93% (model 1.553 ns, transistors 1.568 ns); ss_cold 0.96% | tt | model against the macro with the extracted core | met |
 | sequencer, March C- around the model, failed checks | 0 | 0 | | model and sram_ctrl in Icarus | met |
 | sequencer reset test, outputs unknown after reset | 0 | 0 | | sram_ctrl in Icarus | met |
 | sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | routed sram_ctrl | met |
-| sequencer worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.142 ns slow, 0.071 ns fast | | routed sram_ctrl, OpenSTA | met |
+| sequencer worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.102 ns slow, 0.024 ns fast | | routed sram_ctrl, OpenSTA | met |
 | stretch: read access, extracted core | at most 2.0 ns | 1.57 ns | tt | extracted core | met |
 
 "Extracted core" means the macro with sram_core extracted from its layout and the rest from the schematic. The read
 bench also prints the stages of the address-30 read. At tt they are clk to wl_en 0.78 ns, wl_en to wordline 0.25 ns,
 wordline to sae 0.23 ns and sae to dout 0.30 ns. The routed controller's clock tree, input buffers and slower
 word-delay gate make clk to wl_en 0.28 ns longer than on the Yosys netlist. The splits are taken where sae reaches
-0.25 V, below the sense tail's threshold at every corner, so that they hold only what the cell has discharged: 314 mV
-(stored 1) and 284 mV (stored 0) at tt, 247 and 217 mV at ss_cold. The delay chain's stop_n ends the read's wordline
+0.25 V, below the sense tail's threshold at every corner, so that they hold only what the cell has discharged: 315 mV
+(stored 1) and 285 mV (stored 0) at tt, 247 and 217 mV at ss_cold. The delay chain's stop_n ends the read's wordline
 and column select directly. The wordline falls 0.16 ns after sae at tt and 0.26 ns at ss_cold, and the selected
 data line stops at 0.53 V at tt, where it used to reach 0 V. The half-selected columns, which have no data line,
 still swing rail to rail, so the read energy hardly moved (design notes, The wordline ended at sense). The five
-order-of-events intervals stay positive at every corner. Their smallest values are 0.32 ns (precharge off, ff_hot),
-0.30 ns (address settled, ff_hot), 0.07 ns (split ready, to sae at 0.25 V, ff_hot), 0.26 ns (write data settled,
-ff_hot) and 0.48 ns (precharge on, ff_hot).
+order-of-events intervals stay positive at every corner. Their smallest values are 0.33 ns (precharge off, ff_hot),
+0.30 ns (address settled, ff_hot), 0.07 ns (split ready, to sae at 0.25 V, sf_cold), 0.12 ns (write data settled,
+ff_hot) and 0.49 ns (precharge on, ff_hot).
 
 ![Read of address 30 at tt](doc/read_tt.png)
 
-The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of
-commit a9c1400. The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of that run.
+The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of the
+`.ci/run` of commit b280862. The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of
+that run.
 
 ## Ports
 
@@ -133,7 +132,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (10 to 20 minutes on a fresh clone: 9.8 minutes for commit 55cad0f with the packages already installed) |
+| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (10 to 22 minutes on a fresh clone: 21.2 minutes for commit 00ab72e with an empty HOME and the packages already installed, on the machine of its whole `.ci/run`, with nothing beside it; it printed access 1.5725 ns at tt) |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` when a layout or generator script, a table or a netlist has changed since (about 2 minutes, most of it the generator's sizing) |
 | `make sae-times` | runs the read bench at the five corners at once and writes their sae times into `benches/sae_times.csv`, from which `benches/sequences.py` places the checkerboard's step windows (about 15 minutes) |
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
@@ -142,46 +141,50 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 | `make signoff` | `signoff run` on the core's configuration and then on the macro's, one after the other |
 | `make test` | builds the views and draws the core side by side, then starts `signoff run` on `signoff/sram.toml` (the macro) and, beside it, runs the unit tests, the own rule check and `signoff run` on `signoff/sram_core.toml` (the drawn core alone), whose logs it prints from `build/logs` as each ends; it fails if any of them fails |
 | `make crossings` | outside CI: the read, write, rnm and sense benches at the five crossings the corners leave out |
+| `make write-draws` | outside CI: the write bench with a drawn core in every slice, five mismatch draws (300 writes of each value) at each of the five corners, where the sign-off takes five at sf_cold and two elsewhere (53 minutes and 319 CPU minutes on 8 cores for commit 9edc508, beside the five read runs of `make sae-times`) |
 | `make layout-png` | redraws `doc/sram_core_layout.png` with KLayout's Python module (`PYTHON_EXE`) |
 | `make plots` | redraws the datasheet's plots from the sign-off run in `RUN` (default `build/signoff/sram`) with ImageMagick's `magick`, and prints its corner table |
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The `.ci/run` of commit df48433, the first with the wordline ended at sense, took 550.3 CPU minutes (user and system
-time of the whole run) in 73.0 minutes of wall time on 8 cores. That is within the budget of 600 CPU minutes and 100
-minutes. Its checkerboard runs of the first wave took 33 to 35 minutes each, against 56.3 to 61.7 before the change.
-Its run folders were lost before the per-bench times were read (design notes, Sign-off cost, The run of commit
-df48433). The table below is therefore still that of the `.ci/run` of commit 58c11a6 (2026-12-27, 8 cores, all busy),
-before the change. Each ngspice run is one thread, and a run's time is the time from its deck to the end of its log
-(for a command bench, the span of its folder's files). Device counts are the deck's sg13_lv transistors, with the
-subcircuits flattened, as counted for the run of commit 7d3bb90 on the Yosys controller view. The routed view adds 278
-transistors to every whole-macro deck, and the wordline stop 14 more.
+The `.ci/run` of commit 00ab72e (2026-12-29 evening, clean clone with the shared documents beside it, empty HOME,
+CI=true, 8 cores, all busy) ended SIGNOFF PASS for sram_core and for the macro and took 1211.6 CPU minutes (user and
+system time of the whole run) in 157.4 minutes of wall time; the run of commit b280862 that morning, on the same
+decks, took 1166.8 CPU minutes in 151.0 minutes. Both are past CI's 120 minutes and the budget of 600 CPU minutes and
+100 minutes (open list, ci_time). The `.ci/run` of commit df48433 took 550.3 CPU minutes in 73.0 minutes,
+with checkerboard runs of 33 to 35 minutes each on a faster machine, and the same checkerboard decks as in the run
+below took 41.0 to 43.8 minutes a run on 2026-12-28 (design notes, Sign-off cost). Each ngspice run is one thread,
+and a run's time is the time from its deck to the end of its log (for a command bench, the span of its folder's
+files). Device counts are the sg13_lv transistors of each bench's deck in these runs, with the subcircuits
+flattened (rnm's from the run of commit 7d3bb90), and the times are those of the run of commit 00ab72e.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard, Gear at trtol 30 with step windows | 3102 | 11 | 56.3 to 61.7 min | 650.3 |
-| sram | sense (150 draws and one run without mismatch at ff_hot) | 957 | 151 | 0.9 to 1.6 min | 174.3 |
-| sram | read | 3102 | 5 | 9.8 to 10.5 min | 50.2 |
-| sram | write | 3102 | 5 | 4.4 to 4.8 min | 23.0 |
-| sram | energy (six reads and six writes) | 3102 | 1 | 11.0 min | 11.0 |
-| sram | standby | 3102 | 1 | 1.8 min | 1.8 |
-| sram | model (block runs, Icarus, whole-macro read) | | 2 | 6.6 to 6.9 min | 13.5 |
-| sram | flow | | 1 | 0.9 min of wall time on 2 threads | not read (at most 1.9) |
+| sram | checkerboard, Gear at trtol 30 with step windows after each read | 3394 | 11 | 57.8 to 65.3 min | 676.3 |
+| sram | sense (150 draws and one run without mismatch at ff_hot) | 971 | 151 | 1.3 to 2.4 min | 247.0 |
+| sram | write with a drawn core in every slice (5 draws at sf_cold, 2 at each other corner), trapezoidal | 3294 | 13 | 10.5 to 11.8 min | 143.5 |
+| sram | read | 3394 | 5 | 11.9 to 12.7 min | 62.3 |
+| sram | write | 3394 | 5 | 5.6 to 6.2 min | 29.9 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 10.0 to 10.5 min | 20.5 |
+| sram | energy (six reads and six writes) | 3394 | 1 | 15.5 min | 15.5 |
+| sram | standby | 3394 | 1 | 2.4 min | 2.4 |
+| sram | flow | | 1 | 1.5 min of wall time on 2 threads | not read (at most 3.0) |
 | sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
-| sram | rnm | 12 | 150 | under 2 s | 1.9 |
-| sram | fault bitcell_swapped_widths (rnm) | 12 | 150 | under 2 s | 1.9 |
-| sram | fault delay_chain_two_stages (sense at ff_hot) | 953 | 1 | 1.1 min | 1.1 |
-| sram | fault pre_n_without_clk_late (logic) | | 1 | under 1 s | 0.0 |
-| sram_core | core_write | 457 | 5 | 34 to 41 s | 3.1 |
-| sram_core | DRC, LVS, extraction and the two layout faults | | | about 4 min of wall time | not read |
+| sram | rnm | 12 | 150 | under 1 s | 1.3 |
+| sram | faults | | 3 | 95 s of wall time | not read |
+| sram_core | core_write, DRC, LVS, extraction and the two layout faults | | | about 5 min of wall time | not read |
 
-In that run of commit 58c11a6 everything in `.ci/run`, the core's drawing, the generator's sizing and the flow
-included, took 933.8 CPU minutes in 124.4 minutes of wall time, and the checkerboard 70% of it. Its 11 runs on 8
-cores set the wall time: 8 run at once, then the last 3 beside the sense runs and everything else. The checkerboard
-deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.8 to 2.6 ns after each rising edge, placed from the
-read bench's sae times at the five corners. With those settings the eleven sign-off runs of each whole run ran to the
-end with every bit right, and so did further runs with other seeds: twelve on the routed controller before the
-wordline stop and eight after it (design notes, Stop rate of the checkerboard settings). A machine with two cores cannot run the sign-off within CI's 120 minutes.
+The checkerboard runs set the wall time. In the run of commit 00ab72e the first eight ran at once and ended 61 to 66
+minutes in, the last three ran beside the read, write and sense runs and ended about 127 minutes in, and the write runs
+with a drawn core in every slice started after the sense runs, about 131 minutes in, and ended last, about 156 minutes
+in. The same first eight took 41.0 to 43.8 minutes on 2026-12-28. Where the difference lies was not found: eight copies
+of a short checkerboard deck side by side cost each about a tenth more than one alone (design notes, Sign-off cost, Cost
+of a time point). The checkerboard deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.8 to 2.6 ns after
+the rising edge of each read, placed from the read bench's sae times at the five corners. With those settings the eleven
+sign-off runs of each whole run ran to the end with every bit right, and so did further runs with other seeds: twelve on
+the routed controller before the wordline stop, eight after it and six with windows after the reads alone (design notes,
+Stop rate of the checkerboard settings, Step windows on the reads alone). Windows narrowed to each supply's own corners
+stopped tt draw 2 and were not kept. A machine with two cores cannot run the sign-off within CI's 120 minutes.
 
 ## Layout of the repository
 

@@ -73,8 +73,12 @@ stage before sae and ends the wordline and the mux in the predecoder and the col
 ns after sae at tt and 0.26 ns at ss_cold. The selected data line stops near 0.5 V, while the half-selected
 columns' bitlines, which carry no data line, still swing to 0 V. The done register of the control logic then holds
 wl_en low for the rest of the cycle. When clk falls, pre_n falls after every wordline and column select is low, and the bitlines and data lines
-are precharged during the low phase. A write opens the wordline and mux until clk falls, and we_en rises after the
-column select and the write data.
+are precharged during the low phase. A write opens the wordline and mux until clk falls. we_en rises after the
+column select and the write data and 0.10 to 0.14 ns after the wordline, with a 10 to 90% edge of 0.08 to 0.17 ns
+over the corners, so the write driver pulls before the selected cell has discharged much of its own bitline (read
+off the saved waveforms of the write bench at each corner, `signoff sim signoff/sram.toml write --corner C` on the
+circuits of commit b42db6b, a commit not in the history whose work is in commit b280862, extracted core; the
+design notes' opening lines list such commits).
 
 ![Read of address 30 at tt](read_tt.png)
 
@@ -85,103 +89,94 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 | interval, read and write benches | smallest over the corners | at | limit |
 |---|---|---|---|
-| pre_n rises before the first wordline or column select | 0.32 ns | ff_hot | at least 0 |
+| pre_n rises before the first wordline or column select | 0.33 ns | ff_hot | at least 0 |
 | last predecoder input settles before wl_en rises | 0.30 ns | ff_hot | at least 0 |
-| split at the sense amplifier reaches 110 mV before sae reaches 0.25 V | 0.07 ns | ff_hot | at least 0 |
-| write data and column select settle before we_en rises | 0.26 ns | ff_hot | at least 0 |
-| last wordline and column select fall before pre_n falls | 0.48 ns | ff_hot | at least 0 |
+| split at the sense amplifier reaches 110 mV before sae reaches 0.25 V | 0.07 ns | sf_cold | at least 0 |
+| write data and column select settle before we_en rises | 0.12 ns | ff_hot | at least 0 |
+| last wordline and column select fall before pre_n falls | 0.49 ns | ff_hot | at least 0 |
 
 ## Results
 
-The decks and circuits are those of commit eb79da0. The delay chain ends each read's wordline at sense, and the
-sense bench's second read comes 2.0 ns after the first. The whole `.ci/run` of commit df48433 (clean clone,
-2026-12-27) simulated the same circuits and decks except that sense-bench timing. In it sram_core ended SIGNOFF PASS.
-For the macro every row was met and every planted fault caught, but the rebuilt check failed on the step-window
-file, so the macro ended SIGNOFF FAIL. That file is mended in 83afde7, and a `signoff run --only rebuilt` in a fresh
-clone passed. No whole run has been made since. The macro's run folder of that run was lost afterwards (design notes,
-Sign-off cost), so its checkerboard figures are those copied out during the run. The drawn core's figures come from
-its run folder, and every other macro figure from single-bench runs (`signoff sim signoff/sram.toml BENCH --corner
-C`) of the same circuits and decks, on the commits named in the last column:
-- read at the five corners: a9c1400;
-- energy: the tree of bc41514;
-- write at ss_cold: the tree of bc41514;
-- the model at tt: the tree of 5222206;
-- sense (30 draws a corner): eb79da0;
-- write at the other corners, standby, the model at ss_cold, the flow and logic: 83afde7.
-
-Every one of these commits has the circuits and the deck that its figure depends on. The read noise margin is the
-bitcell alone, unchanged since the run of commit 58c11a6, whose figure it keeps. "Extracted core" means the whole
-macro with sram_core extracted from its layout (capacitance only) and every other block from its schematic, with
-wire loads estimated at the drawn pitch, and with the control logic as the OpenROAD flow delivers it. signoff marks
-the macro's rows "on the schematic" because the macro's configuration is of kind models, but every macro deck
-includes the extracted sram_core. The split at sense enable is taken where sae reaches 0.25 V, below the sense
-tail's threshold at every corner.
+The decks and circuits are those of commit b280862: we_en comes from a kept sg13g2_buf_8 and acts as the wordline
+opens, the write driver of each undrawn slice carries the drawn driver's wiring on we_en and d, and the controller's
+clock tree is held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the tables below comes from the whole
+`.ci/run` of that commit (clean clone, empty HOME, CI=true, 2026-12-29). It ended SIGNOFF PASS for sram_core and for
+the macro, with every spec row met and every planted fault caught, but it took 151.0 minutes, past CI's 120 (Open
+items). "Extracted core" means the whole macro with sram_core extracted from its
+layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch, the
+drawn write driver's own wiring on we_en and d in every slice, and the control logic as the OpenROAD flow delivers
+it. "A drawn core in every slice" is the write bench in which all eight slices are sram_core. signoff marks the
+macro's rows "on the schematic" because the macro's configuration is of kind models, but every macro deck includes
+the extracted sram_core. The split at sense enable is taken where sae reaches 0.25 V, below the sense tail's
+threshold at every corner.
 
 | row of the specification | limit | figure | worst corner | source | run | status |
 |---|---|---|---|---|---|---|
-| read access, clock edge to valid data, every corner | at most 5.0 ns | 2.40 ns | ss_cold | extracted core | read, a9c1400 | met |
-| write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.81 ns | ss_cold | extracted core | write, bc41514 (other corners 83afde7) | met |
-| read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm, .ci/run of 58c11a6 | met |
-| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 163.7 mV | ss_cold | extracted core (30 samples) | sense, eb79da0 | met |
-| the same, stored 0 | at least 50 mV | 145.3 mV | ss_cold | extracted core (30 samples) | sense, eb79da0 | met |
-| read energy per access, typical, 100 MHz | at most 4 pJ | 2.67 pJ (goal 1.5 pJ, open) | tt | extracted core | energy, bc41514 | met |
-| standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.58 uA | ff_hot | extracted core | standby, 83afde7 | met |
-| model access time within 10% of transistors, tt and slow corner | at most 10% | 0.94% (model 1.554 ns, transistors 1.569 ns); 0.88% at ss_cold | tt | model against the macro with the extracted core | model, 5222206 and 83afde7 | met |
-| stretch: read access at typical, extracted | at most 2.0 ns | 1.57 ns | tt | extracted core | read, a9c1400 | met |
+| read access, clock edge to valid data, every corner | at most 5.0 ns | 2.40 ns | ss_cold | extracted core | read | met |
+| write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.56 ns | ss_cold | extracted core | write | met |
+| read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 163.7 mV | ss_cold | extracted core (30 samples) | sense | met |
+| the same, stored 0 | at least 50 mV | 145.3 mV | ss_cold | extracted core (30 samples) | sense | met |
+| read energy per access, typical, 100 MHz | at most 4 pJ | 2.67 pJ (goal 1.5 pJ, open) | tt | extracted core | energy | met |
+| standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.60 uA | ff_hot | extracted core | standby | met |
+| model access time within 10% of transistors, tt and slow corner | at most 10% | 0.96% at ss_cold (model 2.350 ns, transistors 2.373 ns); 0.93% at tt | ss_cold | model against the macro with the extracted core | model | met |
+| stretch: read access at typical, extracted | at most 2.0 ns | 1.57 ns | tt | extracted core | read | met |
 
 The project adds rows for the function of the whole macro and for the order of events.
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard, .ci/run of df48433 | met |
-| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard, .ci/run of df48433 | met |
-| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core | checkerboard, .ci/run of df48433 | met |
+| checkerboard and inverse, typical | 512 bits | 512 bits | tt | extracted core | checkerboard | met |
+| checkerboard and inverse, 2 mismatch draws at every corner | 512 bits | 512 bits in all 10 draws | every corner | extracted core | checkerboard | met |
+| output bits moving during a write, the same 10 draws | 0 bits | 0 bits | every corner | extracted core | checkerboard | met |
+| drawn cells that a write leaves unflipped, 5 mismatch draws at sf_cold (300 writes of each value) and 2 at each other corner | 0 | 0 | every corner | a drawn core in every slice | write_mismatch | met |
+| slowest write of the same runs, wordline at 50% to storage nodes crossing | at most 2.0 ns | 0.59 ns (sf_cold 0.51) | ss_cold | a drawn core in every slice | write_mismatch | met |
 | address 30 read back after a write to address 31 | 16 bits | 16 bits | every corner | extracted core | write | met |
 | the five order-of-events intervals | at least 0 ns | see Timing | ff_hot | extracted core | read, write | met |
-| sae to the fall of the read's wordline | at most 0.3 ns | 0.26 ns (tt 0.16, ff_hot 0.10, sf_cold 0.19, fs_hot 0.20) | ss_cold | extracted core | read, a9c1400 | met |
-| core write, drawn core alone | at most 2.0 ns | 0.115 ns | ss_cold | extracted (sram_core alone) | core_write, .ci/run of df48433 | met |
-| sequencer self-checking bench (March C- around the model), failed checks | 0 | 0 | | model and sram_ctrl RTL in Icarus | logic, 83afde7 | met |
-| sequencer reset test, unknown outputs | 0 | 0 | | sram_ctrl RTL in Icarus | logic, 83afde7 | met |
-| sequencer routing violations, stock OpenROAD flow | 0 | 0 | | routed sram_ctrl | flow, 83afde7 | met |
-| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.142 ns slow, 0.071 ns fast | | routed sram_ctrl, OpenSTA | flow, 83afde7 | met |
+| sae to the fall of the read's wordline | at most 0.3 ns | 0.26 ns (tt 0.16, ff_hot 0.10, sf_cold 0.19, fs_hot 0.20) | ss_cold | extracted core | read | met |
+| core write, drawn core alone | at most 2.0 ns | 0.115 ns | ss_cold | extracted (sram_core alone) | core_write | met |
+| sequencer self-checking bench (March C- around the model), failed checks | 0 | 0 | | model and sram_ctrl RTL in Icarus | logic | met |
+| sequencer reset test, unknown outputs | 0 | 0 | | sram_ctrl RTL in Icarus | logic | met |
+| sequencer routing violations, stock OpenROAD flow | 0 | 0 | | routed sram_ctrl | flow | met |
+| sequencer slack, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.102 ns slow, 0.024 ns fast | | routed sram_ctrl, OpenSTA | flow | met |
 
 The model reads as its equations: read access is the sum of clk to wl_en, wl_en to wordline, wordline to sae and sae
 to dout, and the split is the cell read current times the time the wordline is on before sae reaches 0.25 V, over
 the data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. It ends
 a read's wordline and column select t_wordline_stop_ns and t_select_stop_ns after sae (0.157 and 0.153 ns at tt), as
-the delay chain's stop_n does. At tt it gives an access of 1.554 ns against 1.569 ns on the transistors, and a split
-of 299 mV against 291 mV in the read-path block run (`signoff sim signoff/sram.toml model --corner tt` on the tree of
-commit 5222206).
+the delay chain's stop_n does. At tt it gives an access of 1.553 ns against 1.568 ns on the transistors, and a split
+of 299 mV against 291 mV in the read-path block run (the model bench at tt in the `.ci/run` of commit b280862).
 
 ### Corner table
 
-Every figure comes from the extracted core except the read noise margin, which is the bitcell schematic alone. Read
-energy is specified and run at tt only, and standby current at ff_hot only. The runs are those of the tables above.
-`doc/corner_table.py` prints the rows from the read to the standby current out of a folder that holds those runs.
-The checkerboard rows are typed in from the figures copied out of the lost run folder: the two draws at fs_hot and
-the second at sf_cold were not copied.
+Every figure comes from the extracted core except the read noise margin, which is the bitcell schematic alone, and
+the last two rows, which come from the write bench with a drawn core in every slice (5 draws at sf_cold, 2 at each
+other corner). Read energy is specified and run at tt only, and standby current at ff_hot only. The runs are those of
+the `.ci/run` of commit b280862, and `doc/corner_table.py` printed the table from its run folder.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | read access, clk to dout (ns) | 1.57 | 2.40 | 1.18 | 1.93 | 2.02 |
-| split at sae, address 30, stored 1 / 0 (mV) | 314 / 284 | 247 / 217 | 367 / 337 | 250 / 222 | 322 / 297 |
-| write, wordline to cell flip (ns) | 0.57 | 0.81 | 0.46 | 0.69 | 0.72 |
+| split at sae, address 30, stored 1 / 0 (mV) | 315 / 285 | 247 / 217 | 365 / 335 | 252 / 224 | 324 / 297 |
+| write, wordline to cell flip (ns) | 0.37 | 0.56 | 0.29 | 0.48 | 0.45 |
 | read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
 | split minus offset, 3 sigma, stored 1 / 0 (mV) | 229.7 / 205.7 | 163.7 / 145.3 | 278.4 / 258.0 | 168.9 / 150.2 | 240.6 / 219.7 |
 | read energy per access (pJ) | 2.67 | not run | not run | not run | not run |
-| write energy per access (pJ) | 3.00 | not run | not run | not run | not run |
-| standby current (uA) | not run | not run | 1.58 | not run | not run |
+| write energy per access (pJ) | 3.03 | not run | not run | not run | not run |
+| standby current (uA) | not run | not run | 1.60 | not run | not run |
 | checkerboard bits correct, least of 2 draws | 512 | 512 | 512 | 512 | 512 |
-| checkerboard slowest access, 2 draws (ns) | 1.59 | 2.41 | 1.19 | 1.95 (draw 1) | not copied |
+| checkerboard slowest access, 2 draws (ns) | 1.59 | 2.41 | 1.19 | 1.95 | 2.04 |
+| cells not written, drawn core in every slice, most in a draw | 0 | 0 | 0 | 0 | 0 |
+| slowest write, drawn core in every slice, over the draws (ns) | 0.39 | 0.59 | 0.30 | 0.51 | 0.47 |
 
 The read access row is judged on the read bench without mismatch. The checkerboard's mismatch draws read within
-0.02 ns of it (2.41 ns at ss_cold), far inside the 5.0 ns limit. The bits-correct row comes from the run's own note
-that function is 512 in every sample.
+0.02 ns of it (2.41 ns at ss_cold), far inside the 5.0 ns limit. The bits-correct row comes from each run's own
+figures, and the run's note says that function is 512 in every sample.
 
 Read energy at tt splits into 1.46 pJ in the periphery, 1.21 pJ in the routed control logic and less than 0.001 pJ
-from the array supply. A write in which every cell written flips takes 3.00 pJ at tt: 1.47 pJ in the periphery,
-1.43 pJ in the control logic and 0.09 pJ from the array supply. Standby current at ff_hot splits into 0.73 uA in the
-periphery, 0.62 uA in the control logic and 0.23 uA in the array, and the smallest storage-node difference over the
+from the array supply. A write in which every cell written flips takes 3.03 pJ at tt: 1.35 pJ in the periphery,
+1.64 pJ in the control logic and 0.04 pJ from the array supply. Standby current at ff_hot splits into 0.73 uA in the
+periphery, 0.65 uA in the control logic and 0.23 uA in the array, and the smallest storage-node difference over the
 array stays at 1320 mV.
 
 ![Read access by stage at every corner](access_corners.png)
@@ -192,8 +187,9 @@ sae to dout) and marks the slowest read of the bench, which is the figure of the
 ![Split at sense enable and sense-amplifier offset](sense_margin.png)
 
 The sense bench runs the address-30 read path (predecoder with its dummy NAND3, row 15, col_select, sram_core with
-column 1, the precharge driver, the delay chain and the other seven sense amplifiers as load) with 30 mismatch
-samples a corner. In each sample it prints the split at sae for a stored 1 and a stored 0 and the offset of
+column 1, the precharge driver and the delay chain, with the other seven slices' column muxes, sense amplifiers and
+output latches and row 15's other cells as load, each set of copies lumped as one copy of the block's kit devices
+with m set to the count) with 30 mismatch samples a corner. In each sample it prints the split at sae for a stored 1 and a stored 0 and the offset of
 sram_core's own sense amplifier, found by a search in the same run. The offset has a mean of -2.8 to -3.4 mV and a
 sigma of 13.6 to 14.7 mV over the corners, where the run of commit 58c11a6 gave 1.6 to 2.1 and 10.8 to 12.7 mV. The
 sense amplifier is unchanged, but each draw's offset differs from that run's, so the draws themselves differ. We did
@@ -228,21 +224,32 @@ macro is not known.
 
 ## Simulation cost
 
-The `.ci/run` of commit df48433, with the wordline ended at sense, took 550.3 CPU minutes (user and system time of
-the whole run) in 73.0 minutes on 8 cores, within the budget of 600 CPU minutes and 100 minutes. Its checkerboard runs
-of the first wave took 33 to 35 minutes each, on Gear at trtol 30 with step windows. The README's per-bench table
-is that of the `.ci/run` of commit 58c11a6 before the change (933.8 CPU minutes, 124.4 minutes), since the later run's
-folders were lost. A machine with two cores cannot run the sign-off within CI's 120 minutes.
+The `.ci/run` of commit b280862 took 1166.8 CPU minutes (user and system time of the whole run) in 151.0 minutes on 8
+cores, past CI's 120 minutes and the budget of 600 CPU minutes and 100 minutes. Its eleven checkerboard runs took 58.2
+to 64.5 minutes each (670.1 CPU minutes), on Gear at trtol 30 with step windows after each read. The `.ci/run` of commit
+00ab72e that evening, on the same decks, ended SIGNOFF PASS with the same figures and took 1211.6 CPU minutes in 157.4
+minutes, its checkerboard runs 57.8 to 65.3 minutes each; the same decks took 41.0 to 43.8 minutes a run on 2026-12-28
+(`signoff sim` at the sign-off's draws, outside CI), and the run of commit df48433 took 33 to 35 on a faster machine. In
+the run of commit b280862 the 151 sense runs took 212.4 CPU minutes and the 13 runs of the write bench with a drawn core
+in every slice 140.6, ending last. The README gives the table of every bench. A machine with two cores cannot run the
+sign-off within CI's 120 minutes.
 
 ## Open items
 
-No whole run has ended SIGNOFF PASS on the present tree. The `.ci/run` of commit df48433 met every row and caught
-every fault but failed the rebuilt check, since mended (Results). The open list holds:
+The whole `.ci/run` of the present decks ended SIGNOFF PASS for sram_core and for the macro twice, each time past
+CI's 120 minutes (Sign-off time, below).
+The open list holds:
 
-- **Sense bench cost.** A sense run took 46 to 48 s on a lightly loaded machine with Gear, against an aim of 25 s.
-  Five attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
-  trapezoidal rule, is taken and cuts a run's CPU by 21 to 29% under the same load, which still leaves the aim out
-  of reach.
+- **Sign-off time.** The whole `.ci/run` of commit b280862 took 151.0 minutes and 1166.8 CPU minutes on 8 cores of
+  this machine, and that of commit 00ab72e 157.4 minutes and 1211.6 CPU minutes, past CI's 120 and the budget of 100
+  minutes and 600 CPU minutes. The eleven checkerboard runs alone take two waves of about an hour on it (Simulation
+  cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the iterations
+  a time point (design notes, Sign-off cost).
+
+- **Sense bench cost.** A sense run takes 61 s of CPU at tt alone on this machine (2026-12-30), against an aim of
+  25 s. Six attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the
+  trapezoidal rule, and the sixth, the loads lumped as kit devices (a quarter to a third less CPU a run), are taken,
+  which still leaves the aim out of reach.
 - **Delay-chain fault and the model.** The fault's patch now feeds the sae driver from the chain's first stage. It is
   judged on the split-ready interval of the sense bench at ff_hot without mismatch (row
   order_split_ready_sense_ff_hot), taken where sae reaches 0.25 V: -0.028 ns on a patched copy against 0.092 ns

@@ -2,6 +2,10 @@
 
 Each design failure met while building the macro, with its cause and fix, and each recorded attempt at a missed limit.
 Figures name their run, and come from the schematic unless they say that the core was extracted from its layout.
+Some runs name commits that are not in the history: 5742aba, 362d1e1, 50cce77, 9edc508, 5901eaa, 071f946, e4e7975,
+babfbc8 and b42db6b. They were steps of the write-enable change below, made on trees whose commits were not kept; what
+they held is in commit b280862, and the runs were made on those trees as the text says. The benches and circuits of
+commit e4e7975 are those of commit b280862.
 
 ## Controller and timing
 
@@ -377,6 +381,164 @@ Leaving stages 1 and 2 out instead and feeding stage 3 from the chain's input ga
 The patch now feeds only the sae driver (xp4/xn4) from n1, so sae skips both delay stages while stop_n still comes
 from n3. That gave -0.0285 ns against 0.0921 ns clean, 28 ps on the failing side. Its context is the chain's stage 3
 and driver lines. A generated sae driver would move those lines, and the patch would then be re-made.
+
+## Write enable behind the wordline
+
+A write at sf_cold with mismatch could leave a cell unwritten, because we_en reached the write drivers about 0.5 ns
+after the wordline. The flow's output buffer on we_en, a sg13g2_buf_1 sized for the SDC's 30 fF, drove the eight
+write drivers, and the drawn write driver alone carries 9.47 fF of wiring on we_en (3.61 fF of it to d) and 8.34 fF
+on d in sram_core's extraction. In all we_en carries about 125 fF. While it lagged, both data lines of the selected
+column floated, so the selected cell read itself and discharged the bitline on its 0 side. When the driver then
+pulled the other line low, both bitlines were low, and a draw whose access device is weak against its pull-up could
+no longer pull its 1 node below the trip point. The bench below saves the storage nodes, not the bitlines. In the
+failing draw the cell's 1 node stayed at 0.69 to 0.73 V and its 0 node at 0.01 to 0.03 V for as long as the
+wordline was open, and the cell went back to its old value when the wordline fell. we_en crossed 50% 0.5 ns after
+the wordline there, with an edge of about 0.6 ns.
+
+The benches had not seen it for three reasons:
+- Slices 1 to 7 carried the schematic write driver, which has none of the drawn driver's wiring, and the top gave
+  we_en no wire estimate, so we_en carried the drawn wiring of one write driver in eight.
+- The write and core_write benches run without mismatch, and core_write drives we_en from a kit buffer ahead of the
+  row.
+- The undrawn columns are schematic with the 0.2 fF/um estimate, lighter than the drawn column.
+
+### Loads
+
+The slice now adds the drawn write driver's wiring as the extraction gives it (5.86 fF on we_en, 4.73 fF on d and
+3.61 fF between them), the top adds 100 um of wire on we_en to the eight write drivers, as sae has to the sense
+amplifiers, and the model's controller block loads we_en and d the same way (commit 362d1e1).
+
+### The write bench with a drawn core in every slice
+
+benches/write_mismatch.sp is the macro's write path with sram_core as every slice: the routed controller, the
+predecoder, col_select, the delay chain and the row drivers of rows 0 to 14 as in the top, and in each slice a drawn
+core beside the schematic column 1. we_en then carries eight drawn write drivers and each written cell is a drawn
+one. Each core keeps its own precharge driver, so each core's pre_n carries the rest of the macro's precharge gates
+as two lumped devices and the macro's pre_n wire. pre_ctl then carries eight driver inputs where the macro has one.
+Row 15 is selected in core 0 alone, and the other cores hold theirs deselected. Each run writes every drawn cell of
+rows 0 to 14 once, from a word that its write inverts (even rows 0xAA to 0x55, odd rows 0x55 to 0xAA), so every
+cycle writes four 1s and four 0s and d moves every cycle. benches/macro.py counts a cell as written when it holds
+its old value as its wordline rises, its storage nodes cross while the wordline is high, and it still holds the new
+value at the next clock edge. It prints the slowest write (wordline 50% to the crossing) and we_en's latest lag
+behind the wordline. Rows write_drawn_slices and
+write_time_drawn_slices hold the count at 0 and the slowest write at the specification's 2.0 ns.
+
+On the controller of commit 50cce77, before the fix, two draws at sf_cold (`signoff sim signoff/sram.toml
+write_mismatch --corner sf_cold --samples 2`) left one cell unwritten: slice 0's cell of row 1 stayed at 1 in the
+first draw. The slowest writes took 2.94 and 2.84 ns, and we_en rose 0.50 ns after the wordline in every cycle. An
+earlier form of the bench, which wrote every cell both ways in 30 cycles, gave the same unwritten cell and slowest
+writes of 4.01 and 4.25 ns.
+
+### Fix
+
+we_en now comes from a kept sg13g2_buf_8, the SDC sets 125 fF on it, and clk_write follows clk_word through two
+sg13g2_dlygate4sd2_1 in place of a sg13g2_dlygate4sd3_1 and a sg13g2_dlygate4sd1_1 (commit 5742aba). The delay keeps
+we_en after the column select, which the SDC checks against wl_en plus 0.2 ns at the fast Liberty corner and 0.4 ns
+at the slow one.
+- First choice: a sg13g2_dlygate4sd2_1 followed by a sg13g2_dlygate4sd1_1. The flow's fast-corner check missed by
+  0.010 ns (we_en 0.190 ns after wl_en, 0.2 ns asked). Two sg13g2_dlygate4sd2_1 meet it by 0.023 ns, the flow's worst
+  fast slack, and leave the slow slack at 0.114 ns.
+
+The write bench of the whole macro, with the loads above and the clock tree of the next section
+(`signoff sim signoff/sram.toml write --corner C` on the tree that holds the tree to sg13g2_buf_2 and sg13g2_buf_4;
+we_en's lag and edge read off the bench's saved waveforms). On commit 5742aba, before the tree was held, every figure
+was within 2 ps of these and the lags within 0.01 ns.
+
+| corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| we_en after the wordline, 50%, latest (ns) | 0.11 | 0.13 | 0.10 | 0.13 | 0.14 |
+| we_en edge, 10 to 90% (ns) | 0.11 | 0.17 | 0.08 | 0.12 | 0.15 |
+| write, wordline to cell flip (ns) | 0.372 | 0.555 | 0.287 | 0.476 | 0.449 |
+| write data settled before we_en (ns) | 0.150 | 0.191 | 0.123 | 0.164 | 0.185 |
+
+Before the change, on the construction with the light we_en (commit ac9ec8a), the same bench gave 0.573 ns at tt and
+0.689 ns at sf_cold, with we_en 0.26 ns after the wordline at tt.
+
+The bench with a drawn core in every slice, five draws at every corner (`make write-draws` on commit 9edc508, whose
+clock tree was the flow's own choice, 120 writes a run, 300 of each value at each corner):
+
+| corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| cells left unwritten, 5 draws | 0 | 0 | 0 | 0 | 0 |
+| slowest write over the draws (ns) | 0.388 | 0.589 | 0.299 | 0.515 | 0.469 |
+| fastest draw's slowest write (ns) | 0.373 | 0.560 | 0.286 | 0.485 | 0.450 |
+| we_en after the wordline, latest (ns) | 0.115 | 0.145 | 0.101 | 0.136 | 0.141 |
+
+On the first two draws at sf_cold the slowest writes went from 2.94 and 2.84 ns before the fix to 0.50 and 0.51 ns.
+
+### The controller's clock tree
+
+The whole `.ci/run` of commit 9edc508 (clean clone, empty HOME, 2026-12-28) was ended by hand after 80 minutes. The
+core had ended SIGNOFF PASS and the rebuilt check had passed 24 of 24 items, but the macro's checkerboard at tt, draw
+2, had stopped with a time step too small at 441.367 ns, as sae fired in a read, and the other first-wave
+checkerboard runs had taken 67 to 72 minutes each, against 33 to 35 minutes in the run of commit df48433. The whole
+run would have run past CI's 120 minutes. With the kept we_en buffer and its new load the flow had built the clock tree
+anew: a sg13g2_buf_4 root and sg13g2_buf_8 leaves where it had a sg13g2_buf_2 root and sg13g2_buf_4 leaves. The
+strobes' slack was the same.
+
+We took that run's decks of the tt draw 2 and the sf_cold draw 1 and ran them to 450 ns (one ngspice run each,
+several at once, Transient iterations as ngspice prints them):
+
+| deck to 450 ns | tt draw 2 | sf_cold draw 1 |
+|---|---|---|
+| routed controller of commit 5742aba, with the write driver's wiring | 86,426, stopped at 441.367 ns | 43,493 |
+| the same without the wiring of commit 362d1e1 | 85,876, stopped at 441.367 ns | not run |
+| controller of commit ac9ec8a, with the wiring | 43,098 | not run |
+| controller of commit ac9ec8a, without the wiring | 42,985 | 43,613 |
+| controller with the clock tree held to sg13g2_buf_2 and sg13g2_buf_4, with the wiring | 42,324 | 43,475 |
+
+On the tt draw the wiring added to we_en and d makes no difference; the controller's netlist does. At sf_cold draw 1
+the two controllers take the same steps to 450 ns, and the first-wave runs of that `.ci/run` that ran to the end
+took 27,669 to 28,382 time points, as many as the held tree's, so these runs do not explain their long wall times. flow/config.mk now gives
+clock_tree_synthesis `-root_buf sg13g2_buf_2 -buf_list {sg13g2_buf_2 sg13g2_buf_4}`. The flow then builds a tree like
+the earlier one. Its worst slack is 0.102 ns at the slow Liberty corner and 0.024 ns at the fast one (0.114 and 0.023
+ns with the flow's own tree), and the netlist differs from that of commit ac9ec8a in the we_en path, one clock load
+buffer, a sg13g2_dfrbpq_2 for the en register and a sg13g2_buf_2 on pre_n. We did not find which instance of the
+larger tree made ngspice take the extra steps, so the cause inside the netlist is not known.
+
+Whole checkerboard runs to 1290 ns, from the same decks with the wiring (five at once beside up to eight other
+simulations on the 8 cores):
+
+| run | controller | bits correct | outputs moved in writes | slowest access | transient iterations | wall time |
+|---|---|---|---|---|---|---|
+| tt draw 2 | held tree | 512 | 0 | 1.5839 ns | 123,082 | 62 min |
+| tt draw 2 | commit ac9ec8a | 512 | 0 | 1.5826 ns | 125,774 | 63 min |
+| sf_cold draw 1 | held tree | 512 | 0 | 1.9467 ns | 126,327 | 65 min |
+| fs_hot draw 2 | held tree | 512 | 0 | 2.0283 ns | 124,567 | 65 min |
+| ss_cold draw 1 | held tree | 512 | 0 | 2.4090 ns | 129,827 | 66 min |
+
+The figures are those of benches/macro.py on each run's saved waveforms. These runs were made outside the sign-off,
+each ngspice started by hand with the kit's OSDI models, where it ran two threads, so their wall times say nothing of
+a sign-off run's. The held tree and the tree of commit ac9ec8a take the same number of steps on the tt draw.
+
+### Integration settings of the bench
+
+Runs of the earlier form (31 cycles) at sf_cold, two at once, with other runs on the machine. The trtol 30 row
+with windows ran on the controller before the fix, the others on the fixed one unless they say otherwise:
+
+| setting | time a run | result |
+|---|---|---|
+| Gear, reltol 1e-3, chgtol 1e-15 (the write bench's) | 20.4 min | reference; slowest write 0.499 and 0.512 ns |
+| trapezoidal, same tolerances | 15.7 min | slowest write within 1 ps of Gear; on the old controller a draw stopped with a time step too small at 182 ns, at the inner node of the and3 before we_en's buffer |
+| Gear, trtol 15 | 16.7 min | slowest write 10 ps above Gear's |
+| Gear, trtol 30, with the checkerboard's step windows | 12.3 min | 35 and 9 deselected drawn cells flipped, each while a write to another row held its bitline at 0 V, for example slice 1's cell of row 1 at 163.5 ns, 3.5 ns after the edge and outside the windows |
+| Gear, trtol 30, 0.1 ns step limit | about 15 min | slowest write 25 to 37 ps above Gear's; on the old controller a draw stopped at 72 ns at the same node |
+
+The bench kept the write bench's settings until the sign-off time had to come down; it now takes the trapezoidal rule at the same tolerances (Sign-off cost, Step windows on the reads alone). The false flips under trtol 30 are a caution for the checkerboard, which
+uses that setting. Its deck reads every bit, and its drawn column is bit 0 alone; we did not look for such flips in
+its runs beyond the bits it counts.
+
+### Cost
+
+A run of the committed bench (16 cycles) took 12.5 minutes with four runs on the machine. In `make write-draws` on
+commit 9edc508 the 25 runs took 10.9 to 15.8 minutes each and 319 CPU minutes in all (from each deck to the end of
+its log), in 53 minutes on 8 cores beside the five read runs of `make sae-times`. Five draws at every corner would
+put that on top of the 550 CPU minutes of the last whole run, against CI's 120 minutes. The sign-off therefore
+takes five draws at sf_cold, the writeability corner, and two at the other corners (13 runs), and `make
+write-draws` runs five at every corner outside CI. In the `.ci/run` of commit 5901eaa the 13 runs took 9.8 to 11.8
+minutes each and 142.4 CPU minutes, and they put the whole run past CI's 120 minutes (Sign-off cost, The run of
+commit 5901eaa). Every one left 0 cells unwritten; the slowest writes were 0.485 to 0.514 ns over the five draws at
+sf_cold and 0.589 ns at ss_cold.
 
 ## Bitcell and column
 
@@ -926,6 +1088,37 @@ machine. A run is about 8,500 Newton iterations of 957 devices, each device cost
 needs close to half of either. The devices are the read path and its real loads, kept as repeated instances, and
 the iterations are the reads that set the split and the ten decisions that set the offset to 0.2 mV.
 
+### Sixth attempt: the loads as kit devices
+
+The architecture (Replica-bitline timing option, its cost paragraph) allows a load to be lumped only as kit devices,
+measured against the repeated instances. The bench now holds each set of repeated loads as one copy of the block's kit
+devices with m set to the count: the 7 column muxes, sense amplifiers and output latches of slices 1 to 7, and the
+row-15 cells of columns 2 to 15 as two cells of 7 (one holding 1, one holding 0). The copies are bench-local
+subcircuits with the devices and sizes of the block files and m={copies} on each device; tests/test_sense_loads.py
+holds them equal to the blocks and fails on a changed width, a swapped node, a missing multiplier and a missing copy.
+The deck falls from 971 transistors to 623. The two flip-flops, column 1 and the precharge device stay as they were.
+
+Runs made (`signoff sim signoff/sram.toml sense` on commit 97447af and on a copy with the loads lumped):
+
+| run | repeated loads | lumped loads |
+|---|---|---|
+| ff_hot, 30 draws: split minus offset at 3 sigma, stored 1 / 0 (mV) | 278.43 / 257.96 | 278.09 / 257.18 |
+| ff_hot without mismatch: interval of order_split_ready_sense_ff_hot (ns) | 0.0922 | 0.0921 |
+| ss_cold without mismatch: split stored 1 / 0 (mV), wl_en to sae (ns) | 229.94 / 200.50, 0.7314 | 227.66 / 199.37, 0.7283 |
+| the same at reltol 1e-5 in place of 1e-4 | 226.26 / 198.76, 0.7253 | 226.19 / 198.79, 0.7252 |
+| ff_hot draw 1 by hand, both decks side by side on a loaded machine: user CPU (s) | 110.4 | 73.8 |
+| tt draw 1 by hand, alone on the machine: user CPU (s) | 83.5 | 60.8 |
+
+At the bench's reltol of 1e-4 the two forms differ by up to 2.3 mV and 3 ps at ss_cold; at 1e-5 they agree within
+0.07 mV and 0.1 ps. So the lumped loads are the repeated ones electrically, and the differences at 1e-4 are the
+bench's own step error, which is up to 3.7 mV of split at ss_cold (229.94 against 226.26 mV with the loads
+repeated). The offsets of draws 1 and 2 at tt and of the run without mismatch at ss_cold were the same in both
+forms; the run without mismatch at tt moved by one step of the search (0.20 mV), and at ff_hot the run without
+mismatch and draw 1 moved by 0.39 and 0.59 mV. The search holds the data lines at the common mode that the reads
+give, and that moved by about 1 mV with the reads' step error (1.0748 against 1.0759 V at tt). A run takes a quarter
+to a third less CPU: 61 s at tt alone on this machine on 2026-12-30, still above the aim of 25 s. Taken.
+The model's read-path block (benches/model/read_path.sp) still repeats its loads; it runs twice a sign-off.
+
 ## Output loads
 
 The whole-macro fixture loaded each dout with a sg13g2_dfrbp_1 (34 transistors). Only its D pin loads the output,
@@ -1219,8 +1412,20 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
 - Gear at trtol 30 with step windows, a breakpoint every 0.1 ns while the sense amplifiers fire (sixth attempt
   below), taken: 40% fewer Newton iterations than trtol 7, and all eleven runs ended with every bit right.
 
+- Step windows after the reads alone, and the trapezoidal rule on the write bench with a drawn core in every slice
+  (Step windows on the reads alone), taken: 17 to 18% fewer checkerboard time points. Windows of each supply's own
+  corners stopped a draw and were not taken.
+
+- The Newton limit, abstol and the integration order on the checkerboard, and trtol 15 and 30 on the write bench with
+  a drawn core in every slice (Cost of a time point): none taken. The whole run of commit b280862 then took 151
+  minutes, its first eight checkerboard runs 58 to 64 minutes each against 41 to 44 for the same decks the evening
+  before (The run of commit b280862).
+- The spacing of the step windows, the operating point's settings and the Newton tolerances on the checkerboard
+  (Cost of a time point): none taken. The whole run of commit 00ab72e, on the same decks, took 157 minutes (The run
+  of commit 00ab72e).
+
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
-The 8 runs that start together set the first 50 minutes, and the last 3 the next 50.
+The 8 runs that start together set the first 40 to 65 minutes, as the machine goes, and the last 3 as many again.
 
 ### The run of commit df48433
 
@@ -1244,6 +1449,272 @@ macro's run folder of the whole run, with every bench's figures, was lost. Only 
 checkerboard figures copied out before it remain. Cause: a partial run in the folder of a whole run. Fix: partial
 runs go to a clone of their own. The figures of the README and the datasheet come from single-bench runs of the same
 decks and circuits (named where they stand).
+
+### The run of commit 5901eaa
+
+With we_en's kept buffer, the write driver's wiring in every slice, the write bench with a drawn core in every slice
+and the clock tree held, the whole `.ci/run` in a fresh clone with nothing beside it (empty HOME, CI=true, `time bash
+.ci/run`) took 129.1 minutes of wall time and 975.5 CPU minutes (972.6 user, 2.8 system) on 8 cores. sram_core ended
+SIGNOFF PASS. For the macro the rebuilt check passed 24 of 24 items and every spec row was met (28 of 28 items), but
+the fault check ended in an error, so the macro ended SIGNOFF FAIL.
+
+Time a run, from each deck to the end of its log:
+
+| bench | runs | time a run | CPU minutes |
+|---|---|---|---|
+| checkerboard | 11 | 49.7 to 56.5 min | 581.8 |
+| sense | 151 | 0.7 to 1.5 min | 151.4 |
+| write with a drawn core in every slice | 13 | 9.8 to 11.8 min | 142.4 |
+| read | 5 | 9.2 to 9.5 min | 46.6 |
+| write | 5 | 3.8 to 4.4 min | 20.6 |
+| model | 2 | 5.7 to 5.9 min | 11.7 |
+| energy | 1 | 9.5 min | 9.5 |
+| standby, flow, rnm, logic | 153 | | 3.2 |
+
+The first eight checkerboard runs ended 50 to 56 minutes after they started, the last three 49 to 50 minutes later,
+106 minutes into the run. The write runs with a drawn core started only after the 151 sense runs, and the last of
+them ended 129 minutes into the run. By the timeline, without them the run would have ended near 110 minutes,
+inside CI's 120 but not inside the architecture's 100; that run was not made. On the same deck the run of commit df48433 took 33 to 35 minutes a checkerboard run;
+the checkerboard decks of the two runs differ only in the write driver's wiring on we_en and d and in the controller
+(The controller's clock tree, where the tt draw takes the same number of steps on either controller). We did not
+find where the rest of the difference comes from, and a run of the df48433 deck on this machine was not made. The
+time stays open (open list, ci_time). A write bench that writes 300 draws of each value for much less than 142 CPU
+minutes, for example one column built from the drawn blocks in many mismatch copies driven as the macro drives it,
+is not built.
+
+**A failure met: a fault patch that no longer applied.** The logic fault pre_n_without_clk_late is a patch of
+rtl/sram_ctrl.sv whose context still held we_en's old assignment, which commit 5742aba had changed, so patch
+refused it and signoff reported an error in place of a caught fault. No test applied the patches. Fix: the patch
+is made again against the present controller, and tests/test_fault_patches.py dry-runs every patch of tests/faults
+against the tree with no fuzz and no offset, so a moved context fails the unit tests. On a copy of the tree
+with the mended patch applied, benches/logic.py (the sequencer bench the fault aims at) gives 320 failed checks,
+against 0 on the tree itself. `signoff run signoff/sram.toml --only faults` starts with a clean run of the whole
+specification, checkerboard included, so it was started and ended after 11 minutes, and the sign-off's fault check
+on the mended patch has not been run.
+
+### Step windows on the reads alone
+
+**Where the time went.** The run of commit 5901eaa and the run of commit df48433 simulated checkerboard decks that
+differ only in the write driver's wiring and the controller, yet took 49.7 to 56.5 and 33 to 35 minutes a run. On
+this machine (2026-12-28) we ran the first 80 ns of both tt decks as signoff writes them (df48433's written by
+`signoff sim` in a worktree of that commit), one thread each, side by side: 7,201 Newton iterations in 235 s for the
+deck of commit df48433 and 7,309 in 244 s for that of commit 5901eaa. A step costs the same in both, and the
+whole-deck runs of the earlier diagnosis took as many steps on either controller (The controller's clock tree), so
+the longer runs come from a slower machine, not from the circuit: about 30 ms a Newton iteration here, against about
+16 ms in the run of commit df48433 if its runs took as many iterations as the whole runs of that diagnosis (123,000
+to 130,000); its folder was lost, so that count is not known. signoff runs each ngspice with one thread
+(OMP_NUM_THREADS=1 and num_threads=1 in its .spiceinit); eight 80 ns runs of different draws side by side took 201
+to 231 s each with one thread and 417 to 432 s each with two, so one thread is right for a full machine. On such a
+machine the sign-off needs its CPU time cut, not its threads.
+
+**Writes.** A write fires no sae (it stays below 16 mV in the writes of the tt run of commit 5901eaa), yet every
+rising edge had a window. The tt deck of that run to 170 ns (the first sixteen writes), two runs side by side with
+two threads each:
+
+| deck to 170 ns | Newton iterations | time points | transient seconds |
+|---|---|---|---|
+| windows after every edge (as run) | 15,946 | 3,953 | 295.5 |
+| no windows | 12,369 | 2,691 | 227.7 |
+
+Over the 64 writes of a run that is about 14,000 iterations of about 125,000. The writes had run at trtol 30 without
+windows before: over 300 ns of writes of ff_hot draw 2 every cell crossed mid-rail as often as at trtol 7 and its
+largest excursion stayed within 9 mV of trtol 7's (Sixth attempt), and every stop at trtol 30 came in a read. So the
+windows now follow only the edges of the 64 reads.
+
+**Reads, windows of each supply (tried, not kept).** The window spans the sae times of all five corners, 0.8 to 2.6
+ns. A deck does not know its corner, but it knows its supply, and the specification's corners have three: 1.32 V
+(ff_hot), 1.2 V (tt) and 1.08 V (ss_cold, sf_cold, fs_hot). benches/sequences.py read each corner's vdd from the
+specification's corner list and wrote one breakpoint source for each supply under `.if (abs(vdd - V) < 0.001)`, each
+with the window of its own corners by the same rule (0.2 ns before the earliest sae, 0.6 ns after the latest): 0.8
+to 1.7 ns at 1.32 V, 1.1 to 2.0 ns at 1.2 V and 1.4 to 2.6 ns at 1.08 V, 10, 10 and 13 breakpoints where there were
+19. signoff kept the `.if` lines and ngspice took the 1.32 V branch in the ff_hot deck (its expanded listing). That
+was commit 071f946, and its whole `.ci/run` (clean clone with shared/ beside it, empty HOME, started 21:11) was
+ended by us after 53 minutes:
+- tt draw 2 stopped with a time step too small at 491.368 ns, naming xctrl.x3.net3, the first node of sram_ctrl.
+  That is 1.368 ns after the edge of a read, inside the new window of 1.1 to 2.0 ns, as sae rose.
+- ff_hot draw 2 ended with 512 bits and no output moving in a write, in 50.5 minutes with 20,296 accepted time
+  points. Its run in the `.ci/run` of commit 5901eaa took 50.3 minutes with 27,635. The same machine took as long for
+  27% fewer points that evening.
+- The other nine were ended by us while running.
+
+A stop at trtol 30 can follow any change in the steps before it, and this change moved the steps of every read.
+Every supply keeps the window of all five corners.
+
+**What is run now (commit e4e7975).** The windows follow the edges of the 64 reads alone, with the read window of
+every earlier run, 0.8 to 2.6 ns. The write bench with a drawn core in every slice takes the trapezoidal rule at the
+write bench's tolerances. Both were run at the sign-off's draws with `signoff sim signoff/sram.toml checkerboard
+write_mismatch -j 8` (decks line for line those of the sign-off's runs of commit 5901eaa but for the windows and the
+.option line), 24 runs in 78 minutes on the 8 cores, started at 22:05:
+
+| bench | runs | result | time a run |
+|---|---|---|---|
+| checkerboard, first wave (tt, its 2 draws, ss_cold, ff_hot and sf_cold draw 1) | 8 | 512 bits, no output moving in a write, in every run | 41.0 to 43.8 min, 8 at once |
+| checkerboard, second wave (sf_cold draw 2, fs_hot draws) | 3 | the same | 35.6 to 35.9 min, beside the write runs |
+| write with a drawn core in every slice, trapezoidal | 13 | 0 cells unwritten in every run; slowest writes within 5.1 ps of the same draws under Gear in the run of commit 5901eaa (0.585 against 0.589 ns at ss_cold, 0.513 against 0.514 ns at sf_cold) | 5.5 to 6.2 min, beside 3 checkerboard runs |
+
+The checkerboard runs took 17 to 18% fewer accepted time points than the same draws in the run of commit 5901eaa
+(22,627 against 27,633 at tt, 22,491 against 27,164 at ss_cold draw 1), and the first wave ended in 41 to 44 minutes
+against 50 to 56. The slowest access of each draw moved by at most 0.14 ps (ss_cold draw 1 2.40898 against 2.40902
+ns, tt 1.58985 ns in both). The trapezoidal write runs are not timed against Gear under the same load here; the
+earlier pair of runs gave a quarter less CPU (Write enable behind the wordline, Integration settings of the bench).
+
+A list schedule of the run of commit 5901eaa on 8 cores, with each run's measured time, gives 122.6 minutes for the
+spec check against 125.7 measured. With the checkerboard runs at 0.8 of those times and the write runs at 8.4
+minutes it gives 102.9 minutes, so the whole `.ci/run` would take about 110 minutes on a machine as fast as that of
+the run of commit 5901eaa, and over 120 on one a quarter slower, as the ff_hot draw above suggests this machine was in the evening. No whole run
+has been made on commit e4e7975: the one `.ci/run` of this session went to commit 071f946 above. The sign-off time
+stays on the open list (ci_time).
+
+Stop rate: six further runs on commit e4e7975 with a seed the sign-off does not use (`signoff sim signoff/sram.toml
+checkerboard --corner ss_cold,fs_hot --samples 2 --seed 15 -j 7`, nominal and draws 150001 and 150002 at each) read
+512 bits with no output moving in a write, none stopped.
+
+### The run of commit b280862
+
+The whole `.ci/run` of commit b280862 (2026-12-29, fresh clone with the shared documents beside it, empty HOME,
+CI=true, `time bash .ci/run`) ended SIGNOFF PASS for sram_core and for the macro: the rebuilt check passed 24 of 24
+items, every spec row was met (28 of 28 items, "function is 512 in every sample", "dout_hold is 0 in every sample",
+"write_drawn_slices is 0 in every sample") and every planted fault was caught (3 of 3, the remade logic patch among
+them). It took 151.0 minutes of wall time and 1166.8 CPU minutes (1163.7 user, 3.1 system) on 8 cores, past CI's
+120 minutes. The decks and circuits are those of the `signoff sim` runs of commit e4e7975 above, and every figure of
+the checkerboard and of the write bench with a drawn core in every slice came out the same (slowest access 2.40898
+ns at ss_cold draw 1, 1.58985 ns at tt); the corner table printed from this run's folder equals the datasheet's, and
+the plots redrawn from it equal the committed ones pixel for pixel. Times from each deck to the end of its log:
+
+| bench | runs | time a run | CPU minutes |
+|---|---|---|---|
+| checkerboard | 11 | 58.2 to 64.5 min | 670.1 |
+| sense | 151 | 1.2 to 2.1 min | 212.4 |
+| write with a drawn core in every slice | 13 | 9.4 to 13.1 min | 140.6 |
+| read | 5 | 11.3 to 12.5 min | 60.7 |
+| write | 5 | 5.2 to 6.0 min | 28.4 |
+| model | 2 | 10.9 to 11.3 min | 22.3 |
+| energy | 1 | 16.3 min | 16.3 |
+| standby, flow, rnm, logic | 153 | | 5.4 |
+
+The eight checkerboard runs that started together took 58.2 to 64.5 minutes, where the same decks took 41.0 to 43.8
+minutes on 2026-12-28 evening. The first 80 ns of the tt deck cost 39 ms a Newton iteration on this machine with five
+other runs beside it (Cost of a time point), against 33 ms for the deck of commit 5901eaa with one beside it on
+2026-12-28 (Step windows on the reads alone). Where the difference lies was not found: eight copies of a short deck side
+by side cost each about a tenth more than one alone (Cost of a time point). Each such run holds about 287 MB, the sense
+runs about 87 MB. The last three checkerboard runs ended about 124 minutes in, the sense runs ran beside them, and the
+write runs with a drawn core in every slice ended last, about 149 minutes in; the fault check then took 85 s. On such a
+machine the eleven checkerboard runs alone take two waves of about an hour, so the sign-off cannot end inside CI's 120
+minutes without a cheaper checkerboard run.
+
+### The run of commit 00ab72e
+
+Commit 00ab72e changes only the generators' code paths that type out the .ic, .save and wire-load lines, and the
+write check's search for each cell's crossing; the decks and stimulus files it writes are byte-identical to those of
+commit b280862. Its whole `.ci/run` (2026-12-29 evening, fresh clone with the shared documents beside it, empty HOME,
+CI=true, `time bash .ci/run`) ended SIGNOFF PASS for sram_core and for the macro: rebuilt 24 of 24, spec 28 of 28,
+faults 3 of 3, and the unit tests 244 passed. It took 157.4 minutes of wall time and 1211.6 CPU minutes (1208.4 user,
+3.2 system). Every figure came out as in the run of commit b280862: the corner table printed from its folder equals
+the datasheet's, and the plots drawn from it equal the committed ones pixel for pixel (their PNG time stamps differ).
+
+| bench | runs | time a run | CPU minutes |
+|---|---|---|---|
+| checkerboard | 11 | 57.8 to 65.3 min | 676.3 |
+| sense | 151 | 1.3 to 2.4 min | 247.0 |
+| write with a drawn core in every slice | 13 | 10.5 to 11.8 min | 143.5 |
+| read | 5 | 11.9 to 12.7 min | 62.3 |
+| write | 5 | 5.6 to 6.2 min | 29.9 |
+| model | 2 | 10.0 to 10.5 min | 20.5 |
+| energy | 1 | 15.5 min | 15.5 |
+| standby, flow, rnm, logic | 153 | | 5.2 |
+
+The first eight checkerboard runs ended 61 to 66 minutes into the run and the last three about 127 minutes in; the
+write runs with a drawn core in every slice started about 131 minutes in, after the sense runs, and the last ended
+about 156 minutes in. The short-deck measurements of Cost of a time point were made on the same evening, before this
+run.
+
+### Cost of a time point
+
+On commit b280862 we ran the first 80 ns of the tt checkerboard deck as signoff writes it (a reset cycle and seven
+writes), one thread, `rusage all` after the run, with four to five other simulations on the machine:
+
+| .option line of the deck, plus | Newton iterations | time points | rejected | accepted | transient seconds |
+|---|---|---|---|---|---|
+| nothing (the deck) | 5,432 | 1,221 | 195 | 1,026 | 214 (198 of them in device load) |
+| itl4=5 | 5,432 | 1,221 | 195 | 1,026 | 193 |
+| itl4=20 | 5,432 | 1,221 | 195 | 1,026 | 218 |
+| abstol=1e-10 | 5,408 | 1,220 | 193 | 1,027 | 220 |
+| maxord=1 | 21,470 | 5,973 | 2,423 | 3,550 | 759 |
+
+Device load takes 92% of the time, factor and solve 4%, so a run costs its transistors times its Newton iterations.
+No step was cut by the Newton limit, and no option tried cut the 4.4 iterations a time point. The deck holds 3,394
+sg13_lv transistors with the subcircuits flattened: 1,652 in slices 1 to 7, 878 in the routed controller, 192 in the
+output latches, 157 in sram_core, 126 in the predecoder, 99 in column 1 of slice 0, 64 in the output loads, 68 in the
+bench's input buffers, 60 each in the final decoder and the wordline drivers, 26 in col_select and 12 in the delay
+chain. A write cycle takes 137 accepted points: 51 in the 1.5 ns after the rising edge, 66 in the 2 ns after the
+falling edge, where the precharge returns, and about 20 in the rest. At 1,290 ns and about 22,600 accepted points a
+run, the reads take about 215 points a cycle. We found no setting that cuts the points without a looser step on the
+cells.
+
+**The write bench with a drawn core in every slice, trtol (tried, not kept).** The sign-off's first two draws at
+sf_cold (`signoff sim signoff/sram.toml write_mismatch --corner sf_cold --samples 2`), three copies of the tree side
+by side, six runs at once on commit b280862:
+
+| .option line | time a run | cells unwritten | slowest write, draws 1 and 2 |
+|---|---|---|---|
+| trapezoidal, reltol 1e-3, chgtol 1 fC (the bench) | about 11 min | 0 and 0 | 0.4993 and 0.5135 ns |
+| the same with trtol 15 | about 7.3 min | 0 and 0 | 0.5155 and 0.5230 ns |
+| the same with trtol 30 | draw 1 stopped | | draw 1: time step too small at 11.79 ns, at xctrl.x3.net3 |
+
+trtol 15 would save about 25 CPU minutes of a whole run, but it moves the slowest write by up to 16 ps and each of
+the thirteen draws would need its run again for the stop that trtol 30 showed, so the bench keeps its settings.
+
+Those runs were made on 2026-12-30 (`signoff sim signoff/sram.toml write_mismatch` on copies of commit 97447af with
+trtol=15 added to the .option line): draws 1 to 8 at sf_cold and draws 1 and 2 at tt, ss_cold, ff_hot and fs_hot, 16
+runs. All ran to the end with every cell written. The slowest writes were 0.491 to 0.529 ns at sf_cold, 0.400 ns at
+tt, 0.594 to 0.608 ns at ss_cold, 0.303 to 0.315 ns at ff_hot and 0.481 to 0.489 ns at fs_hot, up to about 15 ps
+above the bench's. The same bench on the controller before the fix (its routed netlist of commit ac9ec8a), draws 1
+and 2 at sf_cold, stopped in both draws with a time step too small at 122.2 ns, at the inner node of the and3 before
+we_en's buffer. The bench is the guard against that race, and at trtol 15 it gives no count of unwritten cells on
+the circuit it has to fail, so trtol 15 was not taken.
+
+**Step windows, the operating point and the Newton tolerances (tried, not kept).** On commit 00ab72e, the tt
+checkerboard deck as signoff wrote it for the run of commit b280862 (the decks are the same), one thread a run,
+`rusage all` after the run. First, the deck cut at 365 ns (the reset cycle, the 32 writes of the checkerboard and
+the first four reads), three runs side by side with nothing else on the machine:
+
+| step windows of the deck | Newton iterations | time points | accepted | transient seconds |
+|---|---|---|---|---|
+| a breakpoint every 0.1 ns (the deck) | 27,300 | 6,191 | 5,229 | 1,044 |
+| a breakpoint every 0.2 ns | 26,986 | 6,067 | 5,095 | 1,045 |
+| none | 26,591 | 5,911 | 4,934 | 1,027 |
+
+A read's window costs about 74 accepted points but only about 177 Newton iterations, 2.4 a point. Over the 64 reads of a
+run that is about 11,300 iterations, a tenth of a run of about 118,000 (22,627 accepted points at tt in the run of
+commit b280862, at the 5.2 iterations an accepted point above), and 0.2 ns would save about 5,000. The windows are there
+because runs without them stopped as sae rose (Stop rate of the checkerboard settings), and a wider spacing would need
+stop-rate runs of its own; for a twenty-fourth of a checkerboard run they were not started.
+
+Then the deck cut at 25 ns (the reset cycle and the first write), which takes 313 time points and 1,325 Newton
+iterations in the transient:
+
+- Alone on the machine its transient took 34.0 s in device load, 25.6 ms an iteration. Eight copies started together
+  took 36.9 to 38.4 s each, so eight such runs side by side cost each about a tenth more here. At about 118,000
+  iterations a run, the checkerboard runs of the run of commit b280862 took 30 to 33 ms an iteration; that count is
+  an estimate, and no whole run was counted.
+- The operating point before the transient takes 317 iterations and about 73 s, about 230 ms an iteration, against
+  about 28 ms in the transient: 73 of the 120 s of the whole run. With noopiter (gmin stepping at once) the analysis
+  took 98 s, four runs at once, against 112 s for the deck with six at once. itl1=500 took 213 s; gminsteps=0 with
+  itl1=500, and spice3 gmin stepping, each failed into source stepping, which failed too, and took longer. About 14 s
+  of a 60-minute run is not worth a changed start, so no setting was taken.
+- vntol=1e-5, vntol=1e-4, vntol=1e-5 with abstol=1e-11, the deck without rshunt, and newtrunc gave 1,299 to 1,325
+  iterations and 313 to 315 points: no change worth a looser tolerance.
+
+ngspice's source for OSDI devices, as read here in a public copy (not the installed build's own), evaluates every
+instance at every Newton iteration, with no bypass. So a run costs its transistors times its iterations, and the options
+tried here are spent. A sense run at tt (draw 1) alone took 2.9 s to read the deck, 44 s for the three reads (1,079
+points, 4,013 iterations) and 46 s for the ten transients of the offset search, and held 90 MB. What is left is the
+benches' own size: the write bench with a drawn core in every slice (13 runs of 3,294 transistors for 120 writes each),
+which one drawn column in many mismatch copies, driven by waveforms of the macro, could do in fewer
+transistor-iterations; and the sense bench, of whose 971 transistors 475 stand as load (322 in the mux, sense amplifier
+and latch of slices 1 to 7, 84 in the row's other 14 cells, 68 in two flip-flops and one for the precharge gates of
+columns 2 to 15). The sense bench's loads are lumped since (Sense bench cost, Sixth attempt); the write bench is
+unchanged.
 
 ### Third attempt: trapezoidal integration on the checkerboard
 
