@@ -77,7 +77,7 @@ are precharged during the low phase. A write opens the wordline and mux until cl
 column select and the write data and 0.10 to 0.14 ns after the wordline, with a 10 to 90% edge of 0.08 to 0.17 ns
 over the corners, so the write driver pulls before the selected cell has discharged much of its own bitline (read
 off the saved waveforms of the write bench at each corner, `signoff sim signoff/sram.toml write --corner C` on the
-circuits of commit b42db6b, a commit not in the history whose work is in commit b280862, extracted core; the
+circuits of commit b42db6b, a commit not in the history whose work is in commit c34fa1c, extracted core; the
 design notes' opening lines list such commits).
 
 ![Read of address 30 at tt](read_tt.png)
@@ -97,12 +97,12 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 ## Results
 
-The decks and circuits are those of commit b280862: we_en comes from a kept sg13g2_buf_8 and acts as the wordline
+The decks and circuits are those of commit c34fa1c: we_en comes from a kept sg13g2_buf_8 and acts as the wordline
 opens, the write driver of each undrawn slice carries the drawn driver's wiring on we_en and d, and the controller's
 clock tree is held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the tables below comes from the whole
-`.ci/run` of that commit (clean clone, empty HOME, CI=true, 2026-12-29). It ended SIGNOFF PASS for sram_core and for
-the macro, with every spec row met and every planted fault caught, but it took 151.0 minutes, past CI's 120 (Open
-items). "Extracted core" means the whole macro with sram_core extracted from its
+`.ci/run` of that commit (clean clone with the shared documents beside it, empty HOME, CI=true, 2026-12-30). It ended
+SIGNOFF PASS for sram_core and for the macro, with every spec row met (28 of 28 items) and every planted fault caught
+(3 of 3), but it took 171.8 minutes, past CI's 120 (Open items). "Extracted core" means the whole macro with sram_core extracted from its
 layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch, the
 drawn write driver's own wiring on we_en and d in every slice, and the control logic as the OpenROAD flow delivers
 it. "A drawn core in every slice" is the write bench in which all eight slices are sram_core. signoff marks the
@@ -115,8 +115,8 @@ threshold at every corner.
 | read access, clock edge to valid data, every corner | at most 5.0 ns | 2.40 ns | ss_cold | extracted core | read | met |
 | write, wordline at 50% to storage nodes crossing, every corner | at most 2.0 ns | 0.56 ns | ss_cold | extracted core | write | met |
 | read noise margin, mean minus 3 sigma, worst corner | at least 80 mV | 166.8 mV | fs_hot | schematic (bitcell alone, 30 samples) | rnm | met |
-| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 163.7 mV | ss_cold | extracted core (30 samples) | sense | met |
-| the same, stored 0 | at least 50 mV | 145.3 mV | ss_cold | extracted core (30 samples) | sense | met |
+| split at sense enable minus offset at 3 sigma, stored 1 | at least 50 mV | 165.3 mV | ss_cold | extracted core (30 samples) | sense | met |
+| the same, stored 0 | at least 50 mV | 145.5 mV | ss_cold | extracted core (30 samples) | sense | met |
 | read energy per access, typical, 100 MHz | at most 4 pJ | 2.67 pJ (goal 1.5 pJ, open) | tt | extracted core | energy | met |
 | standby leakage, fast corner, 1.32 V, 70 C | at most 2 uA | 1.60 uA | ff_hot | extracted core | standby | met |
 | model access time within 10% of transistors, tt and slow corner | at most 10% | 0.96% at ss_cold (model 2.350 ns, transistors 2.373 ns); 0.93% at tt | ss_cold | model against the macro with the extracted core | model | met |
@@ -145,14 +145,14 @@ to dout, and the split is the cell read current times the time the wordline is o
 the data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. It ends
 a read's wordline and column select t_wordline_stop_ns and t_select_stop_ns after sae (0.157 and 0.153 ns at tt), as
 the delay chain's stop_n does. At tt it gives an access of 1.553 ns against 1.568 ns on the transistors, and a split
-of 299 mV against 291 mV in the read-path block run (the model bench at tt in the `.ci/run` of commit b280862).
+of 299 mV against 291 mV in the read-path block run (the model bench at tt in the `.ci/run` of commit c34fa1c).
 
 ### Corner table
 
 Every figure comes from the extracted core except the read noise margin, which is the bitcell schematic alone, and
 the last two rows, which come from the write bench with a drawn core in every slice (5 draws at sf_cold, 2 at each
 other corner). Read energy is specified and run at tt only, and standby current at ff_hot only. The runs are those of
-the `.ci/run` of commit b280862, and `doc/corner_table.py` printed the table from its run folder.
+the `.ci/run` of commit c34fa1c, and `doc/corner_table.py` printed the table from its run folder.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ the `.ci/run` of commit b280862, and `doc/corner_table.py` printed the table fro
 | split at sae, address 30, stored 1 / 0 (mV) | 315 / 285 | 247 / 217 | 365 / 335 | 252 / 224 | 324 / 297 |
 | write, wordline to cell flip (ns) | 0.37 | 0.56 | 0.29 | 0.48 | 0.45 |
 | read noise margin, mean minus 3 sigma (mV) | 227.5 | 215.6 | 218.4 | 222.8 | 166.8 |
-| split minus offset, 3 sigma, stored 1 / 0 (mV) | 229.7 / 205.7 | 163.7 / 145.3 | 278.4 / 258.0 | 168.9 / 150.2 | 240.6 / 219.7 |
+| split minus offset, 3 sigma, stored 1 / 0 (mV) | 228.7 / 205.0 | 165.3 / 145.5 | 278.1 / 257.2 | 168.2 / 150.1 | 240.4 / 219.8 |
 | read energy per access (pJ) | 2.67 | not run | not run | not run | not run |
 | write energy per access (pJ) | 3.03 | not run | not run | not run | not run |
 | standby current (uA) | not run | not run | 1.60 | not run | not run |
@@ -190,8 +190,8 @@ The sense bench runs the address-30 read path (predecoder with its dummy NAND3, 
 column 1, the precharge driver and the delay chain, with the other seven slices' column muxes, sense amplifiers and
 output latches and row 15's other cells as load, each set of copies lumped as one copy of the block's kit devices
 with m set to the count) with 30 mismatch samples a corner. In each sample it prints the split at sae for a stored 1 and a stored 0 and the offset of
-sram_core's own sense amplifier, found by a search in the same run. The offset has a mean of -2.8 to -3.4 mV and a
-sigma of 13.6 to 14.7 mV over the corners, where the run of commit 58c11a6 gave 1.6 to 2.1 and 10.8 to 12.7 mV. The
+sram_core's own sense amplifier, found by a search in the same run. The offset has a mean of -2.8 to -3.5 mV and a
+sigma of 13.8 to 14.8 mV over the corners, where the run of commit 58c11a6 gave 1.6 to 2.1 and 10.8 to 12.7 mV. The
 sense amplifier is unchanged, but each draw's offset differs from that run's, so the draws themselves differ. We did
 not check how signoff assigns them to the devices.
 
@@ -224,26 +224,26 @@ macro is not known.
 
 ## Simulation cost
 
-The `.ci/run` of commit b280862 took 1166.8 CPU minutes (user and system time of the whole run) in 151.0 minutes on 8
-cores, past CI's 120 minutes and the budget of 600 CPU minutes and 100 minutes. Its eleven checkerboard runs took 58.2
-to 64.5 minutes each (670.1 CPU minutes), on Gear at trtol 30 with step windows after each read. The `.ci/run` of commit
-00ab72e that evening, on the same decks, ended SIGNOFF PASS with the same figures and took 1211.6 CPU minutes in 157.4
-minutes, its checkerboard runs 57.8 to 65.3 minutes each; the same decks took 41.0 to 43.8 minutes a run on 2026-12-28
-(`signoff sim` at the sign-off's draws, outside CI), and the run of commit df48433 took 33 to 35 on a faster machine. In
-the run of commit b280862 the 151 sense runs took 212.4 CPU minutes and the 13 runs of the write bench with a drawn core
-in every slice 140.6, ending last. The README gives the table of every bench. A machine with two cores cannot run the
+The `.ci/run` of commit c34fa1c (2026-12-30) took 1256.0 CPU minutes (user and system time of the whole run) in 171.8
+minutes on 8 cores, past CI's 120 minutes and the budget of 600 CPU minutes and 100 minutes. Its eleven checkerboard
+runs took 68.1 to 78.5 minutes each (809.7 CPU minutes), on Gear at trtol 30 with step windows after each read. The
+same checkerboard decks took 57.8 to 65.3 minutes a run in the `.ci/run` of commit 00ab72e (2026-12-29) and 41.0 to
+43.8 on 2026-12-28 (`signoff sim` at the sign-off's draws, outside CI), and the run of commit df48433 took 33 to 35 on
+a faster machine. In the run of commit c34fa1c the 151 sense runs, with their loads lumped, took 171.4 CPU minutes
+(247.0 in the run of commit 00ab72e, with the loads repeated), and the 13 runs of the write bench with a drawn core in
+every slice 157.3, ending last. The README gives the table of every bench. A machine with two cores cannot run the
 sign-off within CI's 120 minutes.
 
 ## Open items
 
-The whole `.ci/run` of the present decks ended SIGNOFF PASS for sram_core and for the macro twice, each time past
-CI's 120 minutes (Sign-off time, below).
+The whole `.ci/run` of the present decks ended SIGNOFF PASS for sram_core and for the macro three times, each time
+past CI's 120 minutes (Sign-off time, below); the sense bench's lumped loads ran in the third, of commit c34fa1c.
 The open list holds:
 
-- **Sign-off time.** The whole `.ci/run` of commit b280862 took 151.0 minutes and 1166.8 CPU minutes on 8 cores of
-  this machine, and that of commit 00ab72e 157.4 minutes and 1211.6 CPU minutes, past CI's 120 and the budget of 100
-  minutes and 600 CPU minutes. The eleven checkerboard runs alone take two waves of about an hour on it (Simulation
-  cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the iterations
+- **Sign-off time.** The whole `.ci/run` of commit c34fa1c took 171.8 minutes and 1256.0 CPU minutes on 8 cores of
+  this machine, and those of commits 00ab72e and b280862 on the same decks but for the sense bench 157.4 and 151.0
+  minutes, past CI's 120 and the budget of 100 minutes and 600 CPU minutes. The eleven checkerboard runs alone take two
+  waves of an hour or more on it (Simulation cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the iterations
   a time point (design notes, Sign-off cost).
 
 - **Sense bench cost.** A sense run takes 61 s of CPU at tt alone on this machine (2026-12-30), against an aim of

@@ -3,9 +3,10 @@
 Each design failure met while building the macro, with its cause and fix, and each recorded attempt at a missed limit.
 Figures name their run, and come from the schematic unless they say that the core was extracted from its layout.
 Some runs name commits that are not in the history: 5742aba, 362d1e1, 50cce77, 9edc508, 5901eaa, 071f946, e4e7975,
-babfbc8 and b42db6b. They were steps of the write-enable change below, made on trees whose commits were not kept; what
-they held is in commit b280862, and the runs were made on those trees as the text says. The benches and circuits of
-commit e4e7975 are those of commit b280862.
+babfbc8, b42db6b, b280862, 00ab72e and 97447af. They were steps of the write-enable change below and of the sense
+bench's lumped loads (Sense bench cost, Sixth attempt), made on trees whose commits were not kept; what they held is in
+commit c34fa1c, and the runs were made on those trees as the text says. The benches and circuits of commits e4e7975,
+b280862, 00ab72e and 97447af are those of commit c34fa1c, except the sense bench, whose loads commit c34fa1c lumps.
 
 ## Controller and timing
 
@@ -1116,7 +1117,10 @@ repeated). The offsets of draws 1 and 2 at tt and of the run without mismatch at
 forms; the run without mismatch at tt moved by one step of the search (0.20 mV), and at ff_hot the run without
 mismatch and draw 1 moved by 0.39 and 0.59 mV. The search holds the data lines at the common mode that the reads
 give, and that moved by about 1 mV with the reads' step error (1.0748 against 1.0759 V at tt). A run takes a quarter
-to a third less CPU: 61 s at tt alone on this machine on 2026-12-30, still above the aim of 25 s. Taken.
+to a third less CPU: 61 s at tt alone on this machine on 2026-12-30, still above the aim of 25 s. Taken. In the
+whole `.ci/run` of commit c34fa1c the 151 sense runs took 0.8 to 1.5 minutes each and 171.4 CPU minutes, against 1.3
+to 2.4 and 247.0 with the loads repeated in the run of commit 00ab72e, and their 3-sigma margins at each corner came
+within 1.6 mV of that run's (Sign-off cost, The run of commit c34fa1c).
 The model's read-path block (benches/model/read_path.sp) still repeats its loads; it runs twice a sign-off.
 
 ## Output loads
@@ -1424,6 +1428,10 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
   (Cost of a time point): none taken. The whole run of commit 00ab72e, on the same decks, took 157 minutes (The run
   of commit 00ab72e).
 
+- The sense bench's loads lumped as kit devices (Sense bench cost, Sixth attempt), taken: in the whole run of commit
+  c34fa1c the sense runs took 171.4 CPU minutes against 247.0, but the checkerboard runs took longer on that day's
+  machine and the whole run 171.8 minutes (The run of commit c34fa1c).
+
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 40 to 65 minutes, as the machine goes, and the last 3 as many again.
 
@@ -1627,6 +1635,37 @@ The first eight checkerboard runs ended 61 to 66 minutes into the run and the la
 write runs with a drawn core in every slice started about 131 minutes in, after the sense runs, and the last ended
 about 156 minutes in. The short-deck measurements of Cost of a time point were made on the same evening, before this
 run.
+
+### The run of commit c34fa1c
+
+Commit c34fa1c holds the decks of commit 00ab72e with the sense bench's loads lumped (Sense bench cost, Sixth
+attempt). Its whole `.ci/run` (2026-12-30, started 14:59, fresh clone with the shared documents beside it, empty HOME,
+CI=true, `time bash .ci/run`) ended SIGNOFF PASS for sram_core and for the macro: rebuilt 24 of 24, spec 28 of 28,
+faults 3 of 3, and the unit tests 253 passed. It took 171.8 minutes of wall time and 1256.0 CPU minutes (1252.8 user,
+3.2 system). For its first 30 minutes a `make` in a fresh clone with an empty HOME and a `make` in the working tree ran
+beside it (each to its read bench at tt, 23.3 and 23.7 CPU minutes), so about 47 of the 8 cores' minutes went to
+them in that time.
+
+| bench | runs | time a run | CPU minutes |
+|---|---|---|---|
+| checkerboard | 11 | 68.1 to 78.5 min | 809.7 |
+| sense, loads lumped | 151 | 0.8 to 1.5 min | 171.4 |
+| write with a drawn core in every slice | 13 | 11.4 to 13.2 min | 157.3 |
+| read | 5 | 12.6 to 14.6 min | 68.9 |
+| write | 5 | 5.9 to 6.3 min | 30.2 |
+| model | 2 | 10.8 to 11.1 min | 21.9 |
+| energy | 1 | 17.5 min | 17.5 |
+| standby, rnm | 151 | | 3.5 |
+
+The first eight checkerboard runs ended 74 to 82 minutes into the run and the last three about 146 minutes in; the
+write runs with a drawn core in every slice started about 137 minutes in, after the sense runs, and the last ended
+about 170 minutes in. On the same decks the checkerboard runs took 57.8 to 65.3 minutes in the run of commit 00ab72e
+and 41.0 to 43.8 on 2026-12-28, and the read runs 11.9 to 12.7 against 12.6 to 14.6, so this day's machine was about
+a fifth slower again, and the 76 CPU minutes that the lumped sense loads saved did not show in the total. Every
+figure but the sense bench's came out as in the run of commit 00ab72e: the corner table printed from this run's folder
+differs from the earlier one only in the row of split minus offset (3-sigma margins within 1.6 mV at every corner,
+ss_cold 165.3 and 145.5 mV against 163.7 and 145.3), and of the plots drawn from it only the sense plot differs. The
+split-ready interval of the sense bench at ff_hot reads 0.0921 ns (0.0922 before).
 
 ### Cost of a time point
 
