@@ -180,8 +180,8 @@ flattened (rnm's from the run of commit 7d3bb90), and the times are those of the
 The checkerboard runs set the wall time. In the run of commit c34fa1c the first eight ran at once and ended 74 to 82
 minutes in, the last three ran beside the read, write and sense runs and ended about 146 minutes in, and the write runs
 with a drawn core in every slice started after the sense runs, about 137 minutes in, and ended last, about 170 minutes
-in. The same first eight took 57.8 to 65.3 minutes a run on 2026-12-29 and 41.0 to 43.8 on 2026-12-28. Where the difference lies was not found: eight copies
-of a short checkerboard deck side by side cost each about a tenth more than one alone (design notes, Sign-off cost, Cost
+in. The same first eight took 57.8 to 65.3 minutes a run on 2026-12-29 and 41.0 to 43.8 on 2026-12-28. Where the
+difference lies was not found: eight copies of a short checkerboard deck side by side cost each about a tenth more than one alone (design notes, Sign-off cost, Cost
 of a time point). The checkerboard deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.8 to 2.6 ns after
 the rising edge of each read, placed from the read bench's sae times at the five corners. With those settings the eleven
 sign-off runs of each whole run ran to the end with every bit right, and so did further runs with other seeds: twelve on

@@ -102,8 +102,8 @@ opens, the write driver of each undrawn slice carries the drawn driver's wiring 
 clock tree is held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the tables below comes from the whole
 `.ci/run` of that commit (clean clone with the shared documents beside it, empty HOME, CI=true, 2026-12-30). It ended
 SIGNOFF PASS for sram_core and for the macro, with every spec row met (28 of 28 items) and every planted fault caught
-(3 of 3), but it took 171.8 minutes, past CI's 120 (Open items). "Extracted core" means the whole macro with sram_core extracted from its
-layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch, the
+(3 of 3), but it took 171.8 minutes, past CI's 120 (Open items). "Extracted core" means the whole macro with
+sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch, the
 drawn write driver's own wiring on we_en and d in every slice, and the control logic as the OpenROAD flow delivers
 it. "A drawn core in every slice" is the write bench in which all eight slices are sram_core. signoff marks the
 macro's rows "on the schematic" because the macro's configuration is of kind models, but every macro deck includes
@@ -236,8 +236,9 @@ sign-off within CI's 120 minutes.
 
 ## Open items
 
-The whole `.ci/run` of the present decks ended SIGNOFF PASS for sram_core and for the macro three times, each time
-past CI's 120 minutes (Sign-off time, below); the sense bench's lumped loads ran in the third, of commit c34fa1c.
+The whole `.ci/run` on the present write-enable circuits ended SIGNOFF PASS for sram_core and for the macro three
+times, each time past CI's 120 minutes (Sign-off time, below). Only the third, of commit c34fa1c, ran the sense bench
+with its lumped loads, which are the present decks.
 The open list holds:
 
 - **Sign-off time.** The whole `.ci/run` of commit c34fa1c took 171.8 minutes and 1256.0 CPU minutes on 8 cores of

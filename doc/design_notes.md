@@ -1661,11 +1661,13 @@ The first eight checkerboard runs ended 74 to 82 minutes into the run and the la
 write runs with a drawn core in every slice started about 137 minutes in, after the sense runs, and the last ended
 about 170 minutes in. On the same decks the checkerboard runs took 57.8 to 65.3 minutes in the run of commit 00ab72e
 and 41.0 to 43.8 on 2026-12-28, and the read runs 11.9 to 12.7 against 12.6 to 14.6, so this day's machine was about
-a fifth slower again, and the 76 CPU minutes that the lumped sense loads saved did not show in the total. Every
-figure but the sense bench's came out as in the run of commit 00ab72e: the corner table printed from this run's folder
-differs from the earlier one only in the row of split minus offset (3-sigma margins within 1.6 mV at every corner,
-ss_cold 165.3 and 145.5 mV against 163.7 and 145.3), and of the plots drawn from it only the sense plot differs. The
-split-ready interval of the sense bench at ff_hot reads 0.0921 ns (0.0922 before).
+a fifth slower again, and the 76 CPU minutes that the lumped sense loads saved did not show in the total. What was
+compared with the earlier runs: the corner table printed from this run's folder differs from the datasheet's (that
+of the runs of commits b280862 and 00ab72e) only in the row of split minus offset (3-sigma margins within 1.6 mV at
+every corner, ss_cold 165.3 and 145.5 mV against 163.7 and 145.3); of the plots drawn from it only the sense plot
+differs; the spec table's worst figures and the model bench's figures at tt and ss_cold match those the documents
+gave. The split-ready interval of the sense bench at ff_hot reads 0.0921 ns (0.0922 before). The other figures of
+the run's folder were not compared one by one.
 
 ### Cost of a time point
 
