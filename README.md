@@ -50,10 +50,12 @@ sram_core.area_um2).
 
 The figures below are for the macro whose write enable comes from a kept sg13g2_buf_8 and acts as the wordline
 opens, with the controller's clock tree held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the table comes from
-the whole `.ci/run` of commit c34fa1c (2026-12-30, clean clone with the shared documents beside it, empty HOME,
+the whole `.ci/run` of commit 0e5f0cd (2026-12-31, clean clone with the shared documents beside it, empty HOME,
 CI=true), from its folders build/signoff/sram and build/signoff/sram_core. That run ended SIGNOFF PASS for sram_core
-and for the macro: every spec row met (28 of 28 items) and every planted fault caught (3 of 3). It took 171.8
-minutes of wall time and 1256.0 CPU minutes on 8 cores, past CI's 120 minutes (open list, ci_time). Some runs in
+and for the macro: every spec row met (28 of 28 items) and every planted fault caught (3 of 3). It took 108.5
+minutes of wall time and 826.4 CPU minutes on 8 cores, within CI's 120 minutes on that day's machine but past the
+budget of 100 minutes and 600 CPU minutes (open list, ci_time). Its decks are those of commit c34fa1c, whose whole run
+on 2026-12-30 gave the same corner table and plots in 171.8 minutes. Some runs in
 the documents name commits that are not in the history; the design notes' opening lines list them and say where their
 work went. Every transistor bench simulates the control logic as the OpenROAD flow delivers it
 (circuits/sram_ctrl_routed.sp). Macro figures come from the whole macro with
@@ -103,8 +105,8 @@ ff_hot) and 0.49 ns (precharge on, ff_hot).
 ![Read of address 30 at tt](doc/read_tt.png)
 
 The plot shows the read of address 30 holding 0xA5 at tt, drawn by `doc/plot_read.py` from the read bench of the
-`.ci/run` of commit b280862; drawn again from the run of commit c34fa1c it is the same pixel for pixel. The datasheet
-(`doc/datasheet.md`) gives the pins, timing, corner table and plots of the run of commit c34fa1c.
+`.ci/run` of commit b280862; drawn again from the runs of commits c34fa1c and 0e5f0cd it is the same pixel for pixel.
+The datasheet (`doc/datasheet.md`) gives the pins, timing, corner table and plots of the run of commit 0e5f0cd.
 
 ## Ports
 
@@ -134,7 +136,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (10 to 31 minutes on a fresh clone: 21.2 minutes for commit 00ab72e with an empty HOME and the packages already installed, with nothing beside it, and 30.5 minutes for commit c34fa1c the same way while that commit's whole `.ci/run` used every core; each printed access 1.5725 ns at tt) |
+| `make` | installs the Python packages of `requirements.txt` if one is missing, builds every generated view from source (tables, drivers, the controller's Yosys and routed netlists, top netlist, bench stimulus) under `build/rebuilt`, draws sram_core, then runs the read bench at typical and prints its figures (13 to 31 minutes on a fresh clone: 13.5 minutes for commit 0e5f0cd with an empty HOME and the packages already installed, with nothing beside it, on 2026-12-31, and 30.5 minutes for commit c34fa1c the same way while that commit's whole `.ci/run` used every core on 2026-12-30; each printed access 1.5725 ns at tt) |
 | `make layout` | draws sram_core into `build/gds/sram_core.gds` when a layout or generator script, a table or a netlist has changed since (about 2 minutes, most of it the generator's sizing) |
 | `make sae-times` | runs the read bench at the five corners at once and writes their sae times into `benches/sae_times.csv`, from which `benches/sequences.py` places the checkerboard's step windows (about 15 minutes) |
 | `make flow` | takes sram_ctrl through the stock OpenROAD flow on 2 threads in `build/flow`, times it at the slow and fast Liberty corners and prints the routing violations and both slacks (about a minute) |
@@ -149,38 +151,42 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on 
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The `.ci/run` of commit c34fa1c (2026-12-30, clean clone with the shared documents beside it, empty HOME, CI=true, 8
-cores, all busy) ended SIGNOFF PASS for sram_core and for the macro and took 1256.0 CPU minutes (user and system time
-of the whole run) in 171.8 minutes of wall time. For its first half hour a fresh-clone `make` and a `make` in the
-working tree ran beside it. The runs of commits 00ab72e and b280862 on 2026-12-29, whose decks were the same but for
-the sense bench's repeated loads, took 1211.6 CPU minutes in 157.4 minutes and 1166.8 in 151.0. All are past CI's 120
-minutes and the budget of 600 CPU minutes and 100 minutes (open list, ci_time). The `.ci/run` of commit df48433 took 550.3 CPU minutes in 73.0 minutes,
-with checkerboard runs of 33 to 35 minutes each on a faster machine, and the same checkerboard decks as in the run
-below took 41.0 to 43.8 minutes a run on 2026-12-28 (design notes, Sign-off cost). Each ngspice run is one thread,
+The `.ci/run` of commit 0e5f0cd (2026-12-31, clean clone with the shared documents beside it, empty HOME, CI=true, 8
+cores, nothing else started on the machine while it ran) ended SIGNOFF PASS for sram_core and for the macro and took
+826.4 CPU minutes (user and system time of the whole run) in 108.5 minutes of wall time: within CI's 120 minutes on
+that day's machine, past the budget of 600 CPU minutes and 100 minutes (open list, ci_time). The same decks took
+1256.0 CPU minutes in 171.8 minutes in the run of commit c34fa1c on 2026-12-30, and, but for the sense bench's
+repeated loads, 1211.6 in 157.4 and 1166.8 in 151.0 in the runs of commits 00ab72e and b280862 on 2026-12-29; the
+`.ci/run` of commit df48433, on the decks before the write-enable repair and the write bench with a drawn core in
+every slice, took 550.3 CPU minutes in 73.0 minutes (design notes, Sign-off cost). So the machine's speed from day to day moves the
+total by more than any cut made. Each ngspice run is one thread,
 and a run's time is the time from its deck to the end of its log (for a command bench, the span of its folder's
 files). Device counts are the sg13_lv transistors of each bench's deck in these runs, with the subcircuits
-flattened (rnm's from the run of commit 7d3bb90), and the times are those of the run of commit c34fa1c.
+flattened (rnm's from the run of commit 7d3bb90), and the times are those of the run of commit 0e5f0cd.
 
 | configuration | bench or check | devices | runs | time a run | CPU minutes |
 |---|---|---|---|---|---|
-| sram | checkerboard, Gear at trtol 30 with step windows after each read | 3394 | 11 | 68.1 to 78.5 min | 809.7 |
-| sram | sense (150 draws and one run without mismatch at ff_hot), loads lumped | 623 | 151 | 0.8 to 1.5 min | 171.4 |
-| sram | write with a drawn core in every slice (5 draws at sf_cold, 2 at each other corner), trapezoidal | 3294 | 13 | 11.4 to 13.2 min | 157.3 |
-| sram | read | 3394 | 5 | 12.6 to 14.6 min | 68.9 |
-| sram | write | 3394 | 5 | 5.9 to 6.3 min | 30.2 |
-| sram | model (block runs, Icarus, whole-macro read) | | 2 | 10.8 to 11.1 min | 21.9 |
-| sram | energy (six reads and six writes) | 3394 | 1 | 17.5 min | 17.5 |
-| sram | standby | 3394 | 1 | 2.5 min | 2.5 |
+| sram | checkerboard, Gear at trtol 30 with step windows after each read | 3394 | 11 | 40.2 to 52.2 min | 494.3 |
+| sram | sense (150 draws and one run without mismatch at ff_hot), loads lumped | 623 | 151 | 0.6 to 1.3 min | 133.8 |
+| sram | write with a drawn core in every slice (5 draws at sf_cold, 2 at each other corner), trapezoidal | 3294 | 13 | 6.5 to 9.7 min | 94.9 |
+| sram | read | 3394 | 5 | 8.3 to 9.1 min | 43.2 |
+| sram | write | 3394 | 5 | 3.8 to 4.6 min | 21.8 |
+| sram | model (block runs, Icarus, whole-macro read) | | 2 | 7.8 and 8.2 min | 16.0 |
+| sram | energy (six reads and six writes) | 3394 | 1 | 12.2 min | 12.2 |
+| sram | standby | 3394 | 1 | 1.8 min | 1.8 |
 | sram | flow | | 1 | 1.7 min of wall time on 2 threads | not read (at most 3.5) |
 | sram | logic (Icarus) | | 1 | under 1 s | 0.0 |
 | sram | rnm | 12 | 150 | under 1 s | 1.0 |
-| sram | faults | | 3 | 106 s of wall time | not read |
+| sram | faults | | 3 | 63 s of wall time | not read |
 | sram_core | core_write, DRC, LVS, extraction and the two layout faults | | | about 7 min of wall time | not read |
 
-The checkerboard runs set the wall time. In the run of commit c34fa1c the first eight ran at once and ended 74 to 82
-minutes in, the last three ran beside the read, write and sense runs and ended about 146 minutes in, and the write runs
-with a drawn core in every slice started after the sense runs, about 137 minutes in, and ended last, about 170 minutes
-in. The same first eight took 57.8 to 65.3 minutes a run on 2026-12-29 and 41.0 to 43.8 on 2026-12-28. Where the
+The checkerboard runs set the wall time. Eleven runs fill eight cores twice, so a whole run takes at least two
+checkerboard runs one after the other. In the run of commit 0e5f0cd the macro's runs started 1.7 minutes in; the
+first eight checkerboard runs ran at once, 40.2 to 44.9 minutes each, and ended 41.8 to 46.6 minutes in; the last
+three, 51.1 to 52.2 minutes each beside the read, write and sense runs, ended 93.5 to 95.2 minutes in. The write runs
+with a drawn core in every slice started after the sense runs, 86.5 to 100.8 minutes in, and the last ended 107.4
+minutes in, before the faults. The same first eight took 68.1 to 78.5 minutes a run on 2026-12-30, 57.8 to 65.3 on
+2026-12-29 and 41.0 to 43.8 on 2026-12-28. Where the
 difference lies was not found: eight copies of a short checkerboard deck side by side cost each about a tenth more than one alone (design notes, Sign-off cost, Cost
 of a time point). The checkerboard deck runs Gear at trtol 30 with a breakpoint every 0.1 ns from 0.8 to 2.6 ns after
 the rising edge of each read, placed from the read bench's sae times at the five corners. With those settings the eleven

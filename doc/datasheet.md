@@ -97,12 +97,13 @@ ss_cold, with the data lines of bit 0 at the sense amplifier.
 
 ## Results
 
-The decks and circuits are those of commit c34fa1c: we_en comes from a kept sg13g2_buf_8 and acts as the wordline
-opens, the write driver of each undrawn slice carries the drawn driver's wiring on we_en and d, and the controller's
-clock tree is held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the tables below comes from the whole
-`.ci/run` of that commit (clean clone with the shared documents beside it, empty HOME, CI=true, 2026-12-30). It ended
-SIGNOFF PASS for sram_core and for the macro, with every spec row met (28 of 28 items) and every planted fault caught
-(3 of 3), but it took 171.8 minutes, past CI's 120 (Open items). "Extracted core" means the whole macro with
+The decks and circuits are those of commit 0e5f0cd (the same as commit c34fa1c's): we_en comes from a kept
+sg13g2_buf_8 and acts as the wordline opens, the write driver of each undrawn slice carries the drawn driver's wiring
+on we_en and d, and the controller's clock tree is held to sg13g2_buf_2 and sg13g2_buf_4. Every figure in the tables
+below comes from the whole `.ci/run` of commit 0e5f0cd (clean clone with the shared documents beside it, empty HOME,
+CI=true, 2026-12-31). It ended SIGNOFF PASS for sram_core and for the macro, with every spec row met (28 of 28 items)
+and every planted fault caught (3 of 3), in 108.5 minutes, within CI's 120 on that day's machine but past the budget
+of 100 minutes (Open items). The run of commit c34fa1c on 2026-12-30 gave the same corner table and plots. "Extracted core" means the whole macro with
 sram_core extracted from its layout (capacitance only) and every other block from its schematic, with wire loads estimated at the drawn pitch, the
 drawn write driver's own wiring on we_en and d in every slice, and the control logic as the OpenROAD flow delivers
 it. "A drawn core in every slice" is the write bench in which all eight slices are sram_core. signoff marks the
@@ -145,14 +146,14 @@ to dout, and the split is the cell read current times the time the wordline is o
 the data-line capacitance. Its parameters come from block runs at the same corner, with sram_core extracted. It ends
 a read's wordline and column select t_wordline_stop_ns and t_select_stop_ns after sae (0.157 and 0.153 ns at tt), as
 the delay chain's stop_n does. At tt it gives an access of 1.553 ns against 1.568 ns on the transistors, and a split
-of 299 mV against 291 mV in the read-path block run (the model bench at tt in the `.ci/run` of commit c34fa1c).
+of 299 mV against 291 mV in the read-path block run (the model bench at tt in the `.ci/run` of commit 0e5f0cd).
 
 ### Corner table
 
 Every figure comes from the extracted core except the read noise margin, which is the bitcell schematic alone, and
 the last two rows, which come from the write bench with a drawn core in every slice (5 draws at sf_cold, 2 at each
 other corner). Read energy is specified and run at tt only, and standby current at ff_hot only. The runs are those of
-the `.ci/run` of commit c34fa1c, and `doc/corner_table.py` printed the table from its run folder.
+the `.ci/run` of commit 0e5f0cd, and `doc/corner_table.py` printed the table from its run folder.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -224,28 +225,30 @@ macro is not known.
 
 ## Simulation cost
 
-The `.ci/run` of commit c34fa1c (2026-12-30) took 1256.0 CPU minutes (user and system time of the whole run) in 171.8
-minutes on 8 cores, past CI's 120 minutes and the budget of 600 CPU minutes and 100 minutes. Its eleven checkerboard
-runs took 68.1 to 78.5 minutes each (809.7 CPU minutes), on Gear at trtol 30 with step windows after each read. The
-same checkerboard decks took 57.8 to 65.3 minutes a run in the `.ci/run` of commit 00ab72e (2026-12-29) and 41.0 to
-43.8 on 2026-12-28 (`signoff sim` at the sign-off's draws, outside CI), and the run of commit df48433 took 33 to 35 on
-a faster machine. In the run of commit c34fa1c the 151 sense runs, with their loads lumped, took 171.4 CPU minutes
-(247.0 in the run of commit 00ab72e, with the loads repeated), and the 13 runs of the write bench with a drawn core in
-every slice 157.3, ending last. The README gives the table of every bench. A machine with two cores cannot run the
-sign-off within CI's 120 minutes.
+The `.ci/run` of commit 0e5f0cd (2026-12-31) took 826.4 CPU minutes (user and system time of the whole run) in 108.5
+minutes on 8 cores: within CI's 120 minutes on that day's machine, past the budget of 600 CPU minutes and 100 minutes.
+Its eleven checkerboard runs took 40.2 to 52.2 minutes each (494.3 CPU minutes), on Gear at trtol 30 with step
+windows after each read; they fill the 8 cores twice, so the whole run takes at least two of them one after the
+other. The same decks took 171.8 minutes and 1256.0 CPU minutes in the `.ci/run` of commit c34fa1c (2026-12-30),
+with checkerboard runs of 68.1 to 78.5 minutes, and the checkerboard decks took 57.8 to 65.3 minutes a run on
+2026-12-29: the machine's speed from day to day moves the total by more than any cut made. In the run of commit
+0e5f0cd the 151 sense runs, with their loads lumped, took 133.8 CPU minutes and the 13 runs of the write bench with a
+drawn core in every slice 94.9, ending last. The README gives the table of every bench. A machine with two cores
+cannot run the sign-off within CI's 120 minutes.
 
 ## Open items
 
-The whole `.ci/run` on the present write-enable circuits ended SIGNOFF PASS for sram_core and for the macro three
-times, each time past CI's 120 minutes (Sign-off time, below). Only the third, of commit c34fa1c, ran the sense bench
-with its lumped loads, which are the present decks.
+The whole `.ci/run` on the present decks ended SIGNOFF PASS for sram_core and for the macro twice: in 171.8 minutes
+(commit c34fa1c, 2026-12-30) and in 108.5 minutes (commit 0e5f0cd, 2026-12-31). Only the second was within CI's 120
+minutes, and neither within the budget of 100 (Sign-off time, below).
 The open list holds:
 
-- **Sign-off time.** The whole `.ci/run` of commit c34fa1c took 171.8 minutes and 1256.0 CPU minutes on 8 cores of
-  this machine, and those of commits 00ab72e and b280862 on the same decks but for the sense bench 157.4 and 151.0
-  minutes, past CI's 120 and the budget of 100 minutes and 600 CPU minutes. The eleven checkerboard runs alone take two
-  waves of an hour or more on it (Simulation cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the iterations
-  a time point (design notes, Sign-off cost).
+- **Sign-off time.** The whole `.ci/run` of commit 0e5f0cd took 108.5 minutes and 826.4 CPU minutes on 8 cores of
+  this machine on 2026-12-31, and that of commit c34fa1c on the same decks 171.8 minutes and 1256.0 CPU minutes on
+  2026-12-30: past the budget of 100 minutes and 600 CPU minutes on both days, and past CI's 120 on the slower one.
+  The eleven checkerboard runs alone take two waves of 40 to 78 minutes each, as the machine goes (Simulation
+  cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the
+  iterations a time point (design notes, Sign-off cost).
 
 - **Sense bench cost.** A sense run takes 61 s of CPU at tt alone on this machine (2026-12-30), against an aim of
   25 s. Six attempts are recorded in the design notes (sections Sense bench cost and Sign-off cost). The fourth, the

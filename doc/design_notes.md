@@ -1432,6 +1432,9 @@ minutes before chgtol was cut. The 150 sense runs take 144. Measures taken so fa
   c34fa1c the sense runs took 171.4 CPU minutes against 247.0, but the checkerboard runs took longer on that day's
   machine and the whole run 171.8 minutes (The run of commit c34fa1c).
 
+- No cut: the whole run of commit 0e5f0cd, on the decks of commit c34fa1c, took 108.5 minutes and 826.4 CPU minutes
+  on 2026-12-31, within CI's 120 minutes on that day's machine (The run of commit 0e5f0cd).
+
 A third attempt has to cut the checkerboard's time points or devices without a looser step control on the cells.
 The 8 runs that start together set the first 40 to 65 minutes, as the machine goes, and the last 3 as many again.
 
@@ -1668,6 +1671,44 @@ every corner, ss_cold 165.3 and 145.5 mV against 163.7 and 145.3); of the plots 
 differs; the spec table's worst figures and the model bench's figures at tt and ss_cold match those the documents
 gave. The split-ready interval of the sense bench at ff_hot reads 0.0921 ns (0.0922 before). The other figures of
 the run's folder were not compared one by one.
+
+### The run of commit 0e5f0cd
+
+Commit 0e5f0cd holds the decks and circuits of commit c34fa1c; the two commits between them change documents, one
+plot and the open list. Its whole `.ci/run` (2026-12-31, started 02:58, fresh clone with the shared documents
+beside it, empty HOME, CI=true, `/usr/bin/time -v bash .ci/run`, nothing else started on the machine until it ended)
+ended SIGNOFF PASS for sram_core and for the macro: rebuilt 24 of 24, spec 28 of 28, faults 3 of 3, and the unit
+tests 253 passed. It took 108.5 minutes of wall time and 826.4 CPU minutes (824.1 user, 2.4 system).
+
+| bench | runs | time a run | CPU minutes |
+|---|---|---|---|
+| checkerboard | 11 | 40.2 to 52.2 min | 494.3 |
+| sense, loads lumped | 151 | 0.6 to 1.3 min | 133.8 |
+| write with a drawn core in every slice | 13 | 6.5 to 9.7 min | 94.9 |
+| read | 5 | 8.3 to 9.1 min | 43.2 |
+| write | 5 | 3.8 to 4.6 min | 21.8 |
+| model | 2 | 7.8 and 8.2 min | 16.0 |
+| energy | 1 | 12.2 min | 12.2 |
+| standby, rnm | 151 | | 2.8 |
+
+The macro's runs started 1.7 minutes in. The first eight checkerboard runs took 40.2 to 44.9 minutes and ended 41.8
+to 46.6 minutes in; the last three started as those ended and took 51.1 to 52.2 minutes beside the read, write and
+sense runs, ending 93.5 to 95.2 minutes in. The runs started in the order of the rows that use them, the locked rows
+first (read from the start times of the run folders), so the write runs with a drawn core in every slice, whose rows
+are the project's, started last, 86.5 to 100.8 minutes in, and the last ended 107.4 minutes in; the faults took 63 s
+after them. The floor of a whole run is two checkerboard runs one after the other; here the total CPU over
+8 cores, 103 minutes, lay above it.
+
+On the same decks the checkerboard runs took 68.1 to 78.5 minutes on 2026-12-30 and the read runs 12.6 to 14.6,
+against 40.2 to 52.2 and 8.3 to 9.1 here: the whole run took 1.58 times as long on that day's machine, and no deck
+changed between the two runs. Before this run, the tt checkerboard deck cut at 370 ns (`rusage all`, four other
+simulations on the machine) took 27,697 Newton iterations over 6,278 time points, of which 981 were rejected, against
+27,300 and 6,191 for the same deck of commit 00ab72e cut at 365 ns (Cost of a time point).
+
+What was compared: the corner table printed from this run's folder equals the datasheet's row for row; the plots
+drawn from it (`make plots`) equal the committed ones pixel for pixel (ImageMagick's AE count 0 for each); the spec
+table's worst figures and the model bench's figures at tt and ss_cold match those the documents gave. The other
+figures of the run's folder were not compared one by one.
 
 ### Cost of a time point
 
