@@ -238,14 +238,12 @@ cannot run the sign-off within CI's 120 minutes.
 
 ## Open items
 
-The whole `.ci/run` on the present decks ended SIGNOFF PASS for sram_core and for the macro twice: in 171.8 minutes
-(commit c34fa1c, 2026-12-30) and in 108.5 minutes (commit 0e5f0cd, 2026-12-31). Only the second was within CI's 120
-minutes, and neither within the budget of 100 (Sign-off time, below).
 The open list holds:
 
-- **Sign-off time.** The whole `.ci/run` of commit 0e5f0cd took 108.5 minutes and 826.4 CPU minutes on 8 cores of
-  this machine on 2026-12-31, and that of commit c34fa1c on the same decks 171.8 minutes and 1256.0 CPU minutes on
-  2026-12-30: past the budget of 100 minutes and 600 CPU minutes on both days, and past CI's 120 on the slower one.
+- **Sign-off time.** The whole `.ci/run` on the present decks ended SIGNOFF PASS for sram_core and for the macro
+  twice on 8 cores of this machine: in 108.5 minutes and 826.4 CPU minutes (commit 0e5f0cd, 2026-12-31) and in 171.8
+  minutes and 1256.0 CPU minutes (commit c34fa1c, 2026-12-30). Both are past the budget of 100 minutes and 600 CPU
+  minutes, and the second is past CI's 120.
   The eleven checkerboard runs alone take two waves of 40 to 78 minutes each, as the machine goes (Simulation
   cost). A run costs its transistors times its Newton iterations, and no integration setting tried cuts the
   iterations a time point (design notes, Sign-off cost).
